@@ -1,0 +1,74 @@
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+
+VENV := .venv
+STAMP := $(VENV)/.installed
+PYTHON := $(VENV)/bin/python
+STAGE := tools/stage
+CONFIG := signoff/pad.toml
+SIGNOFF_LOG := build/logs/signoff-pad.log
+
+DEBS := python3-venv patch make git time
+TOOLS := klayout magic netgen ngspice signoff patch
+
+# the venv is made from the python3 found before .venv/bin is put first
+BASE_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+.PHONY: all install gds lef views extract pytest signoff test tools clean
+
+all: gds lef
+
+install: $(STAMP)
+
+$(STAMP): pyproject.toml
+	@missing=$$(for package in $(DEBS); do \
+	    dpkg-query -W -f='$${Status}\n' $$package 2>/dev/null | grep -q 'ok installed$$' || echo $$package; \
+	done); \
+	if [ -n "$$missing" ]; then \
+	    echo "installing" $$missing; \
+	    $(SUDO) apt-get update && \
+	    $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends $$missing; \
+	fi
+	@echo "python3 -m venv $(VENV)"
+	@PATH='$(BASE_PATH)' python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+gds lef: views
+
+views: $(STAMP)
+	$(PYTHON) -m ufpadskew.build
+
+extract: $(STAMP) tools
+	signoff extract $(CONFIG)
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q
+
+signoff: $(STAMP) tools
+	@mkdir -p $(dir $(SIGNOFF_LOG))
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG)
+
+test: tools
+	@$(STAGE) install $(MAKE) --no-print-directory install
+	@$(STAGE) pytest $(MAKE) --no-print-directory pytest
+	@$(STAGE) build $(MAKE) --no-print-directory all
+	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
+
+tools:
+	@status=0; \
+	for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool is not on PATH" >&2; status=1; }; \
+	done; \
+	if [ -z "$$PDK_ROOT" ] || [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then \
+	    echo "missing kit: PDK_ROOT must name a folder that holds ihp-sg13g2" >&2; status=1; \
+	fi; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+import math
+import re
+
+CODES = range(8)
+FIGURE = re.compile(r"^\s*c_code(\d+)_ff\s*=\s*(\S+)\s*$")
+
+
+class BankError(Exception):
+    pass
+
+
+def parse(text):
+    """capacitance in fF for each code, from the bank bench's printed lines"""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        code = int(match.group(1))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BankError(f"unreadable capacitance for code {code}: {match.group(2)!r}") from None
+        if code not in CODES or not math.isfinite(value):
+            raise BankError(f"bad bank line: {line.strip()!r}")
+        if code in found:
+            raise BankError(f"code {code} printed twice")
+        found[code] = value
+    missing = [code for code in CODES if code not in found]
+    if missing:
+        raise BankError(f"no capacitance printed for code {', '.join(map(str, missing))}")
+    return [found[code] for code in CODES]
+
+
+def lsb_step(capacitances):
+    """the LSB's on-off difference of a binary bank, one seventh of its range
+
+    Taken from the range rather than from codes 0 and 1, so that a dead or
+    misplaced LSB cannot shrink its own bar to nothing."""
+    return (capacitances[-1] - capacitances[0]) / (len(capacitances) - 1)
+
+
+def steps(capacitances):
+    return [b - a for a, b in zip(capacitances, capacitances[1:])]
+
+
+def monotonic(capacitances):
+    """1 when every code step rises by at least half of the LSB's on-off difference"""
+    if len(capacitances) != len(CODES):
+        raise BankError(f"{len(capacitances)} capacitances, not {len(CODES)}")
+    bar = lsb_step(capacitances) / 2
+    if bar <= 0:
+        return 0
+    return int(min(steps(capacitances)) >= bar)

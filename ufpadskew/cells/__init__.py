@@ -1,0 +1,3 @@
+from . import capbank3
+
+CELLS = {capbank3.NAME: capbank3}
