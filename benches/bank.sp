@@ -33,6 +33,9 @@ let c_code4_ff = imag(-i(vb4)) / w * 1e15
 let c_code5_ff = imag(-i(vb5)) / w * 1e15
 let c_code6_ff = imag(-i(vb6)) / w * 1e15
 let c_code7_ff = imag(-i(vb7)) / w * 1e15
+* every switch on: the bank is one series R C, whose time constant is R_on C
+let z7 = 1 / (-i(vb7))
+let bank_tau_ps = -real(z7) / (w * imag(z7)) * 1e12
 print c_code0_ff
 print c_code1_ff
 print c_code2_ff
@@ -41,5 +44,6 @@ print c_code4_ff
 print c_code5_ff
 print c_code6_ff
 print c_code7_ff
+print bank_tau_ps
 .endc
 .end
