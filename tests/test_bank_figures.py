@@ -19,7 +19,7 @@ EPSILON = 1e-6
 
 
 def read(case):
-    return (CASES / f"{case}.log").read_text()
+    return (CASES / f"{case}.txt").read_text()
 
 
 def bank(code_steps, start=177.0):

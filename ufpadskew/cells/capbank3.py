@@ -64,6 +64,11 @@ def plan(rules, io, design=Design()):
     mim_y0 = round(rules["Mn.f"] + rules["MIM.c"], 6)
     mim_y1 = round((gap_high - gap_low) - rules["Mn.f"] - rules["MIM.c"], 6)
     mim_height = round(mim_y1 - mim_y0, 6)
+    top_height = (gap_high - gap_low) - 2 * rules["TM1.b"]
+    if mim_height < rules["MIM.a"]:
+        raise ValueError(f"the band holds no bank: its MIM would be {mim_height:.3f} um high, under MIM.a")
+    if top_height < max(rules["TM1.a"], rules["TV1.a"] + 2 * rules["TV1.d"]):
+        raise ValueError(f"the band holds no bank: its TopMetal1 would be {top_height:.3f} um high")
 
     tap_x0 = design.band_margin_um
     tap_x1 = tap_x0 + rules["TM1.a"]

@@ -4,6 +4,14 @@ ufpadskew is a generator of delay and deskew cells for the IHP SG13G2 pad ring. 
 
 Every cell is drawn by plain klayout.db scripts from one rule table of kit values. No PCell is called and no kit cell is copied. The I/O site, cell height and ring rails are read from the kit's own LEF when the generator runs. Each cell is then extracted, simulated at the kit's corners with the project's ngspice benches and signed off by the `signoff` command.
 
+## Cells
+
+| Cell | State | Description |
+|---|---|---|
+| ufp_capbank3 | drawn; its drc, lvs, pex, lef, fault and bench items pass | 3-bit switched cap_cmim bank at node B of the slice (doc/ufp_capbank3.rst) |
+
+The other cells of the plan are rows of `signoff/pending` until they are drawn.
+
 ## Requirements
 
 | Tool | Use |
