@@ -52,3 +52,41 @@ def monotonic(capacitances):
     if bar <= 0:
         return 0
     return int(min(steps(capacitances)) >= bar)
+
+
+PAIR = re.compile(r"^\s*c_([ab])_code(\d+)_ff\s*=\s*(\S+)\s*$")
+
+
+def parse_pairs(text):
+    """{code: (slice a, slice b)} in fF from the ring bench's printed lines"""
+    found = {}
+    for line in text.splitlines():
+        match = PAIR.match(line)
+        if not match:
+            continue
+        side, code = match.group(1), int(match.group(2))
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise BankError(f"unreadable capacitance: {line.strip()!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise BankError(f"bad capacitance: {line.strip()!r}")
+        if (side, code) in found:
+            raise BankError(f"slice {side} code {code} printed twice")
+        found[side, code] = value
+    codes = sorted({code for _, code in found})
+    if not codes:
+        raise BankError("no capacitance printed")
+    pairs = {}
+    for code in codes:
+        if ("a", code) not in found or ("b", code) not in found:
+            raise BankError(f"code {code} lacks one of the two slices")
+        pairs[code] = (found["a", code], found["b", code])
+    return pairs
+
+
+def mirror_difference(pairs):
+    """greatest difference between the two slices over the codes, in % of their mean"""
+    if not pairs:
+        raise BankError("no code to compare")
+    return max(abs(a - b) / ((a + b) / 2) * 100 for a, b in pairs.values())

@@ -16,8 +16,9 @@ def build(names, out):
     for name in names:
         canvas, _ = CELLS[name].draw(io=io)
         canvas.write(gds / f"{name}.gds")
-        lef.write(canvas, abstracts / f"{name}.lef", CELLS[name].PORTS)
-        print(f"{name}: {gds / (name + '.gds')} {abstracts / (name + '.lef')}")
+        if getattr(CELLS[name], "LEF", True):
+            lef.write(canvas, abstracts / f"{name}.lef", CELLS[name].PORTS)
+        print(f"{name}: built")
 
 
 def main(argv=None):

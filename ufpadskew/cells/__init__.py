@@ -1,3 +1,3 @@
-from . import capbank3
+from . import capbank3, capbank3_ring
 
-CELLS = {capbank3.NAME: capbank3}
+CELLS = {module.NAME: module for module in (capbank3, capbank3_ring)}
