@@ -69,7 +69,7 @@ Bench
 
 The bank bench (benches/bank.sp) runs on the netlist that the sign-off extracts. It holds B at 2.4 V, makes one AC run at 5 GHz, and prints the capacitance at node B for every code, the time constant R_on C with every switch on, the LSB's on-off difference and the least code step. The LSB's on-off difference is taken as a seventh of the bank's range, so that a dead or misplaced LSB cannot lower its own bar. bank_monotonic is 1 when every code step is at least half of it.
 
-The figures below are from ``signoff run signoff/pad.toml`` on the tree of commit f40424a (verdict SIGNOFF OPEN, every failing item on the pending list).
+The figures below are from ``signoff run signoff/pad.toml`` on the tree of commit f40424a (verdict SIGNOFF OPEN, every failing item on the pending list). The ring figures further down are from the same command on the tree of commit 55b9c75, whose bank layout is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +104,33 @@ The figures below are from ``signoff run signoff/pad.toml`` on the tree of commi
      - 1
 
 The project rows of the ``pad`` configuration hold bank_monotonic at 1 and R_on C at 2.5 ps or less at every corner.
+
+Abutment and the ring rails
+---------------------------
+
+ufp_capbank3_ring2 holds two slice frames side by side, 160 by 180 um, with the kit's ring rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 at the heights of the kit's I/O LEF) drawn across both. A bank sits in each frame with its band in the 119 to 126 um gap, and the second bank is mirrored, as a neighbouring slice of the ring may be. The two ground buses are joined across the seam because both tie the same substrate. The sign-off runs the kit's DRC and LVS on this array as on any cell, so the bank's margins to the rails and to its neighbour are checked there.
+
+The ring bench (benches/ring.sp) holds every rail at its supply and prints the capacitance at node B of both banks at codes 0 and 7, and their greatest difference in percent. The project row bank_mirror_match holds that difference at 1 % or less. From the same run as the figures above, the rails add about 10 fF at code 0 and 6 fF at code 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 in the ring (fF)
+     - Code 7 in the ring (fF)
+     - Mirror difference
+   * - typ_1p20V_3p30V_25C
+     - 188.0
+     - 488.9
+     - 0 %
+   * - slow_1p08V_3p00V_125C
+     - 198.2
+     - 531.8
+     - 0 %
+   * - fast_1p32V_3p60V_m40C
+     - 179.5
+     - 443.3
+     - 0 %
 
 Hand calculation
 ----------------

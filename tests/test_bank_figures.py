@@ -34,10 +34,10 @@ def test_parse_typ_log():
 
 @pytest.mark.parametrize("case, message", [
     ("bank_missing_code", r"no capacitance printed for code 5$"),
-    ("bank_code_twice", r"code 6 printed twice"),
-    ("bank_nan", r"bad bank line: 'c_code3_ff = nan'"),
-    ("bank_two_points", r"unreadable capacitance for code 3: '1.2.3'"),
-    ("bank_code8", r"bad bank line: 'c_code8_ff = 5.2270000000e\+02'"),
+    ("bank_code_twice", r"c_code6_ff printed twice"),
+    ("bank_nan", r"bad capacitance: 'c_code3_ff = nan'"),
+    ("bank_two_points", r"unreadable capacitance: 'c_code3_ff = 1.2.3'"),
+    ("bank_code8", r"no such code 8"),
     ("bank_empty", r"no capacitance printed for code 0, 1, 2, 3, 4, 5, 6, 7"),
 ])
 def test_parse_garbled_log(case, message):
@@ -166,3 +166,10 @@ def test_post_without_signoff_dir(folder):
     result = post(folder)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+@pytest.mark.parametrize("value", ["0", "-2.6531017175e+02"])
+def test_parse_refuses_a_capacitance_that_is_not_positive(value):
+    text = read("bank_typ").replace("2.6531017175e+02", value)
+    with pytest.raises(BankError, match="bad capacitance: 'c_code2_ff"):
+        parse(text)

@@ -9,23 +9,33 @@ class BankError(Exception):
     pass
 
 
-def parse(text):
-    """capacitance in fF for each code, from the bank bench's printed lines"""
+def capacitances(text, pattern):
+    """printed capacitances in fF by the key that pattern's groups before the value give"""
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
-        code = int(match.group(1))
+        *key, number = match.groups()
+        key = tuple(int(part) if part.isdigit() else part for part in key)
         try:
-            value = float(match.group(2))
+            value = float(number)
         except ValueError:
-            raise BankError(f"unreadable capacitance for code {code}: {match.group(2)!r}") from None
-        if code not in CODES or not math.isfinite(value):
-            raise BankError(f"bad bank line: {line.strip()!r}")
-        if code in found:
-            raise BankError(f"code {code} printed twice")
-        found[code] = value
+            raise BankError(f"unreadable capacitance: {line.strip()!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise BankError(f"bad capacitance: {line.strip()!r}")
+        if key in found:
+            raise BankError(f"{line.split('=')[0].strip()} printed twice")
+        found[key] = value
+    return found
+
+
+def parse(text):
+    """capacitance in fF for each code, from the bank bench's printed lines"""
+    found = {code: value for (code,), value in capacitances(text, FIGURE).items()}
+    wrong = [code for code in found if code not in CODES]
+    if wrong:
+        raise BankError(f"no such code {wrong[0]}")
     missing = [code for code in CODES if code not in found]
     if missing:
         raise BankError(f"no capacitance printed for code {', '.join(map(str, missing))}")
@@ -59,21 +69,7 @@ PAIR = re.compile(r"^\s*c_([ab])_code(\d+)_ff\s*=\s*(\S+)\s*$")
 
 def parse_pairs(text):
     """{code: (slice a, slice b)} in fF from the ring bench's printed lines"""
-    found = {}
-    for line in text.splitlines():
-        match = PAIR.match(line)
-        if not match:
-            continue
-        side, code = match.group(1), int(match.group(2))
-        try:
-            value = float(match.group(3))
-        except ValueError:
-            raise BankError(f"unreadable capacitance: {line.strip()!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BankError(f"bad capacitance: {line.strip()!r}")
-        if (side, code) in found:
-            raise BankError(f"slice {side} code {code} printed twice")
-        found[side, code] = value
+    found = capacitances(text, PAIR)
     codes = sorted({code for _, code in found})
     if not codes:
         raise BankError("no capacitance printed")
