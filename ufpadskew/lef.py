@@ -9,8 +9,7 @@ class LefError(Exception):
 
 
 def _number(value):
-    text = f"{value:.3f}"
-    return text
+    return f"{value:.3f}"
 
 
 def _shape_lines(layer, polygons, dbu, indent):
@@ -28,7 +27,6 @@ def _shape_lines(layer, polygons, dbu, indent):
 
 def pins_of(canvas):
     """labelled shapes: {port: [(metal, polygon), ...]} from the top cell's text layers"""
-    layout = canvas.layout
     cell = canvas.cell
     pins = {}
     for metal in METALS:

@@ -20,7 +20,6 @@ PORTS.update({
 
 def pin_boxes(canvas):
     """labelled Metal2 shapes of a drawn bank, by port"""
-    layout = canvas.layout
     text = canvas.layer_index("Metal2.text")
     metal = canvas.region("Metal2").merged()
     boxes = {}
@@ -39,7 +38,7 @@ def draw(rules=None, io=None, layout=None):
     canvas = Canvas(NAME, rules, layout)
     rules = canvas.rules
     bank, _ = capbank3.draw(rules, io, layout=canvas.layout)
-    gap_low, gap_high = capbank3.band(io)
+    gap_high = capbank3.band(io)[1]
     height = bank.cell.bbox().height() * canvas.layout.dbu
     y = round(gap_high - height, 6)
     width = io.cell_width
@@ -61,15 +60,15 @@ def draw(rules=None, io=None, layout=None):
     # both ground buses tie the same substrate, so they are joined across the seam
     ground = pins["iovss"][0].to_dtype(dbu)
     seam = [placement * ground for placement in placements.values()]
-    bridge = canvas.rect("Metal2", seam[0].right, seam[0].bottom, seam[1].left, seam[0].top)
-    pin_label(canvas, "Metal2", "iovss_bank", Box(seam[0].left, seam[0].bottom, seam[0].left + 2.0, seam[0].top))
+    canvas.rect("Metal2", seam[0].right, seam[0].bottom, seam[1].left, seam[0].top)
+    pin_label(canvas, "Metal2", "iovss_bank", Box(seam[0].left, seam[0].bottom, seam[0].right, seam[0].top))
 
     # ring rails across both frames, labelled once on Metal3
     labelled = set()
     for rail in io.rails:
         box = canvas.rect(rail.layer, 0, rail.y0, 2 * width, rail.y1)
         if rail.layer == "Metal3" and rail.net not in labelled:
-            pin_label(canvas, "Metal3", rail.net, Box(0, rail.y0, 2.0, rail.y1))
+            pin_label(canvas, "Metal3", rail.net, box)
             labelled.add(rail.net)
     missing = {rail.net for rail in io.rails} - labelled
     if missing:

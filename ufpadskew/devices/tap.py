@@ -1,5 +1,3 @@
-from .canvas import Box
-
 
 def ptap_strip(canvas, x0, x1, y, height=None):
     """substrate tie along x: P+ Activ under pSD, a contact row and Metal1"""

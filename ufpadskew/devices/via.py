@@ -1,7 +1,5 @@
 import math
 
-from .canvas import Box
-
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
