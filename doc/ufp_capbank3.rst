@@ -3,7 +3,7 @@ ufp_capbank3
 
 ufp_capbank3 is the capacitor C_h at node B of the output slice. Three binary-weighted cap_cmim units hang from node B, and each unit's bottom plate is switched to iovss by an sg13_hv nmos whose gate is a code bit. The code is static and driven at VCC.
 
-The cell is a strip of the slice's width (80 um, the kit's I/O cell width) and 17.765 um high. Metal5 and TopMetal1 are free of ring rails only between the rails, so the MIM units sit in a band that matches the widest such gap, y 119 to 126 um between the iovdd and iovss rails of the kit's I/O LEF. The generator reads the gap from the LEF at run time. The switches lie below the band and use Activ, GatPoly, Metal1 and Metal2 only, so the slice's rails on Metal3 and above can pass over them. Metal3 and Metal4 are used inside the band alone.
+The cell is a strip of the slice's width (80 um, the kit's I/O cell width) and 16.925 um high. Metal5 and TopMetal1 are free of ring rails only between the rails, so the MIM units sit in a band that matches the widest such gap, y 119 to 126 um between the iovdd and iovss rails of the kit's I/O LEF. The generator reads the gap from the LEF at run time. The switches lie below the band and use Activ, GatPoly, Metal1 and Metal2 only, so the slice's rails on Metal3 and above can pass over them. Metal3 and Metal4 are used inside the band alone.
 
 Ports
 -----
@@ -69,7 +69,7 @@ Bench
 
 The bank bench (benches/bank.sp) runs on the netlist that the sign-off extracts. It holds B at 2.4 V, makes one AC run at 5 GHz, and prints the capacitance at node B for every code, the time constant R_on C with every switch on, the LSB's on-off difference and the least code step. The LSB's on-off difference is taken as a seventh of the bank's range, so that a dead or misplaced LSB cannot lower its own bar. bank_monotonic is 1 when every code step is at least half of it.
 
-The figures below are from ``signoff run signoff/pad.toml`` on the tree of commit f40424a (verdict SIGNOFF OPEN, every failing item on the pending list). The ring figures further down are from the same command on the tree of commit 55b9c75, whose bank layout is unchanged.
+The figures below, and those of the ring bench further down, are from ``signoff run signoff/pad.toml`` on the tree of commit 72a7690 (verdict SIGNOFF OPEN, every failing item on the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -82,23 +82,23 @@ The figures below are from ``signoff run signoff/pad.toml`` on the tree of commi
      - R_on C (ps)
      - bank_monotonic
    * - typ_1p20V_3p30V_25C
-     - 177.7
+     - 177.4
      - 482.7
      - 43.6
      - 42.3
      - 1.31
      - 1
    * - slow_1p08V_3p00V_125C
-     - 187.5
+     - 187.3
      - 525.7
      - 48.3
      - 46.9
      - 2.21
      - 1
    * - fast_1p32V_3p60V_m40C
-     - 169.5
+     - 169.2
      - 437.1
-     - 38.2
+     - 38.3
      - 37.1
      - 0.86
      - 1
@@ -110,7 +110,7 @@ Abutment and the ring rails
 
 ufp_capbank3_ring2 holds two slice frames side by side, 160 by 180 um, with the kit's ring rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 at the heights of the kit's I/O LEF) drawn across both. A bank sits in each frame with its band in the 119 to 126 um gap, and the second bank is mirrored, as a neighbouring slice of the ring may be. The two ground buses are joined across the seam because both tie the same substrate. The sign-off runs the kit's DRC and LVS on this array as on any cell, so the bank's margins to the rails and to its neighbour are checked there.
 
-The ring bench (benches/ring.sp) holds every rail at its supply and prints the capacitance at node B of both banks at codes 0 and 7, and their greatest difference in percent. The project row bank_mirror_match holds that difference at 1 % or less. From the same run as the figures above, the rails add about 10 fF at code 0 and 6 fF at code 7.
+The ring bench (benches/ring.sp) holds every rail at its supply and prints the capacitance at node B of both banks at codes 0 and 7, and their greatest difference in percent. The project row bank_mirror_match holds that difference at 1 % or less. The rails add about 10 fF at code 0 and 6 fF at code 7.
 
 .. list-table::
    :header-rows: 1
@@ -120,22 +120,22 @@ The ring bench (benches/ring.sp) holds every rail at its supply and prints the c
      - Code 7 in the ring (fF)
      - Mirror difference
    * - typ_1p20V_3p30V_25C
-     - 188.0
-     - 488.9
+     - 187.6
+     - 488.8
      - 0 %
    * - slow_1p08V_3p00V_125C
-     - 198.2
+     - 197.7
      - 531.8
      - 0 %
    * - fast_1p32V_3p60V_m40C
-     - 179.5
+     - 179.0
      - 443.3
      - 0 %
 
 Hand calculation
 ----------------
 
-The test tests/test_bank_hand.py computes the capacitance at node B from the drawn MIM boxes of the built layout, the kit's capacitance per area and perimeter, and for each off unit the series residual with its switch's drain. The drain capacitance is taken at zero bias from the drawn drain columns and the kit's sg13_hv nmos model card at the typical corner: junction area (cjorbot), isolation edge (cjorsti), gate edge (cjorgat) and the gate overlap (the oxide permittivity times lov over toxovo). The test compares code 4 with the bench at the typical corner and requires 10 %.
+The test tests/test_bank_hand.py computes the capacitance at node B from the drawn MIM boxes of the built layout, the kit's capacitance per area and perimeter, and for each off unit the series residual with its switch's drain. The drain capacitance is taken at zero bias from the drawn drain columns and the kit's sg13_hv nmos model card at the typical corner: junction area (cjorbot), isolation edge (cjorsti), gate edge (cjorgat) and the gate overlap (the oxide permittivity times lov over toxovo). The test compares code 4 with the bench at the typical corner and requires 10 %. The bench figures in the table are those of the run named above.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +146,11 @@ The test tests/test_bank_hand.py computes the capacitance at node B from the dra
      - Difference
    * - 0
      - 148.4
-     - 177.7
-     - -16.5 %
+     - 177.4
+     - -16.4 %
    * - 4
      - 333.9
-     - 353.4
+     - 353.3
      - -5.5 %
    * - 7
      - 472.4
