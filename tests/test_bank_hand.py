@@ -96,3 +96,13 @@ def test_switch_without_size_fails():
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(handcalc.HandError):
         handcalc.drawn_mims(tmp_path / "absent.gds", "ufp_capbank3")
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_mims_come_largest_first_in_either_drawn_order(tmp_path, order):
+    from ufpadskew.devices import Box, Canvas
+    canvas = Canvas("probe")
+    for scale in order:
+        canvas.box("MIM", Box(10.0 * scale, 0.0, 10.0 * scale + 4.0 * scale, 2.0))
+    canvas.write(tmp_path / "probe.gds")
+    assert handcalc.drawn_mims(tmp_path / "probe.gds", "probe") == [(8.0, 2.0), (4.0, 2.0)]
