@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the central set was reviewed twice before its cells were drawn, and every finding changed the plan. Each finding is listed below with its fix and with the test, bench row or run that covers it.
+The plan of the central set was reviewed twice before its cells were drawn. Every finding of the first review changed the plan, and the cases of the second review are rules of the cells not drawn yet. Each finding is listed below with its fix and with the test, bench row or run that covers it.
 
 A cover marked with a step of the order of work (architecture document, section Order of work) is not built yet. Until it is, the pending row named beside it stands for it in the ``pad`` configuration. Step 1 is the present one. It holds the rule table with its test against the kit's technology parameter file, the kit reader, the device drawers, ufp_capbank3 with its LEF, the bank bench and the two bank faults.
 
@@ -90,7 +90,7 @@ The review found these parts of the plan sound: the 80 by 180 um slot holds abou
 Second review
 -------------
 
-The second review (issue 4) gave six cases from reading the plan. Each case was checked against the plan by arithmetic on the plan's figures, the kit's model cards and the sign-off's row logic, and each holds. None of the parts concerned is built yet, so every case is entered as not built yet. Its rule is in the Central set design rules, in the section named below.
+The second review (issue 4) gave six cases from reading the plan. Each case was checked against the plan by arithmetic on the plan's figures and the kit's model cards, and each holds. None of the parts concerned is built yet, so every case is entered as not built yet. Its rule is in the Central set design rules, in the section named below.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The second review (issue 4) gave six cases from reading the plan. Each case was 
      - The study runs at the corner and code with the highest V_CE, and its difference is added to prbs.vce_max_v and codes.vce_max_v before they are printed (section V_CE and the time step).
      - ``case:vce_step_margin``, ``study:vce_step``
    * - 4
-     - code_error was the found code less the predicted one, under a maximum of 0 and no minimum. A sweep finding code 2 against a prediction of 5 prints -3 and passes, because the sign-off's guard on negative figures applies only to a positive maximum.
+     - code_error was the found code less the predicted one, under a maximum of 0 and no minimum. A sweep finding code 2 against a prediction of 5 prints -3, which the row's definition does not bound, so a model three codes wrong can be taken as a match.
      - not built yet
      - code_error is the magnitude of the difference, with the prediction taken before clamping, and is tested with the codes unequal in both orders (section Code error).
      - ``case:code_error_magnitude``, ``pad:spec:code_match``
