@@ -46,4 +46,4 @@ Built files are written under `build/`, which is never committed.
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `lef/` | committed LEF abstracts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
-| `doc/` | design documents and the datasheet |
+| `doc/` | cell documents, the design review table and the design rules of the cells not drawn yet |
