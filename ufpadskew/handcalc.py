@@ -96,12 +96,11 @@ def series_ff(a, b):
     return a * b / (a + b)
 
 
-def bank_code_ff(code, units, rules=None):
+def bank_code_ff(code, units):
     """capacitance at node B for a code: each unit as drawn MIM when on,
     MIM in series with its switch's drain when off
 
     units maps the bit index (0 for B0) to (mim_ff, drain_ff)."""
-    rules = rules or default_rules()
     if not 0 <= code <= 7:
         raise HandError(f"code {code} is not a 3-bit code")
     total = 0.0

@@ -2,6 +2,7 @@ import klayout.db as kdb
 
 from .. import kit
 from ..devices import Box, Canvas, pin_label
+from ..lef import pins_of
 from . import capbank3
 
 NAME = "ufp_capbank3_ring2"
@@ -16,19 +17,6 @@ PORTS.update({
     "vdd": ("INOUT", "POWER"),
     "vss": ("INOUT", "GROUND"),
 })
-
-
-def pin_boxes(canvas):
-    """labelled Metal2 shapes of a drawn bank, by port"""
-    text = canvas.layer_index("Metal2.text")
-    metal = canvas.region("Metal2").merged()
-    boxes = {}
-    for shape in canvas.cell.shapes(text).each():
-        point = kdb.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1)
-        hit = metal.interacting(kdb.Region(point))
-        box = next(hit.each()).bbox()
-        boxes[shape.text.string] = (box, shape.text.x, shape.text.y)
-    return boxes
 
 
 def draw(rules=None, io=None, layout=None):
@@ -48,17 +36,18 @@ def draw(rules=None, io=None, layout=None):
         "a": kdb.DCplxTrans(1, 0, False, 0, y),
         "b": kdb.DCplxTrans(1, 180, True, 2 * width, y),
     }
-    pins = pin_boxes(bank)
+    # each bank pin is a single Metal2 box, labelled again in the top cell
+    pins = {port: shapes[0][1].bbox().to_dtype(dbu) for port, shapes in pins_of(bank).items()}
     for slice_, transform in placements.items():
         canvas.cell.insert(kdb.DCellInstArray(bank.cell.cell_index(), transform))
-        for port, (box, x, label_y) in pins.items():
+        for port, box in pins.items():
             if port == "iovss":
                 continue
-            point = transform * kdb.DPoint(x * dbu, label_y * dbu)
-            canvas.text("Metal2.text", f"{port}_{slice_}", point.x, point.y)
+            placed = transform * box
+            pin_label(canvas, "Metal2", f"{port}_{slice_}", Box(placed.left, placed.bottom, placed.right, placed.top))
 
     # both ground buses tie the same substrate, so they are joined across the seam
-    ground = pins["iovss"][0].to_dtype(dbu)
+    ground = pins["iovss"]
     seam = [placement * ground for placement in placements.values()]
     canvas.rect("Metal2", seam[0].right, seam[0].bottom, seam[1].left, seam[0].top)
     pin_label(canvas, "Metal2", "iovss_bank", Box(seam[0].left, seam[0].bottom, seam[0].right, seam[0].top))
