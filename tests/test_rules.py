@@ -119,25 +119,61 @@ def test_layers_match_kit(rules):
 
 @pytest.mark.parametrize("old, new, entry", [
     ('"MIM.c" = { value = 0.60,', '"MIM.c" = { value = 0.61,', "MIM.c"),
-    ('"Mn.c1" = { value = 0.05,', f'"Mn.c1" = {{ value = {0.05 * (1 + 3 * TOLERANCE)!r},', "Mn.c1"),
-    ('"TV1.d" = { value = 0.42,', f'"TV1.d" = {{ value = {0.42 * (1 - 3 * TOLERANCE)!r},', "TV1.d"),
-    ('"M1.c" = { value = 0.0,', '"M1.c" = { value = 1e-12,', "M1.c"),
     ('"cmim_caspec" = { value = 1.5,', '"cmim_caspec" = { value = 1.51,', "cmim_caspec"),
     ('value = 0.04, unit = "fF/um",', 'value = 0.04, unit = "fF/um2",', "cmim_cpspec"),
     ('"nmosHV_minL" = { value = 0.45, unit = "um"', '"nmosHV_minL" = { value = 0.45, unit = "nm"', "nmosHV_minL"),
     ('"nmosHV_maxW" = { value = 10.0,', '"nmosHV_maxW" = { value = 9.99,', "nmosHV_maxW"),
+    # one whole grid step off the kit: on the grid, so only the kit comparison sees it
+    ('"Cnt.a" = { value = 0.16,', '"Cnt.a" = { value = 0.165,', "Cnt.a"),
 ])
 def test_planted_value(tmp_path, tech, old, new, entry):
     mismatches = compare(Rules(planted(tmp_path, old, new)), tech)
     assert [name for name, _ in mismatches] == [entry]
 
 
-@pytest.mark.parametrize("old, new", [
-    ('"Mn.c1" = { value = 0.05,', f'"Mn.c1" = {{ value = {0.05 * (1 + TOLERANCE / 10)!r},'),
-    ('"TV1.d" = { value = 0.42,', f'"TV1.d" = {{ value = {0.42 * (1 - TOLERANCE / 10)!r},'),
+# values within a part per billion are off the grid, so they are set after reading
+@pytest.mark.parametrize("name, value, mismatch", [
+    ("Mn.c1", 0.05 * (1 + 3 * TOLERANCE), True),
+    ("TV1.d", 0.42 * (1 - 3 * TOLERANCE), True),
+    ("M1.c", 1e-12, True),
+    ("Mn.c1", 0.05 * (1 + TOLERANCE / 10), False),
+    ("TV1.d", 0.42 * (1 - TOLERANCE / 10), False),
 ])
-def test_value_within_tolerance(tmp_path, tech, old, new):
-    assert compare(Rules(planted(tmp_path, old, new)), tech) == []
+def test_kit_tolerance(tech, name, value, mismatch):
+    rules = Rules()
+    rules.rules[name] = value
+    assert [found for found, _ in compare(rules, tech)] == ([name] if mismatch else [])
+
+
+# off the kit's grid
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"Cnt.a" = { value = 0.16,', '"Cnt.a" = { value = 0.163,', r"entry Cnt.a = 0.163 um is off the kit's grid of 0.005 um .*0.16 and 0.165"),
+    ('"Cnt.a" = { value = 0.16,', '"Cnt.a" = { value = 0.1625,', r"entry Cnt.a = 0.1625 um is off .*0.16 and 0.165"),
+    ('"Cnt.a" = { value = 0.16,', '"Cnt.a" = { value = 0.161,', r"entry Cnt.a = 0.161 um is off"),
+    ('"Cnt.a" = { value = 0.16,', '"Cnt.a" = { value = 0.1575,', r"entry Cnt.a = 0.1575 um is off .*0.155 and 0.16"),
+    ('"MIM.c" = { value = 0.60,', '"MIM.c" = { value = 0.6000001,', r"entry MIM.c = 0.6000001 um is off"),
+    ('"nmosHV_minW" = { value = 0.30,', '"nmosHV_minW" = { value = 0.3025,', r"entry nmosHV_minW = 0.3025 um is off"),
+    ('"Act.d" = { value = 0.122,', '"Act.d" = { value = 0.1220125,', r"entry Act.d = 0.1220125 um2 is off the kit's grid of 0.000025 um2"),
+    ('"Act.d" = { value = 0.122, unit = "um2",', '"Act.d" = { value = 0.122,', r"entry Act.d = 0.122 um is off"),
+    ('"MIM.g" = { value = 5625.0, unit = "um2",', '"MIM.g" = { value = 5625.0, unit = "um3",', r"rule MIM.g has unit 'um3'"),
+    ('"grid" = { value = 0.005,', '"grid" = { value = 0.0,', "rule grid is missing or zero"),
+    ('"grid" = { value = 0.005,', '"grid_size" = { value = 0.005,', "rule grid is missing or zero"),
+])
+def test_off_grid_refused(tmp_path, old, new, message):
+    path = planted(tmp_path, old, new)
+    with pytest.raises(RuleTableError, match=message) as error:
+        Rules(path)
+    assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"Act.d" = { value = 0.122,', '"Act.d" = { value = 0.122025,'),
+    ('"MIM.c" = { value = 0.60,', '"MIM.c" = { value = 0.595,'),
+    ('"cmim_caspec" = { value = 1.5,', '"cmim_caspec" = { value = 1.5001,'),
+])
+def test_on_grid_read(tmp_path, old, new):
+    Rules(planted(tmp_path, old, new))
 
 
 def test_unusable_json_value(rules, tech):

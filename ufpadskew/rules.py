@@ -1,8 +1,12 @@
 import math
 import tomllib
+from decimal import Decimal
 from pathlib import Path
 
 TABLE = Path(__file__).resolve().parent.parent / "rules" / "sg13g2.toml"
+
+# rule values are lengths unless the entry says otherwise
+RULE_UNITS = ("um", "um2")
 
 
 class RuleTableError(Exception):
@@ -31,10 +35,18 @@ class Rules:
         self.layers = {}
         for name, entry in table["rules"].items():
             self.rules[name] = self._number(name, entry)
+            if entry.get("unit", "um") not in RULE_UNITS:
+                raise RuleTableError(f"{self.path}: rule {name} has unit {entry['unit']!r}, "
+                                     f"which is not one of {', '.join(RULE_UNITS)}")
         for name, entry in table["devices"].items():
             self.devices[name] = self._number(name, entry)
             if not isinstance(entry.get("unit"), str):
                 raise RuleTableError(f"{self.path}: device figure {name} has no unit")
+
+        if not self.rules.get("grid"):
+            raise RuleTableError(f"{self.path}: rule grid is missing or zero, so no value can be checked against it")
+        for name, entry in [*table["rules"].items(), *table["devices"].items()]:
+            self._on_grid(name, entry, table["rules"]["grid"])
         for name, entry in table["layers"].items():
             self._section(name, entry)
             gds = entry.get("gds")
@@ -57,6 +69,21 @@ class Rules:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise RuleTableError(f"{self.path}: entry {name} has no usable value")
         return float(value)
+
+    def _on_grid(self, name, entry, grid):
+        unit = entry.get("unit", "um")
+        if unit not in RULE_UNITS:
+            return
+        # exact decimals of the table's text, so that 0.16 is 32 steps and not 32.000000000000004
+        step = Decimal(repr(float(grid["value"]))) ** (2 if unit == "um2" else 1)
+        steps = Decimal(repr(float(entry["value"]))) / step
+        if steps == steps.to_integral_value():
+            return
+        below = steps.to_integral_value(rounding="ROUND_FLOOR") * step
+        raise RuleTableError(
+            f"{self.path}: entry {name} = {entry['value']} {unit} is off the kit's grid of {step.normalize()} {unit} "
+            f"(section {grid['section']}); the nearest values on it are "
+            f"{below.normalize():f} and {(below + step).normalize():f}")
 
     def __getitem__(self, name):
         if name in self.rules:
