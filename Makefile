@@ -19,7 +19,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract pytest signoff test tools clean
+.PHONY: all install gds lef views extract fringe pytest signoff test tools clean
 
 all: gds lef
 
@@ -47,6 +47,11 @@ views: $(STAMP)
 extract: $(STAMP) tools
 	signoff extract $(CONFIG)
 
+# the bank bench with the MOS fringe that the sign-off's netlist drops (signoff/pending, netlist:mos_fringe)
+fringe: $(STAMP) tools
+	signoff extract $(CONFIG) ufp_capbank3
+	$(PYTHON) -m ufpadskew.fringe
+
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q
 
@@ -58,6 +63,7 @@ test: tools
 	@$(STAGE) install $(MAKE) --no-print-directory install
 	@$(STAGE) pytest $(MAKE) --no-print-directory pytest
 	@$(STAGE) build $(MAKE) --no-print-directory all
+	@$(STAGE) fringe $(MAKE) --no-print-directory fringe
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
 tools:

@@ -7,12 +7,8 @@ from ufpadskew import bank, post  # noqa: E402
 
 
 def figures(text):
-    capacitances = bank.parse(text)
-    return {
-        "lsb_step_ff": f"{bank.lsb_step(capacitances):.4f}",
-        "least_step_ff": f"{min(bank.steps(capacitances)):.4f}",
-        "bank_monotonic": bank.monotonic(capacitances),
-    }
+    found = bank.derived(text)
+    return {name: value if name == "bank_monotonic" else f"{value:.4f}" for name, value in found.items()}
 
 
 if __name__ == "__main__":

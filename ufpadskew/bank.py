@@ -64,6 +64,16 @@ def monotonic(capacitances):
     return int(min(steps(capacitances)) >= bar)
 
 
+def derived(text):
+    """figures that the bank bench's post script adds to what the deck prints"""
+    capacitances = parse(text)
+    return {
+        "lsb_step_ff": lsb_step(capacitances),
+        "least_step_ff": min(steps(capacitances)),
+        "bank_monotonic": monotonic(capacitances),
+    }
+
+
 PAIR = re.compile(r"^\s*c_([ab])_code(\d+)_ff\s*=\s*(\S+)\s*$")
 
 

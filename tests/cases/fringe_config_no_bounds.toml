@@ -1,0 +1,3 @@
+[[spec]]
+name = "bank_monotonic"
+figure = "bank.bank_monotonic"

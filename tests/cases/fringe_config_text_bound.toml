@@ -1,0 +1,4 @@
+[[spec]]
+name = "bank_tau"
+figure = "bank.bank_tau_ps"
+max = "2.5"

@@ -1,0 +1,6 @@
+* a bank netlist with an unreadable capacitance
+.subckt bank B B0 iovss
+X0 bot0 B0 iovss iovss sg13_hv_nmos w=1u l=0.45u pre_layout=0
+X3 B bot0 cap_cmim l=4.6u w=9.615u
+C0 B iovss 4.9x
+.ends bank

@@ -9,20 +9,25 @@ Every cell is drawn by plain klayout.db scripts from one rule table of kit value
 | Cell | State | Description |
 |---|---|---|
 | ufp_capbank3 | drawn; its drc, lvs, pex, lef, fault and bench items pass | 3-bit switched cap_cmim bank at node B of the slice (doc/ufp_capbank3.rst) |
+| ufp_capbank3_ring2 | drawn; its drc, lvs, pex and ring bench items pass | abutment array of two banks under the kit's ring rails, the second mirrored; a test cell of the sign-off with no LEF, not a product cell |
 
 The other cells of the plan are rows of `signoff/pending` until they are drawn.
 
 ## Requirements
 
+`make` installs neither the tools nor the kit. These must be on `PATH`, and `make test` stops with an error that names any one that is missing:
+
 | Tool | Use |
 |---|---|
-| klayout | DRC, and the `klayout` Python module that draws the cells |
-| magic, netgen | extraction and LVS |
-| ngspice | the benches |
+| klayout | the kit's DRC deck, run by `signoff` |
+| magic, netgen | extraction and LVS, run by `signoff` |
+| ngspice | the benches (ngspice 45 is used here) |
 | signoff | sign-off of every configuration under `signoff/` |
-| ihp-sg13g2 | the kit, found under `$PDK_ROOT` |
+| ihp-sg13g2 | the kit, found as `$PDK_ROOT/ihp-sg13g2` |
 
-The Debian packages and the Python environment (`.venv`) are installed by the Makefile when they are missing. A tool that is not on `PATH` stops the test with an error.
+Python 3.11 or newer must be the `python3` on `PATH` (3.11.7 is used here). When any of the Debian packages python3-venv, patch, make, git and time is missing, the Makefile installs it with apt-get, through sudo unless it runs as root. The sign-off applies the fault patches with patch. The Makefile then makes a virtual environment in `.venv` and installs the package into it with its Python dependencies from PyPI.
+
+Two KLayout builds are in play. The cells are drawn by the `klayout` Python module of the virtual environment (the newest release of at least 0.30 that PyPI gives, 0.30.12 when this was written), and the kit's DRC deck is run by the `klayout` program on `PATH` (0.30.8 here). The GDS that the module writes is the one that the program checks.
 
 ## Use
 
@@ -31,7 +36,22 @@ On a fresh machine, two commands are needed:
     make          # installs what it needs and builds every cell with its views
     make test     # installs what it needs and passes the tests
 
-`make test` runs pytest, builds every cell and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage. Only a last line of SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending` with their reasons.
+`make test` runs pytest, builds every cell, runs the fringe bench (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
+
+The verdict of the sign-off is the last line that `signoff run` prints, which starts with SIGNOFF. In the output of `make test` it is followed by the line `stage signoff: N s`, and it is also the last line of `build/logs/signoff-pad.log`. Only SIGNOFF PASS is signed off. While `signoff/pending` holds rows, as it does today, the best verdict is SIGNOFF OPEN: every check that failed is a row of that list with its reason, `make test` exits 0, and the library is not signed off. SIGNOFF FAIL or SIGNOFF ERROR makes `make test` fail.
+
+One cell is built with
+
+    make install
+    .venv/bin/python -m ufpadskew.build ufp_capbank3
+
+which writes `build/gds/ufp_capbank3.gds` and, for a cell with a LEF, `build/lef/ufp_capbank3.lef`. `signoff extract signoff/pad.toml ufp_capbank3` then writes Magic's netlist of it to `build/extracted/`, and `signoff run signoff/pad.toml --only drc,lvs` runs some checks alone while working (its verdict is SIGNOFF PARTIAL).
+
+Each sign-off run empties and rewrites `build/signoff/pad/`. It holds `report.json` (the verdict, the figures and every check with its items) and, for each tool, its script, command line and log. Each bench run has its own folder under `build/signoff/pad/spec/BENCH/CORNER/`.
+
+### The fringe bench
+
+The netlist that the sign-off simulates gives every MOS `pre_layout=0`, which drops the model's outer fringe, and the extraction adds no gate-to-diffusion capacitance in its place. `make fringe` runs the bank bench at every corner on Magic's netlist with `pre_layout=1` and holds the project's bank rows of `signoff/pad.toml` there. It writes `build/fringe/report.txt` and `build/fringe/figures.csv` and fails when a row is missed. Until the sign-off keeps the fringe, it stands in for the bank rows (row `netlist:mos_fringe` of `signoff/pending`, and doc/ufp_capbank3.rst for the figures).
 
 Built files are written under `build/`, which is never committed.
 
