@@ -38,7 +38,7 @@ The first review covered ordinary operation at the typical corner, the limits, e
      - high
      - The pole model counted only the drawn MIM of the units switched on. An off sg13_hv switch still leaves about 32 % of its unit (R_on C_off near 0.96 ps at any size), and node B has 107 to 151 fF of its own, so the model (6.8 + 5k ps) and the circuit (18.0 + 3.4k ps) chose codes two apart.
      - C_h of each code is taken from an AC run of the extracted bank at node B at the pole frequency, with the node B parasitics from the same run. The LSB is chosen with the off-state residual included.
-     - In part now. ufp_capbank3 has switches sized for R_on times the unit near 2 ps and its LSB chosen with the residual included. The bank bench gives the capacitance at node B for codes 0 to 7 (AC at 5 GHz, B at 2.4 V) and bank_monotonic, and a test computes one code's capacitance from the drawn MIM area and the residual. The code_error row of the codes bench is step 4, ``pad:spec:code_match``.
+     - In part now. ufp_capbank3 has switches sized for R_on times the unit near 2 ps and its LSB chosen with the residual included. The bank bench gives the capacitance at node B for codes 0 to 7 (AC at 5 GHz, B at 2.4 V) and bank_monotonic, and a test computes codes 0 and 4 from the drawn MIM area, the residual and the extracted wiring. The sign-off's netlist leaves out the MOS model's outer fringe, so C_h for the pole model comes from the fringe bench (``make fringe``), whose code 0 is 17 % higher, ``netlist:mos_fringe``. The code_error row of the codes bench is step 4, ``pad:spec:code_match``.
    * - 5
      - medium
      - The 1.6 V row applied to the cascode bench, but that cell exceeds it by design (Q2 off 1.89 V with its base at 2.10 V, top share 82 to 87 % at any bias). Sign-off would fail on every run, or the cascode would be weakened to pass.

@@ -1,12 +1,7 @@
-"""The bank bench on Magic's netlist with the MOS model's outer fringe kept.
-
-The netlist that the sign-off simulates gives every MOS pre_layout=0, which
-takes the outer fringe (cfrw) and 10 nm of gate overlap out of the
-sg13_hv nmos model, and neither Magic nor klayout-pex extracts a
-gate-to-diffusion capacitance in their place. This bench runs the same deck
-on the same extraction with pre_layout=1, and holds its figures to the
-project's bank rows of signoff/pad.toml.
-"""
+# The sign-off simulates Magic's netlist with pre_layout=0 on every MOS,
+# which drops the sg13_hv nmos model's outer fringe, and Magic extracts no
+# gate-to-diffusion capacitance in its place. The bank bench is run here on
+# the same netlist with pre_layout=1 and held to the same rows.
 import argparse
 import re
 import sys
