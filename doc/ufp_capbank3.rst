@@ -224,7 +224,7 @@ The test compares codes 0 and 4 at the typical corner with the sign-off's bank b
      - 482.5
      - +0.4 %
 
-The same test shows that each of these moves the hand figure more than 5 % from the bench: the fringe taken in the wrong sense at code 0 (the hand with ``pre_layout=1`` against the sign-off's bench is 19 % high, and the hand with ``pre_layout=0`` against the fringe bench 13 % low), a doubled or halved capacitance per area at codes 0 and 4, a doubled drain capacitance at code 0, and bits b0 and b2 swapped at code 4. It also checks the bench's R_on C at the typical corner on both netlists against R_on W from benches/switch_ron.sp over the drawn switch width, within 10 %, and the fringe of one finger against ``benches/drain_fringe.sp`` within 10 %.
+The same test shows that each of these moves the hand figure more than 5 % from the bench: the fringe taken in the wrong sense at code 0 (the hand with ``pre_layout=1`` against the sign-off's bench is 19 % high, and the hand with ``pre_layout=0`` against the fringe bench 13 % low), a doubled or halved capacitance per area at codes 0 and 4, a doubled drain capacitance at code 0, and bits b0 and b2 swapped at code 4. It also checks the bench's R_on C at the typical corner on both netlists against R_on W from benches/switch_ron.sp over the drawn switch width within 10 %, the fringe of one finger against ``benches/drain_fringe.sp`` within 10 %, and each model value that the hand calculation uses against the kit's model card.
 
 Faults
 ------

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew import fringe, handcalc, ngspice
+from ufpadskew import fringe, handcalc, kit, ngspice
 from ufpadskew.rules import default
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -209,3 +209,26 @@ def test_wiring_garbled(case, message):
 @pytest.mark.parametrize("text, farads", [("4.879e-17", 4.879e-17), ("4.9f", 4.9e-15), ("1p", 1e-12), ("2", 2.0)])
 def test_spice_number(text, farads):
     assert handcalc.spice_number(text) == pytest.approx(farads)
+
+
+# model values against the kit's card
+
+def hv_nmos_card():
+    text = (kit.kit_root() / "libs.tech/ngspice/models/sg13g2_moshv_parm.lib").read_text()
+    start = text.index(".model sg13g2_hv_nmos_psp ")
+    end = text.index(".model", start + 1)
+    return dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", text[start:end]))
+
+
+def leading(expression):
+    return float(re.match(r"'?\s*([-+0-9.eE]+)", expression).group(1))
+
+
+def test_model_values_match_card():
+    card = hv_nmos_card()
+    for name in ("cjorbot", "cjorsti", "cjorgat", "toxovo", "dwq"):
+        assert leading(card[name]) == handcalc.HV_NMOS[name], name
+    lov, cut = re.fullmatch(r"'([-+0-9.eE]+) -\(\(1-pre_layout\)\*([-+0-9.eE]+) \)'", card["lov"]).groups()
+    assert (float(lov), float(cut)) == (handcalc.HV_NMOS["lov"], handcalc.HV_NMOS["lov_cut"])
+    cfrw, = re.fullmatch(r"'pre_layout \* ([-+0-9.eE]+)/ng'", card["cfrw"]).groups()
+    assert float(cfrw) == handcalc.HV_NMOS["cfrw"]
