@@ -1,7 +1,5 @@
 * sg13_hv nmos switch: on-resistance times width, and off drain capacitance per width
-.param vgate=3.3
-
-vg g 0 {vgate}
+vg g 0 {vcc}
 vd d 0 dc 0 ac 1
 xon d g 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
 
