@@ -150,13 +150,13 @@ The fringe bench (``make fringe``, ``ufpadskew/fringe.py``) runs the bank bench 
 
 Code 0 rises by 17 % at every corner and the LSB step falls by 10 %. bank_monotonic is 1 and R_on C is at most 2.20 ps at every corner with the fringe kept, so both rows hold on either netlist.
 
-The hand calculation (section Hand calculation) takes the fringe from the model card. A finger of the switch, as the extraction writes it (one device with ng = 1), gains 0.96 fF of outer fringe (cfrw of 0.12 fF for each um of finger width, over 7.965 um plus the model's dwq) and 0.37 fF of gate overlap when ``pre_layout=1``, 1.33 fF in all. ``benches/drain_fringe.sp`` simulates the same finger both ways and finds 1.30 fF, 2 % less. Over the 63 fingers the hand figure puts 84 fF more on the bottom plates and 30.4 fF more on node B at code 0, which is also the difference between the two benches.
+The hand calculation (section Hand calculation) takes the fringe from the model card. A finger of the switch, as the extraction writes it (one device with ng = 1), gains 0.96 fF of outer fringe (cfrw of 0.12 fF for each um of finger width, over 7.965 um plus the model's dwq) and 0.37 fF of gate overlap when ``pre_layout=1``, 1.33 fF in all. ``benches/drain_fringe.sp`` simulates the same finger both ways and finds 1.30 fF, 2 % less (run at the typical corner through ``ufpadskew.ngspice`` on the tree of commit 2328569). Over the 63 fingers the hand figure puts 84 fF more on the bottom plates and 30.4 fF more on node B at code 0, which is also the difference between the two benches.
 
 The physical figure is the one with ``pre_layout=1``: 207.9 fF at code 0 at the typical corner. The outer fringe is a field between the gate's sidewall and the drain that every gate edge has in silicon, and nothing in the sign-off's netlist stands for it. Of the 30.4 fF at code 0 it accounts for 22.5 fF in the hand calculation. The other 7.9 fF comes from the 10 nm of overlap. Magic's netlist holds gate-to-drain wiring capacitors (13.6 fF at the three bottom plates), which include the gate's sidewall to the drain's Metal1 strap, so part of those 7.9 fF may be counted twice with ``pre_layout=1``. The physical code 0 therefore lies between about 200 fF and 207.9 fF at the typical corner, and the larger figure is taken. The pole model of the code sweep takes C_h for each code from the fringe bench, not from the sign-off's netlist.
 
 The sign-off's omission is the row ``netlist:mos_fringe`` of ``signoff/pending``, whose reason starts with 'tool:'. Until it is mended the fringe bench stands in for the bank rows, and it runs in every ``make test``. klayout-pex writes no ``pre_layout`` flag and so keeps the fringe, but it was not run for this comparison and its rules were not read.
 
-The model card divides cfrw by the finger count ng. A schematic device of 36 fingers in one instance therefore gains one finger's fringe, about a quarter of what 36 extracted fingers gain when the overlap is counted too (12.5 fF against 46.7 fF in ``benches/drain_fringe.sp`` at the typical corner). The bank bench on the schematic reads 150.4 fF at code 0 at the typical corner (``signoff sim signoff/pad.toml bank --schematic``), because the schematic has neither the wiring nor the fringe of each finger. A bench that runs the slice on its schematic sees this lower C_h at node B.
+The model card divides cfrw by the finger count ng. A schematic device of 36 fingers in one instance therefore gains one finger's fringe, about a quarter of what 36 extracted fingers gain when the overlap is counted too (12.5 fF against 46.7 fF in the same run of ``benches/drain_fringe.sp``). The bank bench on the schematic reads 150.4 fF at code 0 at the typical corner (``signoff sim signoff/pad.toml bank --schematic`` on the tree of commit 2328569), because the schematic has neither the wiring nor the fringe of each finger. A bench that runs the slice on its schematic sees this lower C_h at node B.
 
 Abutment and the ring rails
 ---------------------------
