@@ -19,7 +19,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract fringe pytest signoff test tools clean
+.PHONY: all install gds lef views extract fringe levels levels-check vce-step pytest signoff test tools clean
 
 all: gds lef
 
@@ -52,6 +52,17 @@ fringe: $(STAMP) tools
 	signoff extract $(CONFIG) ufp_capbank3
 	$(PYTHON) -m ufpadskew.fringe
 
+# the slice's level calculation writes the targets that the prbs and cascode benches read
+levels: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.levels
+
+levels-check: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.levels --check
+
+# the 0.25 ps step study on the slice's netlist, which the prbs bench adds to vce_max_v
+vce-step: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.vcestep
+
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q
 
@@ -64,6 +75,7 @@ test: tools
 	@$(STAGE) pytest $(MAKE) --no-print-directory pytest
 	@$(STAGE) build $(MAKE) --no-print-directory all
 	@$(STAGE) fringe $(MAKE) --no-print-directory fringe
+	@$(STAGE) levels $(MAKE) --no-print-directory levels-check
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
 tools:

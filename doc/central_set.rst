@@ -8,7 +8,9 @@ Protection at the pad
 
 No kit I/O cell stands between the slice and its pad, so the slice carries its own ESD diodes. A dantenna diode from iovss to OUT (cathode at OUT) and a dpantenna diode from OUT to iovdd (anode at OUT) are placed in ufp_doubler. Each has two fingers of 27.78 by 1.26 um, the size of the diodes in the kit's own pad cells (sg13g2_DCNDiode and sg13g2_DCPDiode of the kit's I/O library). A positive discharge into OUT is carried by the upper diode to iovdd, so the ring must hold the kit's iovdd pad cell, whose supply clamp carries it on to iovss. Without the diodes the back termination is the only intended path, and a 500 V human-body discharge with iovdd grounded drives about 0.32 A through it, which puts about 16 V across Q1 and Q2.
 
-Every other port of the central set that reaches a bond pad carries the same pair, placed in the cell that owns the port. The diodes are part of the schematic as well as the layout, so LVS holds them and every bench on an extracted netlist includes their capacitance. By the kit's diode models the pair adds about 90 fF at OUT low and 104 fF at OUT high, a change of about 13 fF over the swing. The 150 fF of the output fixture remains the pad and wiring alone.
+Every other port of the central set that reaches a bond pad carries the same pair, placed in the cell that owns the port. The diodes are part of the schematic as well as the layout, so LVS holds them. By the junction capacitance of the kit's diode models the pair adds about 90 fF at OUT low and 104 fF at OUT high, a change of about 13 fF over the swing. The 150 fF of the output fixture remains the pad and wiring alone.
+
+The kit's dantenna and dpantenna models are fitted for reverse DC and put a series resistance of 2.2e5 and 1.7e5 ohm over the area in um2 in front of the junction, about 3 kohm for this pair. At 5 GHz that resistance hides the junction, and the pair loads OUT with only 7 to 8 fF in simulation. The prbs and cascode benches therefore add a linear 97 fF from OUT to ground beside the diodes, the middle of the pair's junction capacitance over the swing.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +62,13 @@ IBIAS is therefore the sum of two currents that are equal at the typical corner.
      - RREF
      - analog
      - off-chip resistor to ground, the off-chip load scaled by the mirror ratio of the on-chip half
+
+Bias sequencing
+---------------
+
+The slice holds its stacks under the V_CE limit only while its three bias inputs keep their proportions. Two cases are the bias cell's to prevent, because the slice alone cannot. With IAUX present and IBIAS under about 30 % of its target, Q3 holds node B at its on level while the weak tail leaves OUT near VCC, and Q2 reaches 1.86 V at the fast corner (1.78 V at 10 % of IBIAS). With VCC2 0.30 V under its target, the off device of each stack reaches 1.62 V. ufp_bias therefore holds IAUX at most at its target share of IBIAS at every instant, start-up included, and holds VCC2 within 0.25 V of its target whenever iovdd is up. The bias bench shows both over a supply ramp at every corner.
+
+The slice itself stays under the limit when IBIAS and IAUX are absent, late or low together. A 1.3 kohm resistor from E1 to iovss holds E1 near half of M while the main tail has no current, and a diode-connected npn13G2 in series with the auxiliary tail with a 5 kohm resistor across that tail does the same for Q3's tail. With both currents absent or at 1 % of their targets the greatest static V_CE is 1.38 V at the fast corner.
 
 V_CE and the time step
 ----------------------
@@ -137,4 +146,7 @@ Each rule stands as a row of the pending list of the ``pad`` configuration until
      - 4
    * - IBIAS spread over mismatch
      - ``case:ibias_signed_spread``
+     - 2
+   * - Bias sequencing
+     - ``case:bias_sequence``
      - 2

@@ -3,7 +3,7 @@ Design review
 
 The plan of the central set was reviewed twice before its cells were drawn. Every finding of the first review changed the plan, and the cases of the second review are rules of the cells not drawn yet. Each finding is listed below with its fix and with the test, bench row or run that covers it.
 
-A cover marked with a step of the order of work (architecture document, section Order of work) is not built yet. Until it is, the pending row named beside it stands for it in the ``pad`` configuration. Step 1 is the present one. It holds the rule table with its test against the kit's technology parameter file, the kit reader, the device drawers, ufp_capbank3 with its LEF, the bank bench and the two bank faults.
+A cover marked with a step of the order of work (architecture document, section Order of work) is not built yet. Until it is, the pending row named beside it stands for it in the ``pad`` configuration. Step 1 is built: the rule table with its test against the kit's technology parameter file, the kit reader, the device drawers, ufp_capbank3 with its LEF, the bank bench and the two bank faults. Of step 2, the level calculation, the schematics of ufp_doubler and ufp_cascode, the PRBS7 source, the V_CE report, the prbs and cascode benches on the schematics and the step study on the schematic are built (doc/levels.rst).
 
 First review
 ------------
@@ -131,3 +131,83 @@ The second review (issue 4) gave six cases from reading the plan. Each case was 
      - not built yet
      - A signed IBIAS error is printed for a row of the project's own configuration, with mean - 3 sigma and mean + 3 sigma both within -3 % to +3 % (section IBIAS spread over mismatch).
      - ``case:ibias_signed_spread``, ``pad:spec:ibias_mismatch``
+
+Review of the revised level calculation
+---------------------------------------
+
+The plan's level section was revised after a schematic run made apart from the project found node M floating while Q1 is off, and one reviewer who had no part in it worked the revision with small decks on the kit's models (ideal drives and tails, no extraction). Its four findings and the cover of each in the project follow. The figures in the failing case are the review's own. The covering figures come from ``make levels`` and from ``signoff run signoff/pad.toml`` on the tree named in doc/levels.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - high
+     - With M floating, Q2's V_BE,off followed how long Q1 had been off, and Q2 peaked at 1.68 V (slow) to 1.86 V (fast), with Q2's partner over 1.6 V at typ and fast.
+     - A 2.6 kohm rppd bleed from M to E1 and another from M_N to E1 carry 0.39 to 0.57 mA. The level calculation takes Q2's off V_BE at that current.
+     - The fault ``bleed_removed`` takes both bleeds out of the schematic and is caught by ``spec:vce_max/schematic`` (1.806 V at fast). The share rows pass on the schematic at every corner and code.
+   * - 15
+     - high
+     - E1 and E3 dip at the input crossing while M and B hold, so a static off-state V_CE of 1.5 V peaked at 1.69 to 1.74 V.
+     - Static off-state targets of 1.35 V (1.40 V for Q2 and its partner), and the calculation adds the crossing dip of E1 (0.14 to 0.17 V) and E3 (0.16 to 0.17 V) to every off-state V_CE of a device whose emitter is on that node before it compares with the 1.6 V limit.
+     - Tests of the device table with the dip and with a static V_CE just past its target. The prbs bench prints each device's peak at the fast corner at codes 0 and 7, and the E1 dip that it measures (0.13 to 0.15 V).
+   * - 16
+     - high
+     - Q3's off V_CE is VCC2 less E3, so a bias cell 30 mV high put a device at 1.593 V over the limit.
+     - Q3 and its partner are taken with VCC2 30 mV over its target (the vcc2_error row). E3 comes from one follower from iovdd (1.81 V at fast, 1.48 V at slow).
+     - A test of the device table at every corner of the committed targets. The prbs bench with ufp_bias is step 2, ``bench:prbs_ufp_bias``.
+   * - 17
+     - high
+     - A bleed mirrored from the tail's base line would see up to 2.00 V with Q1 off.
+     - The bleed is a resistor returned to E1, so it has no V_CE limit. The table lists the bleed current of each corner.
+     - The level table. The prbs bench reads V_CE of every npn13G2 of the schematic.
+   * - 18
+     - high
+     - With both tails from one IBIAS, no single ratio r held the floor of Q1 and Q2 at both slow and fast for a 1.6 V swing.
+     - The auxiliary tail has its own reference IAUX. Its target keeps I_C3 R_h at half the swing less Q2's V_BE step over its bleed current (0.441, 0.498 and 0.536 V at slow, typ and fast, r from 0.339 to 0.412). The swing is 1.30 V at every corner, and the 1.6 V stretch row is given up.
+     - The floors of Q1 and Q2 in the level table at every corner (0.488 V static at slow) and vce_on_min/schematic (0.477 V at slow). ufp_bias makes IAUX in step 2, ``cell:ufp_bias``.
+
+
+Review of the slice's schematic
+-------------------------------
+
+Before the benches were final, one reviewer who had no part in the design was given the specification, the plan's level section, the level table and the schematic of ufp_doubler. It worked the worst corner of each device with small decks on the kit's models (ideal bias sources, the schematic netlist) and reported four faults, all with a bias input absent, late or off its target. In normal operation with ideal bias sources it found none: the greatest PRBS7 peak was 1.530 V at the fast corner at code 0, the partners stayed under 1.35 V statically, the ESD pair was never forward biased, and a 100 ns and a 1 us ramp of every supply together settled to the DC levels. The fixes changed the schematic, after which the level table and the benches were run again. The figures of the failing cases are the review's own, on the schematic as it was given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - high
+     - With IBIAS absent or late the main tail carried no current, E1 rose towards M through the bleeds, and the tail's V_CE was 2.78 V at fast (1.63 V still at 1 % of IBIAS).
+     - A 1.3 kohm rppd from E1 to iovss holds E1 near half of M without tail current. The level calculation takes its current.
+     - tests/test_slice.py holds every V_CE 0.1 V under the limit at every corner and state with IBIAS and IAUX absent, at 1 % and at 30 %, and with IAUX absent or at 30 % beside a full IBIAS.
+   * - 20
+     - high
+     - With IAUX absent or low, the drop across the 110 ohm resistor in the auxiliary tail's collector (about 0.6 V at fast) was gone, and that tail's V_CE reached 2.40 V at fast.
+     - A diode-connected npn13G2 in series takes the resistor's place, and a 5 kohm rppd across the tail keeps a current in it without IAUX.
+     - The same test.
+   * - 21
+     - high
+     - IAUX ahead of IBIAS: Q3 held B at its on level while the weak tail left OUT near VCC, and Q2 reached 1.89 V at fast during a late-IBIAS start-up (static, over 1.6 V under about 26 % of IBIAS).
+     - IAUX has its own reference, so the slice cannot hold this alone. ufp_bias holds IAUX at most at its target share of IBIAS at every instant (doc/central_set.rst, Bias sequencing).
+     - A listed miss of tests/test_slice.py (IAUX full, IBIAS at 10 %) and ``case:bias_sequence``, step 2.
+   * - 22
+     - medium
+     - VCC2 0.30 V under its target put the off device of each stack at 1.62 V at fast, and VCC2 at 0 V at 3.1 V.
+     - ufp_bias holds VCC2 within 0.25 V of its target whenever iovdd is up.
+     - A listed miss of tests/test_slice.py (VCC2 0.35 V low) and ``case:bias_sequence``, step 2.
+
+Two more observations of the review changed the design without being counted as faults. The level calculation took the bias cell's 30 mV VCC2 tolerance on Q3 alone, while the off-state V_CE of Q1, Q2 and both partners moves with VCC2 as well (Q1 peaked at 1.547 V with VCC2 30 mV high). It now takes the tolerance on all six, which put Q1 and Q1N over their 1.35 V target at fast, so M_off was moved 20 mV under the middle and R_h raised from 100 to 120 ohm to lower Q2's turn-on peak at code 0. And the kit's dantenna and dpantenna models hide their junction capacitance behind a series resistance fitted for reverse DC, so the pair loaded OUT with 7 to 8 fF in simulation against the 90 to 104 fF of its junctions. The prbs and cascode benches now add 97 fF at OUT (doc/central_set.rst, Protection at the pad).
+
+The review did not work the typical corner in PRBS7, codes 1 to 6, mismatch, an extracted netlist or the real ufp_bias.

@@ -1,0 +1,402 @@
+Output slice levels
+===================
+
+ufp_doubler is the BV-doubler output slice. Two stacked npn13G2 (Q1 and Q2) switch OUT between VCC and VCC less the swing, and the base of the upper one (node B) is driven by a third switch (Q3) through R_h, so that each of Q1 and Q2 takes about half of the swing and neither sees more than the 1.6 V V_CE limit. This document gives the slice's schematic, the level calculation that sizes it at the three locked corners, and the figures of its schematic in the prbs and cascode benches. The layout, the bias cell ufp_bias and both extractions come in later steps, and until then the layout items of the prbs rows stay in ``signoff/pending``.
+
+The slice
+---------
+
+The input is a differential CML pair, high at iovdd and low 0.4 V under it. Each side has two emitter followers. The main switch (Q1 and its partner Q1N) takes the second follower's output, and the auxiliary switch (Q3 and Q3N) takes the first one's, so Q3's base sits one V_BE higher than Q1's. Both switches are differential, so their common emitters E1 and E3 stay put between states. The main side takes A_N, so that OUT follows A.
+
+Q1's collector M is Q2's emitter. Q2's collector is OUT, with the 50 ohm back termination to iovdd and the ESD pair. Q2's base is node B, which R_h holds at VCC2 while Q3 is off and Q3 pulls down by I_C3 R_h while it is on, with ufp_capbank3 at B to time it. The partner of the main switch drives a stack of its own (Q2N with its base on VCC2 and a 12.5 ohm dummy load), so that Q1N carries the tail current under the limit. The partner of Q3 returns to VCC2 through a copy of R_h, so that VCC2 carries a constant current.
+
+The tails are npn13G2 current sources with emitter degeneration, mirrored from the IBIAS and IAUX inputs. Each reference has a diode in series with its collector and an sg13_hv nmos helper that drives the tail's base line, so that its V_CE stays near the helper's V_GS and the base currents do not load the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Role
+   * - XF1, XF1N
+     - npn13G2 Nx=10, 1.2 kohm rppd load
+     - first input followers; their outputs A1 and A1N drive Q3 and Q3N
+   * - XF2, XF2N with XD2, XD2N
+     - npn13G2 Nx=10, 532 ohm rppd load; diode-connected npn13G2 Nx=10
+     - second followers; the diode in each collector keeps its V_CE near one V_BE
+   * - XQ1, XQ1N
+     - npn13G2 Nx=10 m=5
+     - main switch
+   * - XQ2
+     - npn13G2 Nx=10 m=5
+     - upper device of the stack, collector at OUT
+   * - XQ2N, XRD
+     - npn13G2 Nx=10 m=5 with its base on VCC2; 12.5 ohm rppd
+     - partner stack and its dummy load
+   * - XRBL, XRBLN
+     - 2.6 kohm rppd from M and M_N to E1
+     - bleeds, 0.38 to 0.56 mA, which hold M and M_N while their switch is off
+   * - XQ3, XQ3N
+     - npn13G2 Nx=5
+     - auxiliary switch
+   * - XRH, XRHN
+     - 120 ohm rppd, w=30 um
+     - R_h and its copy in the partner's collector
+   * - XCB
+     - ufp_capbank3
+     - C_h at node B, code at B2 B1 B0
+   * - XQT1, XRE1
+     - npn13G2 Nx=10 m=5; rsil, 50 units in parallel
+     - main tail, 50 times the IBIAS reference
+   * - XQT3, XRE3, XD3
+     - npn13G2 Nx=10; rsil, 5 units; diode-connected npn13G2 Nx=5
+     - auxiliary tail, 5 times the IAUX reference; the diode keeps its V_CE a V_BE under E3
+   * - XRK1, XRK3
+     - 1.3 kohm and 5 kohm rppd to iovss
+     - hold E1 and the auxiliary tail's collector low while IBIAS or IAUX is absent
+   * - XDR1, XQR1, XMH1, XRL1, XRR1
+     - npn13G2 Nx=1 twice, sg13_hv nmos 50/0.45 um, rppd, rsil
+     - IBIAS reference with its helper
+   * - XDR3, XQR3, XMH3, XRL3, XRR3
+     - npn13G2 Nx=2 twice, sg13_hv nmos 50/0.45 um, rppd, rsil
+     - IAUX reference with its helper
+   * - XDN, XDP
+     - dantenna and dpantenna, two fingers of 27.78 by 1.26 um each
+     - ESD pair from OUT to iovss and iovdd
+
+R_h, the termination and the bleeds are rppd. Its 260 ohm a square puts 120 ohm in a body of 30 by 13.6 um, where rsil at 7 ohm a square would need 17 squares and about 15 times the area and capacitance at node B. The same type for R_h and the termination lets the bias cell reference both tail currents to one resistor type. The degeneration resistors are rsil, in equal units, so that each mirror ratio is set by counting units. The ESD pair is the kit's dantenna and dpantenna, which Magic's extraction and the kit's LVS deck both recognise, where the kit's diodevdd and diodevss devices would need an extraction of the project's own.
+
+The ports are those of the plan, with IAUX added for the auxiliary tail's reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - A, A_N
+     - input
+     - differential CML, high at iovdd, low 0.4 V under it
+   * - OUT
+     - output
+     - VCC less the swing to VCC, following A
+   * - B2 B1 B0
+     - input
+     - bank code at iovdd or iovss
+   * - VCC2
+     - input
+     - B_off, from ufp_bias
+   * - IBIAS, IAUX
+     - input
+     - currents into the slice from ufp_bias, for the main and the auxiliary tail
+   * - iovdd iovss vdd vss
+     - supply
+     - ring rails; vdd and vss pass through
+
+ufp_cascode is the same slice without the auxiliary switch, its tail and its reference. Its port VB holds Q2's and Q2N's bases through R_h at B_on of the level calculation, so that Q1's on-state level is the doubler's.
+
+The level calculation
+---------------------
+
+``ufpadskew/levels.py`` follows section IV of the breakdown voltage multiplier paper with SG13G2 devices. It reads the corners, the V_CE limit, the floor row, the swing row and the bias cell's VCC2 tolerance from the locked limits file, and the sizes of every device from the schematic, whose nets it checks against the equations. It takes every V_BE and current gain from DC ngspice runs of single npn13G2 at their emitter current and V_CE (self-heating included), every resistor from a DC run of its own size at its current and the corner's resistor model, and each helper's V_GS from a sweep with its source at the base line. It repeats until no level moves by more than 50 uV.
+
+Three figures are chosen at each corner:
+
+- The tail current gives a swing of 1.30 V, the swing row's 1.2 V with room for the bias cell's 3 % and the extracted slice.
+- VCC2 puts M_off 20 mV under the middle of OUT_high and E1, so that Q1 takes less of the off-state V_CE than Q2, whose emitter does not dip at the crossing.
+- I_C3 puts M_on in the middle of E1 and OUT_low, so that Q1 and Q2 share the on-state V_CE. I_C3 R_h is then half the swing less Q2's V_BE step from its bleed current to its on current, which grows with temperature, so IAUX has its own reference (finding 18 of the design review) and the 1.6 V stretch row of the swing is given up.
+
+Every HBT is then listed with its V_CE in both states. The off-state V_CE of Q1, Q2, Q3 and their partners moves one for one with VCC2, so each is taken with VCC2 30 mV off its target in the sense that raises it. A static V_CE over 1.35 V (1.40 V for Q2 and Q2N), a conducting one under the 0.45 V floor, or an off-state V_CE over the 1.6 V limit once the crossing dip of its emitter node (E1 or E3) is added, is an error. The dip is taken with both inputs at the middle of their swing and the switch at half its current.
+
+``make levels`` writes the targets of each corner to ``benches/levels.toml``, which the benches read, and ``make test`` runs the calculation with ``--check`` and prints the table below.
+
+Targets by corner
+-----------------
+
+From ``python -m ufpadskew.levels`` on the tree of commit COMMIT_LEVELS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - VCC2 (V)
+     - 2.7416
+     - 2.4402
+     - 3.0434
+   * - IBIAS (mA)
+     - 1.0614
+     - 1.0202
+     - 1.0862
+   * - IAUX (mA)
+     - 0.7563
+     - 0.5606
+     - 0.9079
+   * - main tail (mA)
+     - 52.48
+     - 49.93
+     - 55.42
+   * - I_C3 (mA)
+     - 3.895
+     - 2.893
+     - 4.771
+   * - R_h (ohm)
+     - 120.0
+     - 134.3
+     - 107.4
+   * - I_C3 R_h, the B step (V)
+     - 0.477
+     - 0.421
+     - 0.515
+   * - r = I_C3 R_h / (tail R_L)
+     - 0.367
+     - 0.323
+     - 0.396
+   * - bleed of M, off state (mA)
+     - 0.475
+     - 0.384
+     - 0.560
+   * - crossing dip of E1 / E3 (V)
+     - 0.157 / 0.167
+     - 0.141 / 0.159
+     - 0.167 / 0.173
+   * - E1, on / off (V)
+     - 0.774 / 0.780
+     - 0.714 / 0.719
+     - 0.931 / 0.937
+   * - M, on / off (V)
+     - 1.381 / 2.014
+     - 1.202 / 1.834
+     - 1.609 / 2.242
+   * - B, on / off (V)
+     - 2.264 / 2.742
+     - 2.020 / 2.440
+     - 2.528 / 3.043
+   * - OUT, on / off (V)
+     - 1.988 / 3.288
+     - 1.690 / 2.990
+     - 2.287 / 3.587
+   * - E3 (V)
+     - 1.619
+     - 1.494
+     - 1.818
+
+Static V_CE of every HBT in volts, in the on state (OUT low) and the off state, with VCC2 at its tolerance where it moves the figure. The margin is the least of the target, the floor and the dipped limit at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - typ on / off
+     - slow on / off
+     - fast on / off
+     - least margin (V), where
+   * - F1, F1N
+     - 0.814 / 1.208
+     - 0.723 / 1.114
+     - 0.870 / 1.264
+     - 0.086, fast target
+   * - F2, F2N
+     - 0.814 / 1.206
+     - 0.723 / 1.113
+     - 0.870 / 1.263
+     - 0.087, fast target
+   * - D2, D2N
+     - 0.829 / 0.819
+     - 0.745 / 0.729
+     - 0.881 / 0.874
+     - 0.279, slow floor
+   * - Q1
+     - 0.607 / 1.264
+     - 0.488 / 1.145
+     - 0.678 / 1.335
+     - 0.015, fast target
+   * - Q1N
+     - 1.270 / 1.081
+     - 1.150 / 0.906
+     - 1.341 / 1.189
+     - 0.009, fast target
+   * - Q2
+     - 0.607 / 1.304
+     - 0.488 / 1.185
+     - 0.678 / 1.375
+     - 0.025, fast target
+   * - Q2N
+     - 1.310 / 0.784
+     - 1.190 / 0.687
+     - 1.382 / 0.847
+     - 0.018, fast target
+   * - Q3
+     - 0.645 / 1.153
+     - 0.525 / 0.975
+     - 0.711 / 1.256
+     - 0.075, slow floor
+   * - Q3N
+     - 1.153 / 0.655
+     - 0.976 / 0.557
+     - 1.256 / 0.713
+     - 0.094, fast target
+   * - QT1
+     - 0.722 / 0.728
+     - 0.640 / 0.645
+     - 0.892 / 0.898
+     - 0.190, slow floor
+   * - QT3, D3
+     - 0.716, 0.865
+     - 0.672, 0.781
+     - 0.874, 0.911
+     - 0.222, slow floor
+   * - DR1, QR1
+     - 0.882, 1.034
+     - 0.818, 1.139
+     - 0.918, 0.954
+     - 0.211, slow target
+   * - DR3, QR3
+     - 0.835, 0.994
+     - 0.744, 1.027
+     - 0.886, 0.938
+     - 0.294, slow floor
+
+The floor of Q1 and Q2 at the slow corner (0.488 V) and the off-state V_CE at the fast corner (Q1 and Q1N within 15 mV of 1.35 V with VCC2 at its tolerance) are the two bounds that the design sits between. A DC run of the whole schematic at the targets agrees with every level of the table within 0.5 mV at all three corners (tests/test_levels.py).
+
+The schematic in the benches
+----------------------------
+
+The prbs bench (``benches/prbs.py``) runs the slice with ideal VCC2, IBIAS and IAUX sources at the targets of its corner, until ufp_bias exists. The inputs carry 127 bits of PRBS7 (x^7 + x^6 + 1, seed 0x7F) at 10 Gb/s with 20 ps linear edges at the CML levels, and OUT is loaded with 50 ohm to iovdd, the 150 fF of the pad and 97 fF for the junctions of the ESD pair that the kit's diode models hide. The time step is at most 1 ps. Each corner is run at codes 0, 4 and 7. ``ufpadskew/vce.py`` reads every npn13G2 of the netlist, with its collector, base, emitter and thermal node, and reports:
+
+- vce_max_v, the greatest V_CE of any of them over the whole run, plus the step study's difference (below); vce_max_raw_v is the figure without it,
+- share_q1_pct and share_q2_pct, the difference of a device's V_CE between the settled off and on states over the difference of the settled OUT levels, where settled means at 90 % of the third of three equal bits,
+- swing_v, that difference of OUT,
+- vce_on_min_v, the least V_CE at a settled instant of a device whose V_BE is within three thermal voltages of its greatest settled V_BE,
+- thermal_rise_k, the greatest value of any thermal node,
+- supply_ma and dip_e1_v, the mean iovdd current and the greatest dip of E1 under its settled level, which no row holds.
+
+At the fast corner at codes 0 and 7 it prints every device's peak with its margin to 1.6 V.
+
+Figures of the schematic items, from ``signoff run signoff/pad.toml`` on the tree of commit RUN_COMMIT, the run of ``.ci/run`` on a clean clone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - typ, codes 0 / 4 / 7
+     - slow, codes 0 / 4 / 7
+     - fast, codes 0 / 4 / 7
+   * - vce_max_v (V)
+     - at most 1.6
+     - 1.5300 / 1.4556 / 1.4516
+     - 1.4632 / 1.3920 / 1.3694
+     - 1.5505 / 1.4931 / 1.4916
+   * - share_q1_pct (%)
+     - 40 to 60
+     - 48.6 / 48.7 / 48.5
+     - 48.9 / 48.9 / 48.6
+     - 48.9 / 48.9 / 48.8
+   * - share_q2_pct (%)
+     - 40 to 60
+     - 50.8 / 50.7 / 51.0
+     - 50.6 / 50.6 / 50.9
+     - 50.4 / 50.4 / 50.5
+   * - swing_v (V)
+     - at least 1.2
+     - 1.2994 / 1.3000 / 1.2998
+     - 1.3033 / 1.2996 / 1.2986
+     - 1.2938 / 1.2939 / 1.2941
+   * - vce_on_min_v (V)
+     - at least 0.4
+     - 0.6055 / 0.6064 / 0.6048
+     - 0.4754 / 0.4819 / 0.4881
+     - 0.6772 / 0.6772 / 0.6772
+   * - thermal_rise_k (K)
+     - at most 25
+     - 16.1 (Q1N)
+     - 13.2 (QR1)
+     - 18.8 (Q1N)
+   * - supply_ma (mA)
+     -
+     - 65.0
+     - 60.5
+     - 70.6
+   * - dip_e1_v (V)
+     -
+     - 0.127 / 0.125 / 0.124
+     - 0.097 / 0.095 / 0.094
+     - 0.147 / 0.145 / 0.145
+
+The greatest V_CE is Q2's at its turn-on after the first run of seven ones at code 0, where node B falls before OUT. At the fast corner the peaks at code 0 and at code 7, with the step study's 1.4 mV, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - code 0 (V)
+     - margin (V)
+     - code 7 (V)
+     - margin (V)
+   * - Q2
+     - 1.5491
+     - 0.0495
+     - 1.4865
+     - 0.1121
+   * - Q1
+     - 1.5083
+     - 0.0903
+     - 1.4901
+     - 0.1084
+   * - Q1N
+     - 1.4772
+     - 0.1214
+     - 1.4833
+     - 0.1152
+   * - Q3
+     - 1.4135
+     - 0.1851
+     - 1.3931
+     - 0.2055
+   * - Q2N
+     - 1.3890
+     - 0.2096
+     - 1.3925
+     - 0.2060
+   * - Q3N
+     - 1.3850
+     - 0.2136
+     - 1.3861
+     - 0.2124
+   * - F2, F2N
+     - 1.3037, 1.2927
+     - 0.2949
+     - 1.2976, 1.2935
+     - 0.3010
+   * - F1, F1N
+     - 1.2705, 1.2701
+     - 0.3281
+     - 1.2696, 1.2703
+     - 0.3283
+   * - QR1, QR3
+     - 1.0200, 0.9669
+     - 0.5786
+     - 1.0177, 0.9669
+     - 0.5808
+   * - D2, D2N, D3, DR1, DR3, QT1, QT3
+     - 0.94 at most
+     - 0.66
+     - 0.93 at most
+     - 0.67
+
+The cascode bench runs ufp_cascode the same way at code 4 with VB at B_on. Its upper device takes 85.5 % (typ), 78.5 % (slow) and 89.1 % (fast) of the swing against the row's 60 %, and its V_CE, which no row limits because this cell exists to show it, reaches 1.895, 1.773 and 1.971 V.
+
+Time step
+---------
+
+``make vce-step`` runs the prbs bench at every corner and code at 1 ps, runs the case with the greatest V_CE again at 0.25 ps, and stores the difference, floored at zero, with the digest of the netlist in ``benches/vce_step.toml``. The prbs bench adds it to vce_max_v and refuses a study made on another netlist. On the schematic the greatest case is the fast corner at code 0, 1.5491 V at 1 ps and 1.5505 V at 0.25 ps, so 1.4 mV is added. The study on the klayout-pex netlist comes with the drawn slice.
+
+Margins for the drawn slice
+---------------------------
+
+The schematic has no wiring, and its bank at node B reads 150 fF at code 0 where the extracted bank reads 177 to 208 fF at typ (doc/ufp_capbank3.rst), so the extracted slice will move these figures. What it has left on the schematic is 50 mV of V_CE (Q2 at the fast corner, code 0), 75 mV over the 0.4 V floor (Q1 at the slow corner, code 0), 94 mV of swing over 1.2 V, 8.4 points of share on each side of the 40 to 60 % band, and 6.2 K of thermal rise. More capacitance at B slows B's fall at Q2's turn-on, which lowers the code 0 peak, while more capacitance at OUT and M raises it.
+
+The slice stays under the limit with IBIAS and IAUX absent, late or low together (greatest static V_CE 1.38 V at the fast corner with both at 1 %, tests/test_slice.py). IAUX ahead of IBIAS and VCC2 far under its target are the bias cell's to prevent (doc/central_set.rst, Bias sequencing, ``case:bias_sequence``).

@@ -1,0 +1,210 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ufpadskew import levels, netlist, ngspice, raw, slicebench, vce
+from ufpadskew.slicebench import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TYP = "typ_1p20V_3p30V_25C"
+BITS = 32
+CODE = 4
+SECOND = ["let upper_vce = v(out) - v(x1.m)", "let upper_max = vecmax(upper_vce)", "print upper_max",
+          "let rise_tail = vecmax(v(x1.xqt1.t))", "print rise_tail"]
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    """a short PRBS7 run of the slice's schematic at the typical corner, middle code"""
+    corner = next(item for item in ngspice.corners() if item.name == TYP)
+    folder = tmp_path_factory.mktemp("prbs")
+    header = slicebench.header_file(corner, folder)
+    cells = slicebench.schematic_cells(folder)
+    target = levels.read()[TYP]
+    run = slicebench.simulate("ufp_doubler", CODE, target, header, cells, folder, corner.temp, count=BITS,
+                              extra=SECOND)
+    return run, target, ngspice.printed(run.log)
+
+
+def _static(target):
+    rows = {row.name: row for row in levels.table_rows(target, levels.limits())}
+    swing = target["off"]["OUT"] - target["on"]["OUT"]
+    return rows, swing
+
+
+def test_share_against_the_level_calculation(typical):
+    run, target, _ = typical
+    _, swing = _static(target)
+    for key, (collector, emitter) in (("share_lower_pct", ("M", "E1")), ("share_upper_pct", ("OUT", "M"))):
+        swings = [target[state][collector] - target[state][emitter] for state in ("off", "on")]
+        static = (swings[0] - swings[1]) / swing * 100
+        assert run.figures[key] == pytest.approx(static, abs=2.0), key
+        # a swapped state gives the negative share, a factor of 2 twice or half of it
+        assert abs(run.figures[key] + static) > 20 and abs(run.figures[key] - 2 * static) > 20
+
+
+def test_swing_and_floor_against_the_level_calculation(typical):
+    run, target, _ = typical
+    rows, swing = _static(target)
+    assert run.figures["swing_v"] == pytest.approx(swing, abs=0.015)
+    least = min(row.vce[state] for row in rows.values() for state in ("on", "off")
+                if row.role == "always" or (row.role == "main") == (state == "on"))
+    assert run.figures["vce_on_min_v"] == pytest.approx(least, abs=0.020)
+
+
+def test_greatest_vce_against_ngspice_in_the_same_run(typical):
+    run, _, printed = typical
+    upper = next(peak for peak in run.peaks if peak.device.name == "x1.xq2")
+    assert upper.vce == pytest.approx(printed["upper_max"], abs=5e-4)
+
+
+def test_thermal_rise_of_the_tail_against_the_model_cards_rth(typical):
+    run, target, printed = typical
+    power = target["i_tail_a"] * (target["on"]["E1"] - target["on"]["ET1"]) / 5
+    assert printed["rise_tail"] == pytest.approx(power * 3260 * (4 / 10) ** 0.9, rel=0.05)
+    assert run.figures["thermal_rise_k"] >= printed["rise_tail"]
+
+
+def _rppd(width, length):
+    # the kit's rppd card at typ: 260 ohm a square on w + 6 nm, and 35e-6 / w ohm at each head
+    return 2 * 35 / width + 260 * length / (width + 0.006)
+
+
+def test_supply_current_against_the_level_calculation(typical):
+    run, target, _ = typical
+    sides = {}
+    for state in ("on", "off"):
+        nodes = target[state]
+        followers = (nodes["A1"] + nodes["A1N"]) / _rppd(1, 4.4) + (nodes["A2"] + nodes["A2N"]) / _rppd(1, 1.8)
+        helpers = (nodes["L1"] + nodes["L3"]) / _rppd(1, 7.1)
+        keep = nodes["E1"] / _rppd(1, 4.8)
+        sides[state] = target["i_tail_a"] + keep + followers + helpers + target["ibias_a"] + target["iaux_a"]
+    hand = (sides["on"] + sides["off"]) / 2 * 1e3
+    assert run.supply_ma == pytest.approx(hand, rel=0.03)
+
+
+def test_crossing_dip_against_the_level_calculation(typical):
+    run, target, _ = typical
+    assert run.dip_e1_v == pytest.approx(target["dip_e1_v"], rel=0.35)
+
+
+# the step study
+
+def _study(tmp_path, **changes):
+    text = (ROOT / "benches/vce_step.toml").read_text()
+    for key, value in changes.items():
+        lines = [line for line in text.splitlines() if not line.startswith(f"{key} =")]
+        if value is not None:
+            lines.insert(3, f"{key} = {value}")
+        text = "\n".join(lines) + "\n"
+    path = tmp_path / "vce_step.toml"
+    path.write_text(text)
+    return path
+
+
+def test_step_margin_of_the_committed_study(tmp_path):
+    cells = slicebench.schematic_cells(tmp_path)
+    added = slicebench.step_margin(cells)
+    study = slicebench.study()
+    assert added == pytest.approx(max(0.0, study["vce_fine_v"] - study["vce_coarse_v"]))
+    assert study["corner"] in [corner.name for corner in ngspice.corners()]
+    assert study["code"] in slicebench.CODES
+
+
+def test_study_of_another_netlist_is_refused(tmp_path):
+    cells = tmp_path / "cells.spice"
+    shutil.copy(CASES / "levels_no_bleed.spice", cells)
+    with open(cells, "a") as handle:
+        handle.write((ROOT / "schematics/ufp_capbank3.spice").read_text())
+    with pytest.raises(BenchError, match="another netlist"):
+        slicebench.step_margin(cells)
+
+
+def test_digest_ignores_case_spacing_and_order():
+    first = ".subckt a x\nR1 x 0 1\n.ends\n.subckt b y\nR2 y 0 2\n.ends\n"
+    second = "* c\n.SUBCKT B  y\nr2 y 0 2\n.ends b\n.subckt a x\nR1 x 0 1\n.ends\n"
+    assert netlist.digest(first) == netlist.digest(second)
+    assert netlist.digest(first) != netlist.digest(first.replace("R2 y 0 2", "R2 y 0 3"))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"added_v": "0.5"}, "fine less the coarse"),
+    ({"digest": None}, "has no digest"),
+    ({"vce_fine_v": "'high'"}, "not a number"),
+])
+def test_garbled_study_fails(tmp_path, changes, message):
+    with pytest.raises(BenchError, match=message):
+        slicebench.study(_study(tmp_path, **changes))
+
+
+def test_missing_study_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read the step study"):
+        slicebench.study(tmp_path / "absent.toml")
+
+
+def test_step_pick_in_both_orders():
+    from ufpadskew import vcestep
+    device = vce.Hbt("x1.xq2", "out", "x1.b", "x1.m", "x1.xq2.t")
+    low = ("typ", 0, vce.Peak(device, 1.51, 1e-9))
+    high = ("fast", 0, vce.Peak(device, 1.53, 1e-9))
+    assert vcestep.pick([low, high])[0] == "fast"
+    assert vcestep.pick([high, low])[0] == "fast"
+    with pytest.raises(BenchError):
+        vcestep.pick([])
+
+
+def test_bench_refuses_a_code_outside_the_bank():
+    target = levels.read()[TYP]
+    with pytest.raises(BenchError, match="outside 0..7"):
+        slicebench.deck("ufp_doubler", 8, target, "header.spice", slicebench.SCHEMATICS[1])
+    with pytest.raises(raw.RawError):
+        raw.read(CASES / "absent.raw")
+
+
+# bias inputs absent, late or out of proportion
+
+def _bias_deck(target, state, ibias, iaux, vcc2_shift, devices):
+    a, a_n = ("{vcc-0.4}", "{vcc}") if state == "on" else ("{vcc}", "{vcc-0.4}")
+    lines = ["* ufp_doubler DC with its bias inputs scaled", "vdd vdd 0 dc {vdd}", "vio iovdd 0 dc {vcc}",
+             f"vcc2 vcc2 0 dc {target['vcc2_v'] + vcc2_shift!r}", f"ibias iovdd ibias dc {target['ibias_a'] * ibias!r}",
+             f"iaux iovdd iaux dc {target['iaux_a'] * iaux!r}", f"va a 0 dc {a}", f"van a_n 0 dc {a_n}",
+             "rload out iovdd 50", "vb2 b2 0 0", "vb1 b1 0 0", "vb0 b0 0 0",
+             f"x1 {' '.join(slicebench.PORTS['ufp_doubler'])} ufp_doubler", ".control", "set num_threads=1", "op"]
+    for index, device in enumerate(devices):
+        lines += [f"let vce_{index} = v({device.collector}) - v({device.emitter})", f"print vce_{index}"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def _greatest_static(tmp_path, ibias, iaux, vcc2_shift=0.0):
+    cells = netlist.read(*slicebench.SCHEMATICS)
+    devices = vce.hbts(cells, "ufp_doubler", "x1", slicebench.PORTS["ufp_doubler"])
+    committed = levels.read()
+    found = []
+    for corner in ngspice.corners():
+        for state in ("on", "off"):
+            text = ngspice.compose(_bias_deck(committed[corner.name], state, ibias, iaux, vcc2_shift, devices),
+                                   corner, list(slicebench.SCHEMATICS))
+            printed = ngspice.printed(ngspice.run(text, tmp_path / f"{corner.name}_{state}"))
+            found += [(printed[f"vce_{index}"], device.name, corner.name, state)
+                      for index, device in enumerate(devices)]
+    return max(found)
+
+
+@pytest.mark.parametrize("ibias, iaux", [(0.0, 0.0), (0.01, 0.01), (0.3, 0.3), (1.0, 0.0), (1.0, 0.3)])
+def test_absent_or_low_bias_keeps_every_vce_under_the_limit(tmp_path, ibias, iaux):
+    greatest = _greatest_static(tmp_path, ibias, iaux)
+    assert greatest[0] < levels.limits().vce_max - 0.1, greatest
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: IAUX ahead of IBIAS is the bias cell's to prevent, "
+                                       "signoff/pending case:bias_sequence")
+def test_iaux_ahead_of_ibias(tmp_path):
+    assert _greatest_static(tmp_path, 0.1, 1.0)[0] < levels.limits().vce_max
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: VCC2 far under its target is the bias cell's to prevent, "
+                                       "signoff/pending case:bias_sequence")
+def test_vcc2_far_under_its_target(tmp_path):
+    assert _greatest_static(tmp_path, 1.0, 1.0, -0.35)[0] < levels.limits().vce_max

@@ -10,8 +10,10 @@ Every cell is drawn by plain klayout.db scripts from one rule table of kit value
 |---|---|---|
 | ufp_capbank3 | drawn; its drc, lvs, pex, lef, fault and bench items pass | 3-bit switched cap_cmim bank at node B of the slice (doc/ufp_capbank3.rst) |
 | ufp_capbank3_ring2 | drawn; its drc, lvs, pex and ring bench items pass | abutment array of two banks under the kit's ring rails, the second mirrored; a test cell of the sign-off with no LEF, not a product cell |
+| ufp_doubler | schematic; the schematic items of its prbs rows pass | the BV-doubler output slice, sized by the level calculation (doc/levels.rst) |
+| ufp_cascode | schematic; the schematic item of its top-share row passes | the same slice with the upper base on a fixed bias, for comparison |
 
-The other cells of the plan are rows of `signoff/pending` until they are drawn.
+The other cells of the plan, and the layout items of the two slices, are rows of `signoff/pending` until they are drawn.
 
 ## Requirements
 
@@ -36,7 +38,7 @@ On a fresh machine, two commands are needed:
     make          # installs what it needs and builds every cell with its views
     make test     # installs what it needs and passes the tests
 
-`make test` runs pytest, builds every cell, runs the fringe bench (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
+`make test` runs pytest, builds every cell, runs the fringe bench (below), checks the slice's level targets (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
 
 The verdict of the sign-off is the last line that `signoff run` prints, which starts with SIGNOFF. In the output of `make test` it is followed by the line `stage signoff: N s`, and it is also the last line of `build/logs/signoff-pad.log`. Only SIGNOFF PASS is signed off. While `signoff/pending` holds rows, as it does today, the best verdict is SIGNOFF OPEN: every check that failed is a row of that list with its reason, `make test` exits 0, and the library is not signed off. SIGNOFF FAIL or SIGNOFF ERROR makes `make test` fail.
 
@@ -53,6 +55,12 @@ Each sign-off run empties and rewrites `build/signoff/pad/`. It holds `report.js
 
 The netlist that the sign-off simulates gives every MOS `pre_layout=0`, which drops the model's outer fringe, and the extraction adds no gate-to-diffusion capacitance in its place. `make fringe` runs the bank bench at every corner on Magic's netlist with `pre_layout=1` and holds the project's bank rows of `signoff/pad.toml` there. It writes `build/fringe/report.txt` and `build/fringe/figures.csv` and fails when a row is missed. Until the sign-off keeps the fringe, it stands in for the bank rows (row `netlist:mos_fringe` of `signoff/pending`, and doc/ufp_capbank3.rst for the figures).
 
+### The level calculation and the step study
+
+`make levels` runs the slice's level calculation (`ufpadskew/levels.py`) at the three corners of the locked limits and writes `benches/levels.toml`, the targets (VCC2, IBIAS, IAUX and the level of every node in both static states) that the prbs and cascode benches read. It prints the level table with each HBT's V_CE and margin, and it exits with an error when a static V_CE is over its target or a conducting one is under the floor. `make test` runs it with `--check`, which prints the same table and fails when the committed file is not what the calculation gives. It takes about 30 s on two cores.
+
+`make vce-step` runs the prbs bench on the slice's netlist at every corner and code at 1 ps, runs the one with the greatest V_CE again at 0.25 ps, and writes the difference with the netlist's digest to `benches/vce_step.toml`. The prbs bench adds that difference to vce_max_v, and it stops with an error when the study ran on another netlist, so the study must be made again after any change of the slice's schematic. It takes about 2 minutes.
+
 Built files are written under `build/`, which is never committed.
 
 ## Repository
@@ -62,7 +70,7 @@ Built files are written under `build/`, which is never committed.
 | `rules/` | the rule table of kit values that every dimension is drawn from |
 | `ufpadskew/` | the generator: kit reader, devices, cells, LEF writer and analysis |
 | `schematics/` | SPICE subcircuits, written apart from the layout |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets and step study |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `lef/` | committed LEF abstracts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
