@@ -17,7 +17,7 @@ def main():
     for code in slicebench.CODES:
         run = slicebench.simulate("ufp_doubler", code, target, os.environ["SIGNOFF_HEADER"], cells,
                                   folder / f"code{code}", float(os.environ["SIGNOFF_TEMP"]))
-        # every device's peak where the plan expects the crossing dips to show
+        # every device's peak where the crossing dips show most
         every = os.environ.get("SIGNOFF_PROCESS") == "ff" and code in (0, 7)
         print("\n".join(slicebench.prbs_lines(run, added, limit, every)))
     return 0

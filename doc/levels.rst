@@ -113,7 +113,7 @@ Every HBT is then listed with its V_CE in both states. The off-state V_CE of Q1,
 Targets by corner
 -----------------
 
-From ``python -m ufpadskew.levels`` on the tree of commit COMMIT_LEVELS.
+From ``python -m ufpadskew.levels`` on the tree of commit ac2d5f1, which ``make levels-check`` gave again in the ``.ci/run`` of commit ddc6bad.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ Static V_CE of every HBT in volts, in the on state (OUT low) and the off state, 
      - 0.886, 0.938
      - 0.294, slow floor
 
-The floor of Q1 and Q2 at the slow corner (0.488 V) and the off-state V_CE at the fast corner (Q1 and Q1N within 15 mV of 1.35 V with VCC2 at its tolerance) are the two bounds that the design sits between. A DC run of the whole schematic at the targets agrees with every level of the table within 0.5 mV at all three corners (tests/test_levels.py).
+The floor of Q1 and Q2 at the slow corner (0.488 V) and the off-state V_CE at the fast corner (Q1 and Q1N within 15 mV of 1.35 V with VCC2 at its tolerance) are the two bounds that the design sits between. A DC run of the whole schematic at the targets, the deck of tests/test_levels.py, agrees with every level of the table within 0.53 mV at all three corners (the node ON of the partner at the fast corner) on the tree of commit ddc6bad. The test holds it to 20 mV.
 
 The schematic in the benches
 ----------------------------
@@ -275,7 +275,7 @@ The prbs bench (``benches/prbs.py``) runs the slice with ideal VCC2, IBIAS and I
 
 At the fast corner at codes 0 and 7 it prints every device's peak with its margin to 1.6 V.
 
-Figures of the schematic items, from ``signoff run signoff/pad.toml`` on the tree of commit RUN_COMMIT, the run of ``.ci/run`` on a clean clone:
+Figures of the schematic items, from ``signoff run signoff/pad.toml`` on the tree of commit ddc6bad, in its run of ``.ci/run`` on a clean clone:
 
 .. list-table::
    :header-rows: 1

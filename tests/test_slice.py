@@ -208,3 +208,17 @@ def test_iaux_ahead_of_ibias(tmp_path):
                                        "signoff/pending case:bias_sequence")
 def test_vcc2_far_under_its_target(tmp_path):
     assert _greatest_static(tmp_path, 1.0, 1.0, -0.35)[0] < levels.limits().vce_max
+
+
+def test_cascode_top_share_against_a_hand_estimate(tmp_path):
+    # with Q2's base held at B_on, M moves only by Q2's V_BE step between its on and its bleed current
+    corner = next(item for item in ngspice.corners() if item.name == TYP)
+    header = slicebench.header_file(corner, tmp_path)
+    cells = slicebench.schematic_cells(tmp_path, (ROOT / "schematics/ufp_capbank3.spice",
+                                                  ROOT / "schematics/ufp_cascode.spice"))
+    target = levels.read()[TYP]
+    run = slicebench.simulate("ufp_cascode", CODE, target, header, cells, tmp_path, corner.temp, count=BITS)
+    step = (target["on"]["B"] - target["on"]["M"]) - (target["off"]["B"] - target["off"]["M"])
+    hand = (1 - step / target["swing_v"]) * 100
+    assert run.figures["share_upper_pct"] == pytest.approx(hand, abs=3.0)
+    assert run.figures["share_upper_pct"] + run.figures["share_lower_pct"] == pytest.approx(100, abs=2.0)
