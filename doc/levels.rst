@@ -64,7 +64,7 @@ The tails are npn13G2 current sources with emitter degeneration, mirrored from t
      - dantenna and dpantenna, two fingers of 27.78 by 1.26 um each
      - ESD pair from OUT to iovss and iovdd
 
-R_h, the termination and the bleeds are rppd. Its 260 ohm a square puts 120 ohm in a body of 30 by 13.6 um, where rsil at 7 ohm a square would need 17 squares and about 15 times the area and capacitance at node B. The same type for R_h and the termination lets the bias cell reference both tail currents to one resistor type. The degeneration resistors are rsil, in equal units, so that each mirror ratio is set by counting units. The ESD pair is the kit's dantenna and dpantenna, which Magic's extraction and the kit's LVS deck both recognise, where the kit's diodevdd and diodevss devices would need an extraction of the project's own.
+R_h, the termination and the bleeds are rppd. Its 260 ohm a square puts 120 ohm in a body of 30 by 13.6 um, where rsil at 7 ohm a square would need 17 squares and about 15 times the area and capacitance at node B. The same type for R_h and the termination lets the bias cell reference both tail currents to one resistor type. The widths of the termination (100 um) and of R_h (30 um) are set for their capacitance and have not been held to a current density of rppd yet, because the rule table does not hold one. They are held to it when the layout sizes the output path from the rule table (step 3). The degeneration resistors are rsil, in equal units, so that each mirror ratio is set by counting units. The ESD pair is the kit's dantenna and dpantenna, which Magic's extraction and the kit's LVS deck both recognise, where the kit's diodevdd and diodevss devices would need an extraction of the project's own.
 
 The ports are those of the plan, with IAUX added for the auxiliary tail's reference.
 
