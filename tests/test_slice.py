@@ -50,7 +50,7 @@ def test_swing_and_floor_against_the_level_calculation(typical):
     rows, swing = _static(target)
     assert run.figures["swing_v"] == pytest.approx(swing, abs=0.015)
     least = min(row.vce[state] for row in rows.values() for state in ("on", "off")
-                if row.role == "always" or (row.role == "main") == (state == "on"))
+                if levels.conducting(row, state))
     assert run.figures["vce_on_min_v"] == pytest.approx(least, abs=0.020)
 
 

@@ -5,11 +5,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bank, ngspice
+from . import bank, files, ngspice
 from .bank import BankError
 from .kit import KitError
 from .ngspice import SpiceError
@@ -72,13 +71,7 @@ def keep_fringe(text):
 def rows(config=CONFIG, bench="bank"):
     """the [[spec]] rows of a configuration whose figure its bench prints"""
     config = Path(config)
-    try:
-        table = tomllib.loads(config.read_text())
-    except OSError as error:
-        raise FringeError(f"{config}: cannot read the configuration ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FringeError(f"{config}: not a valid configuration ({error})") from None
-
+    table = files.toml(config, "configuration", FringeError)
     found = []
     for spec in table.get("spec", []):
         figure = spec.get("figure", "")

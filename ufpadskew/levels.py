@@ -402,19 +402,26 @@ def table_rows(states, limits_):
     return rows
 
 
+def conducting(device, state):
+    return device.role == "always" or (device.role == "main") == (state == "on")
+
+
+def target_of(device):
+    return TARGET_UPPER if device.name in ("XQ2", "XQ2N") else TARGET
+
+
 def judge(rows, limits_, targets):
     """errors of a device table: static V_CE over its target, dipped V_CE over the limit, on V_CE under the floor"""
     errors = []
     for device in rows:
+        target = target_of(device)
+        dip = targets.get(DIPPED.get(device.emitter), 0.0)
         for state, vce in device.vce.items():
-            conducting = device.role == "always" or (device.role == "main") == (state == "on")
-            target = TARGET_UPPER if device.name in ("XQ2", "XQ2N") else TARGET
             if vce > target:
                 errors.append(f"{device.name} {state}: static V_CE {vce:.3f} V over its {target:.2f} V target")
-            if conducting and vce < FLOOR:
+            if conducting(device, state) and vce < FLOOR:
                 errors.append(f"{device.name} {state}: V_CE {vce:.3f} V under the {FLOOR:.2f} V floor")
-            dip = targets.get(DIPPED.get(device.emitter), 0.0)
-            if not conducting and vce + dip > limits_.vce_max:
+            if not conducting(device, state) and vce + dip > limits_.vce_max:
                 errors.append(f"{device.name} {state}: V_CE {vce:.3f} V with the {dip:.3f} V crossing dip "
                               f"over the {limits_.vce_max:.2f} V limit")
     return errors
@@ -436,14 +443,12 @@ def table(corner_, rows, limits_):
     dips = corner_.targets
     lines = [f"{'device':8s} {'role':8s} {'V_CE on':>8s} {'V_CE off':>9s} {'dip':>6s} {'margin':>7s}  against"]
     for device in rows:
-        conducting = {state: device.role == "always" or (device.role == "main") == (state == "on")
-                      for state in device.vce}
         dip = dips.get(DIPPED.get(device.emitter), 0.0)
-        target = TARGET_UPPER if device.name in ("XQ2", "XQ2N") else TARGET
+        target = target_of(device)
         margins = []
         for state, vce in device.vce.items():
             margins.append((target - vce, f"{target:.2f} V target, {state}"))
-            if conducting[state]:
+            if conducting(device, state):
                 margins.append((vce - FLOOR, f"{FLOOR:.2f} V floor, {state}"))
             else:
                 margins.append((limits_.vce_max - vce - dip, f"{limits_.vce_max:.2f} V with the dip, {state}"))
@@ -460,7 +465,7 @@ def calculate(corner, devices_=None, limits_=None, folder=FOLDER, swing=SWING):
     points = Points(devices_, temp=corner.temp)
     guess = {}
     previous = None
-    for index in range(PASSES):
+    for _ in range(PASSES):
         for _ in range(INNER):
             points.asked = {}
             states, targets, guess = solve(points, corner, guess, swing)

@@ -82,10 +82,10 @@ def parse(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            if current is not None:
-                raise NetlistError(f".subckt {words[1]} opens inside {current[0]}")
             if len(words) < 2:
                 raise NetlistError(".subckt without a name")
+            if current is not None:
+                raise NetlistError(f".subckt {words[1]} opens inside {current[0]}")
             ports = tuple(word for word in words[2:] if "=" not in word)
             current = (words[1], ports, [])
         elif head == ".ends":
@@ -99,9 +99,8 @@ def parse(text):
         elif current is not None and head[0] == "x":
             current[2].append(_instance(line))
         elif current is not None and head[0] in "rcvil":
-            words = line.split()
-            current[2].append(Instance(words[0], tuple(words[1:3]), words[0][0].lower(), {"value": words[3]}
-                                       if len(words) > 3 else {}))
+            params = {"value": words[3]} if len(words) > 3 else {}
+            current[2].append(Instance(words[0], tuple(words[1:3]), head[0], params))
     if current is not None:
         raise NetlistError(f"subckt {current[0]} has no .ends")
     return found

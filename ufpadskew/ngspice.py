@@ -3,10 +3,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import files
 from .kit import KitError, kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,13 +39,7 @@ class Corner:
 def corners(path=LIMITS):
     """the corners of the locked limits file, in its order"""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SpiceError(f"{path}: cannot read the limits ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"{path}: not a valid limits file ({error})") from None
-
+    table = files.toml(path, "limits", SpiceError)
     entries = table.get("corner")
     if not isinstance(entries, list) or not entries:
         raise SpiceError(f"{path}: no [[corner]]")

@@ -117,11 +117,7 @@ def greatest(found):
     """the greatest of the peaks; equal values go to the first name"""
     if not found:
         raise VceError("no peak to compare")
-    return max(found, key=lambda peak: (peak.vce, _reverse(peak.device.name)))
-
-
-def _reverse(name):
-    return tuple(-ord(character) for character in name)
+    return min(found, key=lambda peak: (-peak.vce, peak.device.name))
 
 
 def device(devices, collector, emitter):

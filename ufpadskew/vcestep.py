@@ -45,32 +45,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ufpadskew.vcestep")
     parser.add_argument("--out", default=str(slicebench.STUDY))
     arguments = parser.parse_args(argv)
-    try:
-        targets = levels.read()
-        cells = slicebench.schematic_cells(FOLDER)
-        digest = netlist.digest(cells.read_text())
-        jobs = []
-        for corner in ngspice.corners():
-            if corner.name not in targets:
-                raise levels.LevelsError(f"no levels for corner {corner.name}; run make levels")
-            header = slicebench.header_file(corner, FOLDER / corner.name)
-            for code in slicebench.CODES:
-                jobs.append((corner, code, targets[corner.name], header, cells, FOLDER / corner.name / f"code{code}"))
-        with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(_coarse, jobs))
-        for corner, code, peak in results:
-            print(f"{corner.name} code {code}: {peak.vce:.4f} V on {peak.device.name} at 1 ps")
-        corner, code, coarse = pick(results)
-        run = slicebench.simulate("ufp_doubler", code, targets[corner.name], FOLDER / corner.name / "header.spice",
-                                  cells, FOLDER / corner.name / f"code{code}_fine", corner.temp,
-                                  step=slicebench.FINE_STEP)
-        fine = vce.greatest(run.peaks)
-    except slicebench.FAILURES as error:
-        print(f"vce-step: {error}", file=sys.stderr)
-        return 1
+    return slicebench.command("vce-step", lambda: study(arguments.out))
+
+
+def study(out):
+    """the step study at the corner and code with the greatest V_CE"""
+    targets = levels.read()
+    cells = slicebench.schematic_cells(FOLDER)
+    digest = netlist.digest(cells.read_text())
+    jobs = []
+    for corner in ngspice.corners():
+        if corner.name not in targets:
+            raise levels.LevelsError(f"no levels for corner {corner.name}; run make levels")
+        header = slicebench.header_file(corner, FOLDER / corner.name)
+        for code in slicebench.CODES:
+            jobs.append((corner, code, targets[corner.name], header, cells, FOLDER / corner.name / f"code{code}"))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(_coarse, jobs))
+    for corner, code, peak in results:
+        print(f"{corner.name} code {code}: {peak.vce:.4f} V on {peak.device.name} at 1 ps")
+    corner, code, coarse = pick(results)
+    run = slicebench.simulate("ufp_doubler", code, targets[corner.name], FOLDER / corner.name / "header.spice",
+                              cells, FOLDER / corner.name / f"code{code}_fine", corner.temp,
+                              step=slicebench.FINE_STEP)
+    fine = vce.greatest(run.peaks)
     print(f"step study at {corner.name} code {code}: {coarse.vce:.4f} V at 1 ps, {fine.vce:.4f} V at 0.25 ps "
           f"({fine.device.name}), added {max(0.0, fine.vce - coarse.vce):.4f} V")
-    write(arguments.out, digest, corner, code, coarse, fine, results)
+    write(out, digest, corner, code, coarse, fine, results)
     return 0
 
 
