@@ -9,33 +9,35 @@ XM3 D1 D1 iovss iovss sg13_hv_nmos w=40u l=4u ng=4
 XM4 O1 D1 iovss iovss sg13_hv_nmos w=40u l=4u ng=4
 XM5 OUT O1 iovss iovss sg13_hv_nmos w=40u l=4u ng=4
 XM6 OUT PB iovdd iovdd sg13_hv_pmos w=2u l=2u ng=1
-XCC OUT O1 cap_cmim w=18u l=18u
+XCC OUT CZ cap_cmim w=37u l=37u
+XRZ CZ O1 iovss rppd w=1u l=7.2u
 .ends ufp_bias_amp_core
 
 .subckt ufp_bias_amp INP INN OUT PB iovdd iovss
-XMT TAIL PB iovdd iovdd sg13_hv_pmos w=4u l=2u ng=1
+XMT TAIL PB iovdd iovdd sg13_hv_pmos w=16u l=2u ng=2
 XM1 D1 INN TAIL iovdd sg13_hv_pmos w=40u l=4u ng=4
 XM2 O1 INP TAIL iovdd sg13_hv_pmos w=40u l=4u ng=4
-XM3 D1 D1 iovss iovss sg13_hv_nmos w=10u l=4u ng=1
-XM4 O1 D1 iovss iovss sg13_hv_nmos w=10u l=4u ng=1
-XM5 OUT O1 iovss iovss sg13_hv_nmos w=40u l=4u ng=4
-XM6 OUT PB iovdd iovdd sg13_hv_pmos w=8u l=2u ng=1
-XCC OUT O1 cap_cmim w=26u l=26u
+XM3 D1 D1 iovss iovss sg13_hv_nmos w=10u l=2u ng=1
+XM4 O1 D1 iovss iovss sg13_hv_nmos w=10u l=2u ng=1
+XM5 OUT O1 iovss iovss sg13_hv_nmos w=40u l=2u ng=4
+XM6 OUT PB iovdd iovdd sg13_hv_pmos w=32u l=2u ng=4
+XCC OUT CZ cap_cmim w=32u l=32u
+XRZ CZ O1 iovss rppd w=1u l=7.2u
 .ends ufp_bias_amp
 
 * single stage for the regulator, OUT rises with INP - INN
 .subckt ufp_bias_ota INP INN OUT PB iovdd iovss
-XMT TAIL PB iovss iovss sg13_hv_nmos w=1u l=10u ng=1
-XM1 D1 INP TAIL iovss sg13_hv_nmos w=40u l=1u ng=4
-XM2 OUT INN TAIL iovss sg13_hv_nmos w=40u l=1u ng=4
-XM3 D1 D1 iovdd iovdd sg13_hv_pmos w=4u l=4u ng=1
-XM4 OUT D1 iovdd iovdd sg13_hv_pmos w=4u l=4u ng=1
+XMT TAIL PB iovss iovss sg13_hv_nmos w=8u l=2u ng=1
+XM1 D1 INP TAIL iovss sg13_hv_nmos w=80u l=2u ng=8
+XM2 OUT INN TAIL iovss sg13_hv_nmos w=80u l=2u ng=8
+XM3 D1 D1 iovdd iovdd sg13_hv_pmos w=16u l=2u ng=2
+XM4 OUT D1 iovdd iovdd sg13_hv_pmos w=16u l=2u ng=2
 .ends ufp_bias_ota
 
 .subckt ufp_bias VCC2 IBIAS IAUX RREF iovdd iovss vdd vss
 * amplifier tail bias
-XMPB PB PB iovdd iovdd sg13_hv_pmos w=1u l=10u ng=1
-XMNB PB PB iovss iovss sg13_hv_nmos w=1u l=10u ng=1
+XMPB PB PB iovdd iovdd sg13_hv_pmos w=2u l=4u ng=1
+XMNB PB PB iovss iovss sg13_hv_nmos w=2u l=4u ng=1
 
 * bandgap core; each HBT group is sixteen instances, because the kit's mismatch model varies each instance's area alone
 XA1 Y X G1 PB iovdd iovss ufp_bias_amp_core
@@ -92,35 +94,41 @@ XQN_29 Z Z iovss iovss npn13G2 Nx=10
 XQN_30 Z Z iovss iovss npn13G2 Nx=10
 XQN_31 Z Z iovss iovss npn13G2 Nx=10
 
+* bias of the other amplifiers from the core's PTAT current
+XMPC NC G1 iovdd iovdd sg13_hv_pmos w=1.4u l=1u ng=1
+XMNC NC NC iovss iovss sg13_hv_nmos w=4u l=2u ng=1
+XMNP PC NC iovss iovss sg13_hv_nmos w=4u l=2u ng=1
+XMPP PC PC iovdd iovdd sg13_hv_pmos w=8u l=2u ng=1
+
 * start-up: pulls G1 down until BG rises
 XMS3 S PB iovdd iovdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS2 S BG iovss iovss sg13_hv_nmos w=2u l=1u ng=1
 XMS1 G1 S iovss iovss sg13_hv_nmos w=0.5u l=2u ng=1
 
 * IBIAS: BG across the on-chip rppd and the off-chip RREF in parallel
-XA2 BG RREF G2 PB iovdd iovss ufp_bias_amp
-XMF DA G2 RREF iovss sg13_hv_nmos w=40u l=1u ng=4
-XMA DA DA iovdd iovdd sg13_hv_pmos w=60u l=2u ng=6
-XMB IBIAS DA iovdd iovdd sg13_hv_pmos w=257.1u l=2u ng=26
+XA2 BG RREF G2 PC iovdd iovss ufp_bias_amp
+XMF DA G2 RREF iovss sg13_hv_nmos w=200u l=1u ng=20
+XMA DA DA iovdd iovdd sg13_hv_pmos w=60u l=1u ng=6
+XMB IBIAS DA iovdd iovdd sg13_hv_pmos w=257.14u l=1u ng=26
 XRON RREF iovss iovss rppd w=2u l=70.3u
 XDN iovss RREF dantenna w=27.78u l=1.26u m=2
 XDP RREF iovdd dpantenna w=27.78u l=1.26u m=2
 
 * IAUX: V_BE of the core's diode over an rppd
-XA3 X W G3 PB iovdd iovss ufp_bias_amp
+XA3 X W G3 PC iovdd iovss ufp_bias_amp
 XMCF DC G3 W iovss sg13_hv_nmos w=40u l=1u ng=4
 XMC DC DC iovdd iovdd sg13_hv_pmos w=30u l=1u ng=4
 XRC W iovss iovss rppd w=2u l=20u
-XMC2 IAUX DC iovdd iovdd sg13_hv_pmos w=80.2u l=1u ng=16
+XMC2 IAUX DC iovdd iovdd sg13_hv_pmos w=80.24u l=1u ng=16
 
 * VCC2: iovdd less a drop from the sum of the V_BE and PTAT currents
-XMC3 ND DC iovdd iovdd sg13_hv_pmos w=4u l=1u ng=1
-XMP2 ND G1 iovdd iovdd sg13_hv_pmos w=2.3u l=1u ng=1
-XMND ND ND iovss iovss sg13_hv_nmos w=4u l=2u ng=1
-XMNS REF ND iovss iovss sg13_hv_nmos w=4u l=2u ng=1
-XRR iovdd REF iovss rppd w=2u l=76u
-XA4 VCC2 REF G4 PB iovdd iovss ufp_bias_ota
-XMPASS VCC2 G4 iovdd iovdd sg13_hv_pmos w=200u l=0.45u ng=20
-XCC G4 VCC2 cap_cmim w=18u l=18u
+XMC3 ND DC iovdd iovdd sg13_hv_pmos w=16u l=1u ng=2
+XMP2 ND G1 iovdd iovdd sg13_hv_pmos w=9.2u l=1u ng=1
+XMND ND ND iovss iovss sg13_hv_nmos w=16u l=2u ng=2
+XMNS REF ND iovss iovss sg13_hv_nmos w=16u l=2u ng=2
+XRR iovdd REF iovss rppd w=2u l=19.5u
+XA4 VCC2 REF G4 NC iovdd iovss ufp_bias_ota
+XMPASS VCC2 G4 iovdd iovdd sg13_hv_pmos w=600u l=0.45u ng=60
+XCC G4 VCC2 cap_cmim w=37u l=37u
 XMDEC iovss VCC2 iovss iovss sg13_hv_nmos w=10u l=10u ng=1 m=23
 .ends ufp_bias

@@ -3,6 +3,9 @@ import klayout.db as kdb
 from .devices.label import TEXT_LAYERS
 from .devices.via import METALS
 
+# the top metal carries no labelled pins here, only obstructions such as the ring rails
+OBSTRUCTION_METALS = (*METALS, "TopMetal2")
+
 
 class LefError(Exception):
     pass
@@ -88,7 +91,7 @@ def write(canvas, path, ports, site=None, symmetry="X Y"):
         lines += ["    END", f"  END {port}"]
 
     lines.append("  OBS")
-    for metal in METALS:
+    for metal in OBSTRUCTION_METALS:
         region = canvas.region(metal).merged()
         for port_shapes in pins.values():
             for pin_metal, polygon in port_shapes:

@@ -1,0 +1,211 @@
+import dataclasses
+
+import klayout.db as kdb
+import pytest
+
+from ufpadskew import kit
+from ufpadskew.cells import bias
+from ufpadskew.devices import Canvas
+from ufpadskew.devices.grid import to_dbu
+from ufpadskew.lef import pins_of
+from ufpadskew.rules import TABLE, RuleTableError, Rules, default
+
+RULES = default()
+CONTINUOUS = ("Metal3", "Metal4", "TopMetal2")
+
+
+@pytest.fixture(scope="module")
+def io():
+    return kit.io_kit()
+
+
+@pytest.fixture(scope="module")
+def drawn(io):
+    canvas, info = bias.draw(io=io)
+    return canvas, info
+
+
+@pytest.fixture(scope="module")
+def boundary(drawn):
+    canvas, _ = drawn
+    return canvas.region("prBoundary").bbox()
+
+
+@pytest.fixture(scope="module")
+def pins(drawn):
+    canvas, _ = drawn
+    return pins_of(canvas)
+
+
+# size
+
+def test_height_is_io_cell(io, boundary):
+    assert boundary.bottom == 0
+    assert boundary.height() == to_dbu(io.cell_height)
+
+
+def test_width_whole_sites(io, boundary, drawn):
+    site = to_dbu(io.site_width)
+    assert boundary.left == 0
+    assert boundary.width() % site == 0
+    assert boundary.width() <= to_dbu(240)
+    assert drawn[1]["width_um"] * 1000 == boundary.width()
+
+
+def test_all_metal_inside(drawn, boundary):
+    canvas, _ = drawn
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        assert boundary.contains(canvas.region(layer).bbox().p1)
+        assert boundary.contains(canvas.region(layer).bbox().p2)
+
+
+# ports
+
+def test_every_port_labelled(pins):
+    assert set(pins) == set(bias.PORTS)
+
+
+@pytest.mark.parametrize("net", sorted(bias.EDGE_PINS))
+def test_edge_pin_at_right_edge(pins, boundary, net):
+    shapes = pins[net]
+    assert [metal for metal, _ in shapes] == ["Metal2"]
+    box = shapes[0][1].bbox()
+    assert box.right == boundary.right
+    assert box.bottom < to_dbu(bias.EDGE_PINS[net]) < box.top
+
+
+def test_rref_at_pad_edge(pins, boundary):
+    shapes = pins["RREF"]
+    assert [metal for metal, _ in shapes] == ["Metal2"]
+    assert shapes[0][1].bbox().bottom == boundary.bottom
+
+
+@pytest.mark.parametrize("net", ["iovdd", "iovss", "vdd", "vss"])
+def test_rail_labelled_on_metal3(pins, io, boundary, net):
+    shapes = pins[net]
+    assert {metal for metal, _ in shapes} == {"Metal3"}
+    spans = [(to_dbu(rail.y0), to_dbu(rail.y1)) for rail in io.rails if rail.net == net and rail.layer == "Metal3"]
+    for _, polygon in shapes:
+        box = polygon.bbox()
+        assert (box.left, box.right) == (boundary.left, boundary.right)
+        assert (box.bottom, box.top) in spans
+
+
+# rails
+
+@pytest.mark.parametrize("layer", CONTINUOUS)
+def test_rails_continuous(drawn, io, boundary, layer):
+    canvas, _ = drawn
+    metal = canvas.region(layer)
+    rails = [rail for rail in io.rails if rail.layer == layer]
+    assert rails
+    for rail in rails:
+        band = kdb.Region(kdb.Box(0, to_dbu(rail.y0), boundary.right, to_dbu(rail.y1)))
+        assert (band - metal).is_empty(), f"{rail.net} on {layer} is broken"
+
+
+@pytest.mark.parametrize("layer", ["Metal5", "TopMetal1"])
+def test_upper_rails_cut_only_over_capacitors(drawn, io, boundary, layer):
+    canvas, _ = drawn
+    metal = canvas.region(layer)
+    plates = canvas.region("MIM")
+    for rail in io.rails:
+        if rail.layer != layer:
+            continue
+        band = kdb.Region(kdb.Box(0, to_dbu(rail.y0), boundary.right, to_dbu(rail.y1)))
+        missing = band - metal
+        if not missing.is_empty():
+            reach = max(bias.Margins.of(RULES).top_metal_space, bias.Margins.of(RULES).wide_space)
+            assert not missing.interacting(plates.sized(reach + to_dbu(RULES["MIM.c"]) + 1)).is_empty()
+
+
+# devices
+
+def test_hbt_instances(drawn):
+    canvas, _ = drawn
+    counts = {}
+    for instance in canvas.cell.each_inst():
+        counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
+    assert counts["npn13G2_Nx1"] == 16
+    assert counts["npn13G2_Nx10"] == 32
+
+
+def test_mim_sizes(drawn):
+    canvas, _ = drawn
+    sides = sorted((box.width(), box.height()) for box in (polygon.bbox() for polygon in canvas.region("MIM").each()))
+    assert sides == [(18000, 18000), (18000, 18000), (26000, 26000), (26000, 26000)]
+
+
+# margins
+
+def test_pad_meets_metal_area_by_one_grid_step():
+    margins = bias.Margins.of(RULES)
+    area = round(RULES["Mn.d"] * 1000 ** 2)
+    assert margins.pad ** 2 >= area
+    assert (margins.pad - margins.grid) ** 2 < area
+
+
+def test_track_keeps_metal_space():
+    margins = bias.Margins.of(RULES)
+    space = to_dbu(RULES["Mn.b"])
+
+    def violations(pitch):
+        pads = kdb.Region()
+        pads.insert(kdb.Box(0, 0, margins.pad, margins.pad))
+        pads.insert(kdb.Box(pitch, 0, pitch + margins.pad, margins.pad))
+        return pads.space_check(space).count()
+
+    assert violations(margins.track) == 0
+    assert violations(margins.track - margins.grid) > 0
+
+
+def test_latchup_limit_one_step_past():
+    spec = next(spec for spec in bias.PMOS_ROWS[1] if spec.name == "XMO")
+    margins = bias.Margins.of(RULES)
+    reach = drawn_reach(spec)
+    assert reach <= margins.latchup["p"]
+    bias.mos(Canvas("at_limit"), dataclasses.replace(margins, latchup={"p": reach, "n": reach}), spec)
+    past = dataclasses.replace(margins, latchup={"p": reach - margins.grid, "n": reach})
+    with pytest.raises(ValueError, match="LU.a"):
+        bias.mos(Canvas("past"), past, spec)
+
+
+def drawn_reach(spec):
+    canvas = Canvas("reach")
+    loose = dataclasses.replace(bias.Margins.of(RULES), latchup={"p": 10 ** 9, "n": 10 ** 9})
+    bias.mos(canvas, loose, spec)
+    cell = canvas.layout.cell(f"{bias.NAME}_{spec.name}")
+    activ = kdb.Region(cell.begin_shapes_rec(canvas.layer_index("Activ"))).merged()
+    pieces = sorted((polygon.bbox() for polygon in activ.each()), key=lambda box: box.bottom)
+    tie, device = pieces[0], pieces[-1]
+    return device.top - tie.top
+
+
+# bad inputs
+
+def test_rule_table_without_latchup_rule(tmp_path, io):
+    text = "\n".join(line for line in TABLE.read_text().splitlines() if not line.startswith('"LU.a"'))
+    path = tmp_path / "table.toml"
+    path.write_text(text)
+    with pytest.raises(KeyError, match="LU.a"):
+        bias.draw(rules=Rules(path), io=io)
+
+
+def test_garbled_rule_table(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text(TABLE.read_text().replace('"TGO.e" = { value = 0.86', '"TGO.e" = { value = "wide"'))
+    with pytest.raises(RuleTableError, match="TGO.e"):
+        Rules(path)
+
+
+def test_ring_without_iovss_on_metal3(io):
+    rails = tuple(rail for rail in io.rails if not (rail.net == "iovss" and rail.layer == "Metal3"))
+    with pytest.raises(kit.KitError, match="iovss"):
+        bias.draw(io=dataclasses.replace(io, rails=rails))
+
+
+def test_ring_too_low_for_the_npn_rows(io):
+    rails = tuple(dataclasses.replace(rail, y1=rail.y0 + 3.0) if rail.net == "iovss" and rail.layer == "Metal3"
+                  else rail for rail in io.rails)
+    with pytest.raises(ValueError, match="npn rows"):
+        bias.draw(io=dataclasses.replace(io, rails=rails))

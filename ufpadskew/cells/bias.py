@@ -1,0 +1,879 @@
+import heapq
+import math
+from dataclasses import dataclass
+
+import klayout.db as kdb
+import numpy as np
+
+from .. import kit
+from ..devices import (Canvas, cap_cmim, dantenna, dpantenna, nmos_tied, npn13g2, pin_label, place_npn13g2, pmos_hv,
+                       rppd)
+from ..devices.grid import UNITS_PER_UM, cut_array, draw as paint, rule, to_dbu, to_um
+from ..devices.ties import TieMargins, substrate_tie
+
+NAME = "ufp_bias"
+PORTS = {
+    "VCC2": ("OUTPUT", "SIGNAL"),
+    "IBIAS": ("OUTPUT", "SIGNAL"),
+    "IAUX": ("OUTPUT", "SIGNAL"),
+    "RREF": ("INOUT", "SIGNAL"),
+    "iovdd": ("INOUT", "POWER"),
+    "iovss": ("INOUT", "GROUND"),
+    "vdd": ("INOUT", "POWER"),
+    "vss": ("INOUT", "GROUND"),
+}
+SUPPLIES = ("iovdd", "iovss")
+
+# y of the Metal2 pins on the right edge (um), where a slice abutting on the right meets them
+EDGE_PINS = {"IBIAS": 98.0, "IAUX": 99.5, "VCC2": 101.0}
+
+ROUTED = ("Metal1", "Metal2", "Metal3", "Metal4")
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
+STEP_COST = (4, 1, 1, 1)
+VIA_COST = 3
+FREE, CROWDED = -1, -2
+ATTEMPTS = 12
+
+
+class RouteError(ValueError):
+    def __init__(self, net, message):
+        super().__init__(message)
+        self.net = net
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    kind: str
+    width: float
+    length: float
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    length: float
+    low: str
+    high: str
+
+
+def amp(prefix, inp, inn, out, core):
+    """the devices of ufp_bias_amp_core (core) or ufp_bias_amp, with their nets in the top cell"""
+    pair = (160, 16) if core else (40, 4)
+    load = (40, 4) if core else (10, 1)
+    tail, d1, o1 = f"{prefix}.TAIL", f"{prefix}.D1", f"{prefix}.O1"
+    return {
+        "pmos": [Mos(f"{prefix}.XMT", "p", 4, 2, 1, tail, "PB", "iovdd"),
+                 Mos(f"{prefix}.XM1", "p", pair[0], 4, pair[1], d1, inn, tail),
+                 Mos(f"{prefix}.XM2", "p", pair[0], 4, pair[1], o1, inp, tail),
+                 Mos(f"{prefix}.XM6", "p", 2 if core else 8, 2, 1, out, "PB", "iovdd")],
+        "nmos": [Mos(f"{prefix}.XM3", "n", load[0], 4, load[1], d1, d1, "iovss"),
+                 Mos(f"{prefix}.XM4", "n", load[0], 4, load[1], o1, d1, "iovss"),
+                 Mos(f"{prefix}.XM5", "n", 40, 4, 4, out, o1, "iovss")],
+        "cap": (f"{prefix}.XCC", 18 if core else 26, out, o1),
+    }
+
+
+CORE = amp("XA1", "Y", "X", "G1", core=True)
+IBIAS_AMP = amp("XA2", "BG", "RREF", "G2", core=False)
+IAUX_AMP = amp("XA3", "X", "W", "G3", core=False)
+OTA = {
+    "pmos": [Mos("XA4.XM3", "p", 4, 4, 1, "XA4.D1", "XA4.D1", "iovdd"),
+             Mos("XA4.XM4", "p", 4, 4, 1, "G4", "XA4.D1", "iovdd")],
+    "nmos": [Mos("XA4.XM1", "n", 40, 1, 4, "XA4.D1", "VCC2", "XA4.TAIL"),
+             Mos("XA4.XM2", "n", 40, 1, 4, "G4", "REF", "XA4.TAIL"),
+             Mos("XA4.XMT", "n", 1, 10, 1, "XA4.TAIL", "PB", "iovss")],
+}
+DECOUPLING_FINGERS = 23
+DECOUPLING_SPLIT = 8
+
+# rows from the bottom of each band; matched pairs sit side by side in one row
+PMOS_ROWS = [
+    IBIAS_AMP["pmos"] + IAUX_AMP["pmos"] + OTA["pmos"] + [
+        Mos("XMPB", "p", 1, 10, 1, "PB", "PB", "iovdd"),
+        Mos("XMS3", "p", 0.5, 10, 1, "S", "PB", "iovdd")],
+    [Mos("XMO", "p", 40, 1, 4, "BG", "G1", "iovdd"),
+     Mos("XMP2", "p", 2.3, 1, 1, "ND", "G1", "iovdd"),
+     Mos("XMC3", "p", 4, 1, 1, "ND", "DC", "iovdd"),
+     Mos("XMC", "p", 30, 1, 4, "DC", "DC", "iovdd"),
+     Mos("XMC2", "p", 80.2, 1, 16, "IAUX", "DC", "iovdd"),
+     Mos("XMA", "p", 60, 1, 6, "DA", "DA", "iovdd"),
+     Mos("XMB", "p", 257.1, 1, 26, "IBIAS", "DA", "iovdd"),
+     Mos("XMPASS", "p", 200, 0.45, 20, "VCC2", "G4", "iovdd")],
+    CORE["pmos"],
+]
+NMOS_ROWS = [
+    CORE["nmos"] + IBIAS_AMP["nmos"] + IAUX_AMP["nmos"] + OTA["nmos"],
+    [Mos("XMF", "n", 200, 1, 20, "DA", "G2", "RREF"),
+     Mos("XMCF", "n", 40, 1, 4, "DC", "G3", "W"),
+     Mos("XMS1", "n", 0.5, 2, 1, "G1", "S", "iovss"),
+     Mos("XMS2", "n", 2, 1, 1, "S", "BG", "iovss"),
+     Mos("XMND", "n", 4, 2, 1, "ND", "ND", "iovss"),
+     Mos("XMNS", "n", 4, 2, 1, "REF", "ND", "iovss"),
+     Mos("XMNB", "n", 1, 10, 1, "PB", "PB", "iovss"),
+     Mos("XMDEC.a", "n", 10 * DECOUPLING_SPLIT, 10, DECOUPLING_SPLIT, "iovss", "VCC2", "iovss")],
+    [Mos("XMDEC.b", "n", 10 * (DECOUPLING_FINGERS - DECOUPLING_SPLIT), 10, DECOUPLING_FINGERS - DECOUPLING_SPLIT,
+         "iovss", "VCC2", "iovss")],
+]
+CAPS = [CORE["cap"], IBIAS_AMP["cap"], IAUX_AMP["cap"], ("XCC", 18, "G4", "VCC2")]
+
+# resistor columns at the left edge, as (resistor, height of its lower end in um); XRA and XRB side by side
+RESISTOR_WIDTH = 2
+RESISTOR_COLUMNS = [
+    [(Resistor("XRON", 70.3, "RREF", "iovss"), 1.5), (Resistor("XRR", 76, "iovdd", "REF"), 100.0)],
+    [(Resistor("XRA", 21.5, "X", "BG"), 10.0), (Resistor("XRC", 20, "W", "iovss"), 36.0)],
+    [(Resistor("XRB", 21.5, "Y", "BG"), 10.0), (Resistor("XR1", 4, "Y", "Z"), 36.0)],
+]
+
+# npn13G2 rows, Q for XQ1 (Nx = 1, X) and N for XQN (Nx = 10, Z); the rows mirror about the middle row
+# so that both groups share one centroid
+NPN_ROWS = ["QNQNNQNQ", "NNNQQNNN", "NNNQQNNN", "NNNQQNNN", "NNNQQNNN", "QNQNNQNQ"]
+NPN_NETS = {"Q": ("XQ1", 1, "X"), "N": ("XQN", 10, "Z")}
+DIODES = 2
+
+
+@dataclass(frozen=True)
+class Margins:
+    """distances of the bias cell in database units, all from the rule table"""
+    grid: int
+    pad: int
+    track: int
+    space: dict
+    wide_space: int
+    device_space: int
+    edge: int
+    row_gap: int
+    band_gap: int
+    via: dict
+    via_space: dict
+    via_enclosure: dict
+    top_via: int
+    stack: int
+    plate: int
+    top_metal_space: int
+    latchup: dict
+
+    @classmethod
+    def of(cls, rules):
+        grid = rule(rules, "grid")
+        # one square pad for every routed wire and via landing, large enough for Mn.d alone
+        area_side = snap(math.isqrt(round(rules["Mn.d"] * UNITS_PER_UM ** 2) - 1) + 1, grid)
+        pad = max(area_side, rule(rules, "V1.a") + 2 * rule(rules, "V1.c1"),
+                  rule(rules, "Vn.a") + 2 * rule(rules, "Vn.c1"))
+        space = {"Metal1": rule(rules, "M1.b"), "Metal2": rule(rules, "Mn.b"),
+                 "Metal3": rule(rules, "Mn.b"), "Metal4": rule(rules, "Mn.b")}
+        return cls(
+            grid=grid,
+            pad=pad,
+            track=pad + max(space.values()),
+            space=space,
+            # the ring rails are wider than the wide-metal limit
+            wide_space=rule(rules, "Mn.f"),
+            # ThickGateOx of two devices keeps TGO.e, which also clears the NWell and implant spacings
+            device_space=rule(rules, "TGO.e"),
+            edge=rule(rules, "Mn.b"),
+            row_gap=6 * (pad + max(space.values())),
+            band_gap=2 * (pad + max(space.values())),
+            via={"Via1": rule(rules, "V1.a"), "Via2": rule(rules, "Vn.a"), "Via3": rule(rules, "Vn.a"),
+                 "Via4": rule(rules, "Vn.a")},
+            via_space={"Via1": rule(rules, "V1.b1"), "Via2": rule(rules, "Vn.b1"), "Via3": rule(rules, "Vn.b1"),
+                       "Via4": rule(rules, "Vn.b1")},
+            via_enclosure={"Via1": rule(rules, "V1.c1"), "Via2": rule(rules, "Vn.c1"), "Via3": rule(rules, "Vn.c1"),
+                           "Via4": rule(rules, "Vn.c1")},
+            top_via=rule(rules, "TV1.a"),
+            # a plate landing carries TopMetal1, so it is at least TM1.a wide
+            stack=max(rule(rules, "TM1.a"), rule(rules, "TV1.a") + 2 * rule(rules, "TV1.d")),
+            plate=rule(rules, "MIM.c"),
+            top_metal_space=rule(rules, "TM1.b"),
+            # farthest Activ of a transistor from its own tie: LU.a in an NWell, LU.b over the substrate
+            latchup={"p": rule(rules, "LU.a"), "n": rule(rules, "LU.b")},
+        )
+
+
+def snap(value, grid, up=True):
+    return -(-value // grid) * grid if up else value // grid * grid
+
+
+def cuts(canvas, margins, cut, box):
+    return cut_array(canvas, cut, box, margins.via[cut], margins.via_space[cut], margins.via_enclosure[cut],
+                     margins.grid)
+
+
+class Placed:
+    """a drawn part: its subcell, its box in the top cell and its pins as (net, layer, box)"""
+
+    def __init__(self, canvas, pins):
+        self.canvas = canvas
+        self.pins = pins
+        self.box = canvas.cell.bbox()
+
+    def place(self, top, x, y):
+        """put the part's lower left corner at (x, y)"""
+        dx, dy = x - self.box.left, y - self.box.bottom
+        top.cell.insert(kdb.CellInstArray(self.canvas.cell.cell_index(), kdb.Trans(dx, dy)))
+        self.box = self.box.moved(dx, dy)
+        self.pins = [(net, layer, box.moved(dx, dy)) for net, layer, box in self.pins]
+        return self
+
+
+def subcell(top, name):
+    return Canvas(f"{NAME}_{name.replace('.', '_')}", top.rules, top.layout)
+
+
+def via_pad(canvas, margins, cut, lower, upper, x, y):
+    """a single cut at (x, y) with a pad on both metals; returns the upper pad"""
+    half = margins.pad // 2
+    size = margins.via[cut] // 2
+    pad = kdb.Box(x - half, y - half, x + half, y + half)
+    paint(canvas, lower, pad)
+    paint(canvas, cut, kdb.Box(x - size, y - size, x + size, y + size))
+    return paint(canvas, upper, pad.dup())
+
+
+# devices
+
+def mos(top, margins, spec):
+    """an sg13_hv transistor with its terminals on Metal2 straps, and its tie"""
+    canvas = subcell(top, spec.name)
+    grid = margins.grid
+    finger = snap(round(to_dbu(spec.width) / spec.fingers), grid)
+    length = to_dbu(spec.length)
+    column = margins.via["Via1"] + 2 * rule(top.rules, "V1.c")
+    supply = "iovdd" if spec.kind == "p" else "iovss"
+    if spec.kind == "p":
+        device = pmos_hv(canvas, 0, 0, finger, spec.fingers, length=length, column_metal=column)
+    else:
+        device = nmos_tied(canvas, 0, 0, finger, spec.fingers, length=length, column_metal=column)
+    if device.activ.top - device.tie.top > margins.latchup[spec.kind]:
+        rule_name = {"p": "LU.a", "n": "LU.b"}[spec.kind]
+        raise ValueError(f"{spec.name}: its Activ reaches {device.activ.top - device.tie.top} dbu from its tie, "
+                         f"past {rule_name}")
+
+    pins = [(supply, "Metal1", device.tie)]
+    half = margins.pad // 2
+    reach = margins.via_enclosure["Via1"] + margins.via["Via1"] // 2
+    top_y = device.columns[0].top - reach
+    bottom_y = device.columns[0].bottom + reach
+    for net, columns, y in ((spec.drain, device.drains, top_y), (spec.source, device.sources, bottom_y)):
+        if net == supply:
+            # supply columns run down to the tie in Metal1
+            for metal in columns:
+                paint(canvas, "Metal1", kdb.Box(metal.left, device.tie.top, metal.right, metal.bottom))
+            if net == spec.source:
+                continue
+        for metal in columns:
+            via_pad(canvas, margins, "Via1", "Metal1", "Metal2", metal.center().x, y)
+        # a lone column gets a pad one track taller, so that the router can land on it
+        rise = 0 if len(columns) > 1 else margins.track // 2
+        strap = paint(canvas, "Metal2", kdb.Box(columns[0].center().x - half, y - half - rise,
+                                                columns[-1].center().x + half, y + half + rise))
+        pins.append((net, "Metal2", strap))
+
+    # gate line made tall enough for a pad to land on it
+    line = device.gate_metal
+    reach = max(0, margins.pad + margins.track - line.width()) // 2
+    gate = paint(canvas, "Metal1", kdb.Box(line.left - reach, line.bottom, line.right + reach,
+                                           max(line.top, line.bottom + margins.pad)))
+    pins.append((spec.gate, "Metal1", gate))
+    return Placed(canvas, pins)
+
+
+def resistor(top, spec):
+    canvas = subcell(top, spec.name)
+    body = rppd(canvas, 0, 0, to_dbu(RESISTOR_WIDTH), to_dbu(spec.length))
+    return Placed(canvas, [(spec.low, "Metal1", body.low), (spec.high, "Metal1", body.high)])
+
+
+def diode(top, name, drawer, anode, cathode):
+    canvas = subcell(top, name)
+    device = drawer(canvas, 0, 0, to_dbu(27.78), to_dbu(1.26))
+    return Placed(canvas, [(anode, "Metal1", device.anode), (cathode, "Metal1", device.cathode)])
+
+
+# npn13G2 array
+
+def npn_array(top, margins, rails, x_centre, y_start):
+    """the two HBT groups in rows under the iovss rails; returns their pins and the box they fill
+
+    Every instance keeps the template as it is. Collector and base are
+    joined by a Metal1 strap left of the first emitter, collectors reach a
+    Metal2 line above the row (X or Z), the emitters join a Metal2 strip
+    that the rail above takes through Via2, and a substrate tie runs under
+    each row."""
+    expected = {code: sum(pattern.count(code) for pattern in NPN_ROWS) for code in NPN_NETS}
+    if expected != {"Q": 16, "N": 32}:
+        raise ValueError(f"npn rows hold {expected}, not 16 XQ1 and 32 XQN")
+    rules = top.rules
+    layout = top.layout
+    devices = {code: npn13g2(layout, nx, rules) for code, (_, nx, _) in NPN_NETS.items()}
+    activ = {code: kdb.Region(device.cell.begin_shapes_rec(layout.layer(*rules.layer("Activ")))).bbox()
+             for code, device in devices.items()}
+    emitter_metal = next(shape for shape in rules.template("npn13G2").shapes
+                         if shape.layer == "Metal1" and shape.place == "emitter")
+    strap_right = emitter_metal.points[0][0] - rule(rules, "M1.b")
+    tie = TieMargins.of(rules)
+    half = margins.pad // 2
+    # the tie keeps Act.b from the device's substrate ring, so its pSD overlaps the device's
+    tie_top = activ["Q"].bottom - rule(rules, "Act.b")
+    # collector lines above the devices, X below Z
+    line_y = {"X": devices["Q"].cell.bbox().top + half}
+    line_y["Z"] = line_y["X"] + margins.track
+    pitch = line_y["Z"] + half + margins.space["Metal2"] - (tie_top - tie.height)
+    emitter = devices["Q"].terminals["E"].box
+
+    def covered(y0, y1):
+        reach = margins.via_enclosure["Via2"]
+        return any(to_dbu(rail.y0) + reach <= y0 and y1 <= to_dbu(rail.y1) - reach for rail in rails)
+
+    widths = {code: device.cell.bbox().width() for code, device in devices.items()}
+    rows = []
+    y = y_start
+    for pattern in NPN_ROWS:
+        while not (covered(y + emitter.bottom, y + emitter.top)
+                   and covered(y + tie_top - tie.height, y + tie_top)):
+            y += margins.grid
+            if y > to_dbu(max(rail.y1 for rail in rails)):
+                raise ValueError("the npn rows do not fit under the iovss rails")
+        rows.append((pattern, y))
+        y += pitch
+
+    left = min(x_centre - sum(widths[code] for code in pattern) // 2 for pattern, _ in rows)
+    right = max(x_centre + sum(widths[code] for code in pattern) // 2 for pattern, _ in rows)
+    left, right = snap(left, margins.grid, up=False), snap(right, margins.grid)
+    # the risers stand a track clear of the array, which the router treats as taken
+    risers = {"X": left - margins.track - margins.pad, "Z": right + margins.track}
+    for pattern, y in rows:
+        x = snap(x_centre - sum(widths[code] for code in pattern) // 2, margins.grid, up=False)
+        first = x
+        emitters = []
+        for code in pattern:
+            device = devices[code]
+            origin_x = x - device.cell.bbox().left
+            terminals = place_npn13g2(top.cell, device, origin_x, y)
+            collector, base = terminals["C"].box, terminals["B"].box
+            paint(top, "Metal1", kdb.Box(collector.left, base.bottom, origin_x + strap_right, collector.top))
+            net = NPN_NETS[code][2]
+            stub_x = collector.right - half
+            paint(top, "Metal1", kdb.Box(collector.right - margins.pad, collector.bottom, collector.right,
+                                        y + line_y[net]))
+            via_pad(top, margins, "Via1", "Metal1", "Metal2", stub_x, y + line_y[net])
+            emitters.append(terminals["E"].box)
+            x += widths[code]
+        strip = paint(top, "Metal2", kdb.Box(emitters[0].left, emitters[0].bottom, emitters[-1].right,
+                                            emitters[0].top))
+        cuts(top, margins, "Via2", strip)
+        ground = substrate_tie(top, first, x, y + tie_top - tie.height)
+        paint(top, "Metal2", ground.metal.dup())
+        cuts(top, margins, "Via1", ground.metal)
+        cuts(top, margins, "Via2", ground.metal)
+        paint(top, "Metal2", kdb.Box(risers["X"], y + line_y["X"] - half, right, y + line_y["X"] + half))
+        paint(top, "Metal2", kdb.Box(left, y + line_y["Z"] - half, risers["Z"] + margins.pad, y + line_y["Z"] + half))
+    pins = []
+    for net in ("X", "Z"):
+        riser = paint(top, "Metal2", kdb.Box(risers[net], rows[0][1] + line_y[net] - half, risers[net] + margins.pad,
+                                            rows[-1][1] + line_y[net] + half))
+        pins.append((net, "Metal2", riser))
+    box = kdb.Box(left, rows[0][1] + tie_top - tie.height, right, rows[-1][1] + line_y["Z"] + half)
+    return pins, box
+
+
+# MIM capacitors
+
+def capacitor(top, margins, name, side, top_net, bottom_net, landing_y):
+    """a cap_cmim with a Metal2 landing for each plate, both at landing_y (the rails' gap)"""
+    canvas = subcell(top, name)
+    size = to_dbu(side)
+    mim = kdb.Box(0, 0, size, size)
+    cap_cmim(canvas, to_um(mim))
+    plate = mim.enlarged(margins.plate, margins.plate)
+    half = margins.stack // 2
+
+    # bottom plate: Metal5 tab left of the plate, down to Metal2
+    bottom = kdb.Box(plate.left - margins.stack, landing_y - half, plate.left, landing_y + half)
+    paint(canvas, "Metal5", bottom)
+    stack(canvas, margins, bottom, ("Metal2", "Metal3", "Metal4"))
+
+    # top plate: TopMetal1 tab right of the plate, TopVia1 to a Metal5 landing clear of the bottom plate
+    x = plate.right + margins.wide_space
+    landing = kdb.Box(x, landing_y - half, x + margins.stack, landing_y + half)
+    paint(canvas, "TopMetal1", kdb.Box(mim.right, landing.bottom, landing.right, landing.top))
+    paint(canvas, "Metal5", landing)
+    cut = margins.top_via // 2
+    paint(canvas, "TopVia1", kdb.Box(landing.center().x - cut, landing.center().y - cut,
+                                    landing.center().x + cut, landing.center().y + cut))
+    stack(canvas, margins, landing, ("Metal2", "Metal3", "Metal4"))
+    return Placed(canvas, [(bottom_net, "Metal2", bottom), (top_net, "Metal2", landing)])
+
+
+def stack(canvas, margins, box, metals):
+    for metal in metals:
+        paint(canvas, metal, box.dup())
+    for cut in ("Via2", "Via3", "Via4")[:len(metals)]:
+        cuts(canvas, margins, cut, box)
+
+
+# router
+
+class Router:
+    """a maze router on a square grid over Metal1 to Metal4
+
+    Every node holds one pad wide enough for a via. A node is free for a
+    net when no other net's metal comes within the layer's spacing of its
+    pad, and when its own net's metal either overlaps the pad or keeps the
+    same spacing, so that no notch is left."""
+
+    def __init__(self, margins, width, height):
+        self.margins = margins
+        self.half = margins.pad // 2
+        self.origin = margins.edge + self.half
+        self.nx = (width - 2 * self.origin) // margins.track + 1
+        self.ny = (height - 2 * self.origin) // margins.track + 1
+        shape = (len(ROUTED), self.nx, self.ny)
+        self.near = np.full(shape, FREE, np.int32)
+        self.graze = np.full(shape, FREE, np.int32)
+        self.cut_near = np.zeros((len(ROUTED) - 1, self.nx, self.ny), bool)
+        self.names = []
+        self.drawn = []
+
+    def net_id(self, name):
+        if name not in self.names:
+            self.names.append(name)
+        return self.names.index(name)
+
+    def span(self, low, high, reach, count):
+        """indices of the nodes whose centre lies strictly within reach of [low, high]"""
+        pitch = self.margins.track
+        first = max(0, (low - reach - self.origin) // pitch + 1)
+        last = min(count - 1, -(-(high + reach - self.origin) // pitch) - 1)
+        return slice(first, last + 1) if last >= first else None
+
+    def within(self, low, high, count):
+        """indices of the nodes whose pad lies inside [low, high] or holds it, in one axis"""
+        half, pitch = self.half, self.margins.track
+        inner, outer = sorted((low + half, high - half))
+        first = max(0, -(-(inner - self.origin) // pitch))
+        last = min(count - 1, (outer - self.origin) // pitch)
+        return slice(first, last + 1) if last >= first else None
+
+    def add(self, layer, box, net, space=None):
+        self.add_polygon(layer, [box], net, space)
+
+    def add_polygon(self, layer, boxes, net, space=None, inside_only=False):
+        """mark one polygon given as boxes; a node near it is grazed unless its pad joins it cleanly
+
+        With inside_only, only a pad wholly inside joins, so that the shape keeps its outline."""
+        if layer in CUTS.values():
+            index = list(CUTS.values()).index(layer)
+            reach = self.margins.via[layer] + self.margins.via_space[layer]
+            for box in boxes:
+                xs = self.span(box.left, box.right, reach, self.nx)
+                ys = self.span(box.bottom, box.top, reach, self.ny)
+                if xs is not None and ys is not None:
+                    self.cut_near[index, xs, ys] = True
+            return
+        if layer not in ROUTED:
+            return
+        level = ROUTED.index(layer)
+        reach = self.half + (self.margins.space[layer] if space is None else space)
+        outline = boxes[0].dup()
+        for box in boxes[1:]:
+            outline += box
+        xs = self.span(outline.left, outline.right, reach, self.nx)
+        ys = self.span(outline.bottom, outline.top, reach, self.ny)
+        if xs is None or ys is None:
+            return
+        near = np.zeros((xs.stop - xs.start, ys.stop - ys.start), bool)
+        grazed = np.zeros_like(near)
+        inside = np.zeros_like(near)
+
+        def fill(mask, columns, rows):
+            if columns is not None and rows is not None:
+                mask[columns.start - xs.start:columns.stop - xs.start, rows.start - ys.start:rows.stop - ys.start] = True
+
+        for box in boxes:
+            close = np.zeros_like(near)
+            clean = np.zeros_like(near)
+            fill(close, self.span(box.left, box.right, reach, self.nx), self.span(box.bottom, box.top, reach, self.ny))
+            # a pad joins a box cleanly when it lies across the box in one axis and overlaps it in the other
+            overlap_x = self.span(box.left, box.right, self.half, self.nx)
+            overlap_y = self.span(box.bottom, box.top, self.half, self.ny)
+            across_x = self.within(box.left, box.right, self.nx)
+            across_y = self.within(box.bottom, box.top, self.ny)
+            if min(box.width(), box.height()) >= self.margins.pad:
+                fill(inside, across_x, across_y)
+            if not inside_only:
+                fill(clean, across_x, overlap_y)
+                fill(clean, overlap_x, across_y)
+            near |= close
+            grazed |= close & ~clean
+        # near one box without joining it leaves a notch, unless the pad lies wholly inside the polygon
+        grazed &= ~inside
+        for array, mask in ((self.near, near), (self.graze, grazed)):
+            cells = array[level, xs, ys]
+            chosen = cells[mask]
+            chosen[(chosen != FREE) & (chosen != net)] = CROWDED
+            chosen[chosen == FREE] = net
+            cells[mask] = chosen
+
+    def centre(self, index):
+        return self.origin + index * self.margins.track
+
+    def free(self, net):
+        near, graze = self.near, self.graze
+        return (near == FREE) | ((near == net) & (graze == FREE))
+
+    def landing(self, free, layer, box):
+        """flat indices of the free nodes whose pad joins box on layer"""
+        level = ROUTED.index(layer)
+        found = set()
+        for xs, ys in ((self.within(box.left, box.right, self.nx), self.span(box.bottom, box.top, self.half, self.ny)),
+                       (self.span(box.left, box.right, self.half, self.nx), self.within(box.bottom, box.top, self.ny))):
+            if xs is None or ys is None:
+                continue
+            for i, j in np.argwhere(free[level, xs, ys]):
+                found.add((level * self.nx + xs.start + int(i)) * self.ny + ys.start + int(j))
+        return found
+
+    def route(self, name, clusters):
+        """join the clusters of one net; each cluster is a list of (layer, box)"""
+        net = self.net_id(name)
+        free = self.free(net)
+        targets = []
+        for shapes in clusters:
+            nodes = set()
+            for layer, box in shapes:
+                if layer in ROUTED:
+                    nodes |= self.landing(free, layer, box)
+            if not nodes:
+                where = shapes[0][1].to_dtype(0.001)
+                raise RouteError(name, f"net {name}: no free node reaches its metal at {where}")
+            targets.append(nodes)
+        tree = set(targets.pop(0))
+        passable = free.tobytes()
+        cuts_blocked = self.cut_near.tobytes()
+        while targets:
+            path = self.search(name, tree, targets, passable, cuts_blocked)
+            reached = next(index for index, nodes in enumerate(targets) if path[-1] in nodes)
+            tree |= targets.pop(reached)
+            tree |= set(path)
+            self.draw_path(net, path)
+
+    def search(self, name, tree, targets, passable, cuts_blocked):
+        nx, ny = self.nx, self.ny
+        plane = nx * ny
+        goal = set().union(*targets)
+        columns = [index // ny % nx for index in goal]
+        rows = [index % ny for index in goal]
+        low_x, high_x, low_y, high_y = min(columns), max(columns), min(rows), max(rows)
+
+        def estimate(index):
+            i, j = index // ny % nx, index % ny
+            return max(low_x - i, 0, i - high_x) + max(low_y - j, 0, j - high_y)
+
+        cost = {index: 0 for index in tree}
+        parent = {}
+        heap = [(estimate(index), index) for index in tree]
+        heapq.heapify(heap)
+        while heap:
+            _, index = heapq.heappop(heap)
+            if index in goal:
+                path = [index]
+                while path[-1] in parent:
+                    path.append(parent[path[-1]])
+                return path[::-1]
+            level, rest = divmod(index, plane)
+            i, j = divmod(rest, ny)
+            here = cost[index]
+            steps = []
+            step = STEP_COST[level]
+            if i > 0:
+                steps.append((index - ny, step))
+            if i < nx - 1:
+                steps.append((index + ny, step))
+            if j > 0:
+                steps.append((index - 1, step))
+            if j < ny - 1:
+                steps.append((index + 1, step))
+            if level > 0 and not cuts_blocked[(level - 1) * plane + rest]:
+                steps.append((index - plane, VIA_COST))
+            if level < len(ROUTED) - 1 and not cuts_blocked[level * plane + rest]:
+                steps.append((index + plane, VIA_COST))
+            for following, price in steps:
+                if not passable[following]:
+                    continue
+                total = here + price
+                if total < cost.get(following, total + 1):
+                    cost[following] = total
+                    parent[following] = index
+                    heapq.heappush(heap, (total + estimate(following), following))
+        stranded = min(goal)
+        level, rest = divmod(stranded, plane)
+        where = (self.centre(rest // ny) / 1000, self.centre(rest % ny) / 1000)
+        raise RouteError(name, f"net {name}: no route left to its piece on {ROUTED[level]} at {where} um")
+
+    def draw_path(self, net, path):
+        plane = self.nx * self.ny
+        half = self.half
+
+        def place(index):
+            level, rest = divmod(index, plane)
+            i, j = divmod(rest, self.ny)
+            return ROUTED[level], self.centre(i), self.centre(j)
+
+        shapes = []
+        for index in path:
+            layer, x, y = place(index)
+            shapes.append((layer, kdb.Box(x - half, y - half, x + half, y + half)))
+        for first, second in zip(path, path[1:]):
+            layer, x0, y0 = place(first)
+            other, x1, y1 = place(second)
+            if layer == other:
+                shapes.append((layer, kdb.Box(min(x0, x1) - half, min(y0, y1) - half,
+                                              max(x0, x1) + half, max(y0, y1) + half)))
+            else:
+                cut = CUTS[tuple(sorted((layer, other), key=ROUTED.index))]
+                size = self.margins.via[cut] // 2
+                shapes.append((cut, kdb.Box(x0 - size, y0 - size, x0 + size, y0 + size)))
+        for layer, box in shapes:
+            self.drawn.append((layer, box))
+            self.add(layer, box, net)
+
+    def snapshot(self):
+        return self.near.copy(), self.graze.copy(), self.cut_near.copy()
+
+    def restore(self, saved):
+        self.near, self.graze, self.cut_near = (array.copy() for array in saved)
+        self.drawn = []
+
+
+def metal_clusters(canvas):
+    """connected metal from Metal1 to Metal4 through Via1 to Via3: the LayoutToNetlist and its layers"""
+    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+    # a flat copy, so that every cluster is a net of the top circuit
+    layout = kdb.Layout()
+    layout.dbu = canvas.layout.dbu
+    cell = layout.create_cell(canvas.cell.name)
+    for name in names:
+        index = layout.layer(*canvas.rules.layer(name))
+        cell.shapes(index).insert(canvas.region(name))
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*canvas.rules.layer(name)), name) for name in names}
+    for name in names:
+        l2n.connect(layers[name])
+    for lower, cut, upper in zip(names[0::2], names[1::2], names[2::2]):
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def route_all(canvas, margins, router, pins, rails, width, height):
+    """name every metal cluster from the pins on it, then join each net's clusters"""
+    l2n, layers = metal_clusters(canvas)
+    named = {}
+    for net, layer, box in pins:
+        found = l2n.probe_net(layers[layer], box.center())
+        if found is None:
+            raise ValueError(f"pin {net} on {layer} at {box.to_dtype(0.001)} lies on no metal")
+        other = named.setdefault(found.cluster_id, net)
+        if other != net:
+            raise ValueError(f"nets {other} and {net} share metal at {box.to_dtype(0.001)}")
+
+    circuit = l2n.netlist().top_circuit()
+    clusters = {}
+    for found in circuit.each_net():
+        net = named.get(found.cluster_id)
+        number = router.net_id(net) if net else CROWDED
+        shapes = []
+        for layer in (*ROUTED, *CUTS.values()):
+            region = l2n.shapes_of_net(found, layers[layer], True).merged()
+            for polygon in region.each():
+                boxes = [piece.bbox() for piece in polygon.decompose_trapezoids()]
+                router.add_polygon(layer, boxes, number)
+                shapes += [(layer, box) for box in boxes]
+        if net:
+            clusters.setdefault(net, []).append(shapes)
+    # vias land wholly inside a rail, which keeps the kit's outline
+    for rail in rails:
+        if rail.layer in ROUTED:
+            router.add_polygon(rail.layer, [kdb.Box(0, to_dbu(rail.y0), width, to_dbu(rail.y1))],
+                               router.net_id(rail.net), margins.wide_space, inside_only=True)
+
+    def spread(net):
+        boxes = [box for shapes in clusters[net] for _, box in shapes]
+        return max(box.right for box in boxes) - min(box.left for box in boxes) + \
+            max(box.top for box in boxes) - min(box.bottom for box in boxes)
+
+    order = [net for net in SUPPLIES if net in clusters]
+    order += sorted((net for net in clusters if net not in SUPPLIES), key=lambda net: (-len(clusters[net]), spread(net)))
+    order = [net for net in order if len(clusters[net]) > 1]
+    saved = router.snapshot()
+    failures = []
+    # a net that finds no way is routed first on the next attempt
+    for _ in range(ATTEMPTS):
+        router.restore(saved)
+        try:
+            for net in order:
+                router.route(net, clusters[net])
+            break
+        except RouteError as error:
+            failures.append(str(error))
+            order.remove(error.net)
+            order.insert(0, error.net)
+    else:
+        raise ValueError(f"no routing after {ATTEMPTS} attempts; the last: {failures[-1]}")
+    for layer, box in router.drawn:
+        paint(canvas, layer, box)
+    return order
+
+
+# rails and the cell
+
+def rail_pieces(io, width, cut, margins):
+    """(rail, box) for every ring rail, with Metal5 and TopMetal1 cut over the capacitors"""
+    spacing = {"Metal5": margins.wide_space, "TopMetal1": margins.top_metal_space}
+    pieces = []
+    for rail in io.rails:
+        box = kdb.Box(0, to_dbu(rail.y0), width, to_dbu(rail.y1))
+        hole = cut.enlarged(spacing[rail.layer], spacing[rail.layer]) if rail.layer in spacing else None
+        if hole is None or not hole.overlaps(box):
+            pieces.append((rail, box))
+            continue
+        # a sliver beside the hole would be narrower than the layer allows, so it is left out
+        for x0, x1 in ((0, hole.left), (hole.right, width)):
+            if x1 - x0 >= margins.stack:
+                pieces.append((rail, kdb.Box(x0, box.bottom, x1, box.top)))
+    return pieces
+
+
+def row(top, margins, parts, x0, y0):
+    """place parts left to right from (x0, y0), device_space apart; returns the right end"""
+    x = x0
+    for part in parts:
+        part.place(top, x, y0)
+        x = part.box.right + margins.device_space
+    return x - margins.device_space
+
+
+def draw(rules=None, io=None, layout=None):
+    io = io or kit.io_kit()
+    canvas = Canvas(NAME, rules, layout)
+    rules = canvas.rules
+    margins = Margins.of(rules)
+    grid = margins.grid
+    height = to_dbu(io.cell_height)
+    site = to_dbu(io.site_width)
+    iovss_rails = [rail for rail in io.rails if rail.net == "iovss" and rail.layer == "Metal3"]
+    iovdd_rails = [rail for rail in io.rails if rail.net == "iovdd" and rail.layer == "Metal3"]
+    if not iovss_rails or not iovdd_rails:
+        raise kit.KitError("the ring has no iovss or iovdd rail on Metal3")
+    pins = []
+
+    # resistor columns at the left edge
+    column_pitch = to_dbu(RESISTOR_WIDTH) + margins.device_space + margins.track
+    x = margins.device_space
+    for column in RESISTOR_COLUMNS:
+        for spec, start in column:
+            part = resistor(canvas, spec).place(canvas, x, to_dbu(start))
+            pins += part.pins
+        x += column_pitch
+    left = x + margins.band_gap
+
+    # antenna diodes along the bottom edge, under the first npn row
+    parts = [diode(canvas, f"XDN.{index}", dantenna, "iovss", "RREF") for index in range(DIODES)]
+    parts += [diode(canvas, f"XDP.{index}", dpantenna, "RREF", "iovdd") for index in range(DIODES)]
+    diode_end = row(canvas, margins, parts, left, margins.device_space)
+    for part in parts:
+        pins += part.pins
+    diode_top = max(part.box.top for part in parts)
+
+    # transistor rows, drawn first so that the npn array can be centred under the widest
+    pmos_rows = [[mos(canvas, margins, spec) for spec in specs] for specs in PMOS_ROWS]
+    nmos_rows = [[mos(canvas, margins, spec) for spec in specs] for specs in NMOS_ROWS]
+    widths = [sum(part.box.width() for part in parts) + margins.device_space * (len(parts) - 1)
+              for parts in pmos_rows + nmos_rows]
+    row_width = max(widths)
+    npn_centre = snap(left + margins.band_gap + row_width // 2, grid)
+    npn_pins, npn_box = npn_array(canvas, margins, iovss_rails, npn_centre,
+                                     diode_top + margins.device_space + margins.band_gap)
+    pins += npn_pins
+    right = max(left + row_width, npn_box.right + margins.pad + margins.band_gap, diode_end) + margins.band_gap
+    width = snap(right + margins.device_space, site)
+    if width > to_dbu(240):
+        raise ValueError(f"ufp_bias needs {width / 1000} um, over the 240 um allowed")
+
+    # pmos band over the npn array, nmos band over the pmos band, with the capacitors' landings between
+    gap_low = max(rail.y1 for rail in iovdd_rails)
+    gap_high = min(rail.y0 for rail in iovss_rails if rail.y0 >= gap_low)
+    landing_y = snap((to_dbu(gap_low) + to_dbu(gap_high)) // 2, grid)
+    y = npn_box.top + margins.row_gap
+    for parts in pmos_rows:
+        row(canvas, margins, parts, left, y)
+        y = max(part.box.top for part in parts) + margins.row_gap
+    pmos_top = y - margins.row_gap
+    y = max(pmos_top + margins.band_gap, to_dbu(gap_high)) + margins.band_gap
+    for parts in nmos_rows:
+        row(canvas, margins, parts, left, y)
+        y = max(part.box.top for part in parts) + margins.row_gap
+    if y - margins.row_gap > height - margins.device_space:
+        raise ValueError(f"the transistor rows reach {(y - margins.row_gap) / 1000} um, over the cell height")
+    for parts in pmos_rows + nmos_rows:
+        for part in parts:
+            pins += part.pins
+
+    # capacitors across the gap between the iovdd and iovss rails
+    caps = [capacitor(canvas, margins, name, side, top_net, bottom_net, to_dbu(side) // 2)
+            for name, side, top_net, bottom_net in CAPS]
+    x = left
+    for part in caps:
+        origin_y = landing_y - (part.pins[0][2].center().y - part.box.bottom)
+        part.place(canvas, x, origin_y)
+        x = part.box.right + margins.top_metal_space
+        pins += part.pins
+    cut = caps[0].box
+    for part in caps[1:]:
+        cut += part.box
+    if cut.right > width - margins.device_space:
+        raise ValueError(f"the capacitors reach {cut.right / 1000} um, past the cell's {width / 1000} um")
+
+    # ring rails, labelled once on Metal3
+    labelled = set()
+    for rail, box in rail_pieces(io, width, cut, margins):
+        paint(canvas, rail.layer, box)
+        if rail.layer == "Metal3":
+            if rail.net in SUPPLIES:
+                pins.append((rail.net, "Metal3", box))
+            if rail.net not in labelled:
+                pin_label(canvas, "Metal3", rail.net, to_um(box))
+                labelled.add(rail.net)
+    missing = {rail.net for rail in io.rails} - labelled
+    if missing:
+        raise ValueError(f"rails with no Metal3 piece to label: {sorted(missing)}")
+
+    # ports on Metal2: RREF at the pad edge, the outputs at the right edge
+    length = 3 * margins.track
+    half = margins.pad // 2
+    ports = {}
+    rref_x = margins.device_space + to_dbu(RESISTOR_WIDTH) // 2
+    ports["RREF"] = paint(canvas, "Metal2", kdb.Box(rref_x - half, 0, rref_x + half, length))
+    for net, y_um in EDGE_PINS.items():
+        y_pin = to_dbu(y_um)
+        ports[net] = paint(canvas, "Metal2", kdb.Box(width - length, y_pin - half, width, y_pin + half))
+    for net, box in ports.items():
+        pins.append((net, "Metal2", box))
+
+    router = Router(margins, width, height)
+    for net, box in ports.items():
+        router.add("Metal2", box, router.net_id(net))
+    router.add("Metal1", npn_box, CROWDED)
+    router.add("Metal2", npn_box, CROWDED)
+    route_all(canvas, margins, router, pins, io.rails, width, height)
+
+    for net, box in ports.items():
+        pin_label(canvas, "Metal2", net, to_um(box))
+    paint(canvas, "prBoundary", kdb.Box(0, 0, width, height))
+    return canvas, {"width_um": width / 1000, "edge_pins": dict(EDGE_PINS), "npn": npn_box.to_dtype(0.001)}
