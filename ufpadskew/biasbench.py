@@ -89,8 +89,9 @@ def load_lines(slice_path=SLICE, nets=NETS):
 def deck(target, header, cells, vcc, vdd, load=None, step=STEP, count=BITS):
     """ufp_bias from its operating point, then PRBS7 switching one R_h pair on VCC2; with no pattern
     (count 0) the run ends where the pattern would start"""
-    pattern = prbs.bits(count) if count else [0]
-    stop = START + (count + 2) / RATE if count else START
+    # PRBS7 opens with its run of seven ones, so one opposite bit leads it in and the run starts on an edge
+    pattern = [1 - bit for bit in prbs.bits(1)] + prbs.bits(count) if count else [0]
+    stop = START + (len(pattern) + 2) / RATE if count else START
     points = int(round((stop - START) / step)) + 1 if count else 1
     grid = " ".join(f"{START + k * step:.12g} 0" for k in range(points))
     tail = target.e3_v / target.i_c3_a
@@ -198,8 +199,8 @@ def pattern_run(waves, target, bits, start=START, rate=RATE, window=WINDOW):
     }
 
 
-def simulate(target, header, cells, folder, vcc, vdd, load=None, pattern=True):
-    text, bits = deck(target, header, cells, vcc, vdd, load, count=BITS if pattern else 0)
+def simulate(target, header, cells, folder, vcc, vdd, load=None, pattern=True, step=STEP):
+    text, bits = deck(target, header, cells, vcc, vdd, load, step=step, count=BITS if pattern else 0)
     ngspice.run(text, folder)
     waves = raw.read(Path(folder) / "bias.raw")
     figures = settled(waves, target)

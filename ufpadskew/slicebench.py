@@ -9,6 +9,9 @@ from . import files, levels, netlist, ngspice, prbs, raw, vce
 ROOT = Path(__file__).resolve().parent.parent
 STUDY = ROOT / "benches" / "vce_step.toml"
 SCHEMATICS = (ROOT / "schematics" / "ufp_capbank3.spice", ROOT / "schematics" / "ufp_doubler.spice")
+BIAS = ROOT / "schematics" / "ufp_bias.spice"
+RREF = 9.1e3
+RREF_PAD = 2e-12
 RATE = 10e9
 EDGE = 20e-12
 BITS = 127
@@ -63,7 +66,8 @@ class Run:
 
 
 def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=()):
-    """a PRBS7 run of one slice at one bank code, with ideal bias sources from the level calculation"""
+    """a PRBS7 run of one slice at one bank code; the doubler is fed by ufp_bias, the cascode by an
+    ideal VB and IBIAS from the level calculation"""
     if cell not in PORTS:
         raise BenchError(f"no bench for {cell}")
     if not 0 <= code <= 7:
@@ -73,17 +77,18 @@ def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=()):
     stop = LEAD + count / RATE
     devices = vce.hbts(netlist.read(cells), cell, "x1", PORTS[cell])
     saved = " ".join(vce.vectors(devices) + ["out", "a", "a_n", "x1.e1", "i(vio)"])
-    bias = [f"vcc2 vcc2 0 dc {target['vcc2_v']:.6g}", f"iaux iovdd iaux dc {target['iaux_a']:.6g}"] \
-        if cell == "ufp_doubler" else [f"vb vb 0 dc {target['vb_cascode_v']:.6g}"]
+    if cell == "ufp_doubler":
+        bias = [f".include {BIAS}", "x2 vcc2 ibias iaux rref iovdd 0 vdd 0 ufp_bias",
+                f"rref rref 0 {RREF:g}", f"cref rref 0 {RREF_PAD:g}"]
+    else:
+        bias = [f"vb vb 0 dc {target['vb_cascode_v']:.6g}", f"ibias iovdd ibias dc {target['ibias_a']:.6g}"]
     lines = [
         f"* {cell} PRBS7 at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps",
         f".include {header}",
         f".include {cells}",
         "vio iovdd 0 dc {vcc}",
         "vdd vdd 0 dc {vdd}",
-        "* ideal VCC2, IBIAS and IAUX at the level calculation's targets until ufp_bias exists",
         *bias,
-        f"ibias iovdd ibias dc {target['ibias_a']:.6g}",
         *(f"v{name} {name} 0 dc {{vcc * {(code >> shift) & 1}}}" for name, shift in (("b2", 2), ("b1", 1), ("b0", 0))),
         *prbs.differential("in", "a", "a_n", pattern, RATE, high, low, EDGE, LEAD),
         f"rload out iovdd {LOAD:g}",
@@ -150,13 +155,18 @@ def study(path=STUDY):
     return found
 
 
+def digest(cells, bias=BIAS):
+    """digest of the slice's netlist and the bias cell's schematic that the prbs bench runs on"""
+    try:
+        return netlist.digest(Path(cells).read_text() + "\n" + Path(bias).read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read a netlist of the prbs bench ({error.strerror})") from None
+
+
 def step_margin(cells, path=STUDY):
     """the study's difference, refused when it ran on another netlist"""
     found = study(path)
-    try:
-        current = netlist.digest(Path(cells).read_text())
-    except OSError as error:
-        raise BenchError(f"cannot read {cells} ({error.strerror})") from None
+    current = digest(cells)
     if current != found["digest"]:
         raise BenchError(f"the step study in {path} ran on another netlist; run make vce-step")
     return float(found["added_v"])
