@@ -19,7 +19,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract fringe levels levels-check vce-step pytest signoff test tools clean
+.PHONY: all install gds lef views extract fringe levels levels-check vce-step bias-study pytest signoff test tools clean
 
 all: gds lef
 
@@ -62,6 +62,10 @@ levels-check: $(STAMP) tools
 # the 0.25 ps step study on the slice's netlist, which the prbs bench adds to vce_max_v
 vce-step: $(STAMP) tools
 	$(PYTHON) -m ufpadskew.vcestep
+
+# loop gains of ufp_bias and its cold starts with the slice, written to benches/bias_study.toml
+bias-study: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.biasstudy
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q

@@ -1,9 +1,10 @@
 import dataclasses
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from ufpadskew import kit
+from ufpadskew import kit, netlist
 from ufpadskew.cells import bias
 from ufpadskew.devices import Canvas
 from ufpadskew.devices.grid import to_dbu
@@ -12,6 +13,7 @@ from ufpadskew.rules import TABLE, RuleTableError, Rules, default
 
 RULES = default()
 CONTINUOUS = ("Metal3", "Metal4", "TopMetal2")
+SCHEMATIC = Path(__file__).resolve().parents[1] / "schematics" / "ufp_bias.spice"
 
 
 @pytest.fixture(scope="module")
@@ -119,6 +121,14 @@ def test_upper_rails_cut_only_over_capacitors(drawn, io, boundary, layer):
             assert not missing.interacting(plates.sized(reach + to_dbu(RULES["MIM.c"]) + 1)).is_empty()
 
 
+def test_core_rails_whole_on_every_layer(drawn, io, boundary):
+    canvas, _ = drawn
+    for rail in io.rails:
+        if rail.net in ("vdd", "vss"):
+            band = kdb.Region(kdb.Box(0, to_dbu(rail.y0), boundary.right, to_dbu(rail.y1)))
+            assert (band - canvas.region(rail.layer)).is_empty(), f"{rail.net} on {rail.layer} is broken"
+
+
 # devices
 
 def test_hbt_instances(drawn):
@@ -133,7 +143,71 @@ def test_hbt_instances(drawn):
 def test_mim_sizes(drawn):
     canvas, _ = drawn
     sides = sorted((box.width(), box.height()) for box in (polygon.bbox() for polygon in canvas.region("MIM").each()))
-    assert sides == [(18000, 18000), (18000, 18000), (26000, 26000), (26000, 26000)]
+    assert sides == [(32000, 32000), (32000, 32000), (37000, 37000), (37000, 37000)]
+
+
+def schematic_devices(prefix="", nets=None, cell="ufp_bias"):
+    """(name, instance, top-level nets) for every primitive of the flattened schematic"""
+    cells = netlist.read(SCHEMATIC)
+    nets = nets or {}
+    for instance in cells[cell].instances:
+        mapped = tuple(nets.get(net, f"{prefix}{net}") for net in instance.nets)
+        inner = cells.get(instance.model.lower())
+        if inner is None:
+            yield f"{prefix}{instance.name}", instance, mapped
+        else:
+            yield from schematic_devices(f"{prefix}{instance.name}.", dict(zip(inner.ports, mapped)),
+                                         instance.model.lower())
+
+
+def metres(value):
+    return to_dbu(value * 1e6)
+
+
+def test_transistors_match_schematic():
+    expected = {}
+    for name, instance, nets in schematic_devices():
+        if instance.model in ("sg13_hv_pmos", "sg13_hv_nmos"):
+            kind = "p" if instance.model.endswith("pmos") else "n"
+            assert nets[3] == {"p": "iovdd", "n": "iovss"}[kind]
+            copies = round(instance.number("m", 1))
+            expected[name] = (kind, metres(instance.number("w")) * copies, metres(instance.number("l")),
+                              round(instance.number("ng", 1)) * copies, nets[:3])
+    grid = bias.Margins.of(RULES).grid
+    drawn = {}
+    for spec in (spec for specs in bias.PMOS_ROWS + bias.NMOS_ROWS for spec in specs):
+        # XMDEC is drawn in two parts
+        name = spec.name.removesuffix(".a").removesuffix(".b")
+        finger = bias.snap(round(to_dbu(spec.width) / spec.fingers), grid)
+        _, width, _, fingers, _ = drawn.get(name, (None, 0, None, 0, None))
+        drawn[name] = (spec.kind, width + finger * spec.fingers, to_dbu(spec.length), fingers + spec.fingers,
+                       (spec.drain, spec.gate, spec.source))
+    assert drawn == expected
+
+
+def test_passives_match_schematic():
+    expected = {"rppd": {}, "cap_cmim": {}}
+    for name, instance, nets in schematic_devices():
+        if instance.model == "rppd":
+            assert nets[2] == "iovss"
+            expected["rppd"][name] = (metres(instance.number("w")), metres(instance.number("l")), frozenset(nets[:2]))
+        elif instance.model == "cap_cmim":
+            expected["cap_cmim"][name] = (metres(instance.number("w")), metres(instance.number("l")), nets)
+        elif instance.model in ("dantenna", "dpantenna"):
+            assert round(instance.number("m")) == bias.DIODES
+    resistors = [spec for column in bias.RESISTOR_COLUMNS for spec, _ in column] + list(bias.ZEROS.values())
+    assert {spec.name: (to_dbu(spec.width), to_dbu(spec.length), frozenset((spec.low, spec.high)))
+            for spec in resistors} == expected["rppd"]
+    assert {name: (to_dbu(side), to_dbu(side), (top, bottom)) for name, side, top, bottom in bias.CAPS} == \
+        expected["cap_cmim"]
+
+
+def test_zero_resistor_under_its_capacitor(drawn):
+    canvas, _ = drawn
+    boxes = {instance.cell.name: instance.bbox() for instance in canvas.cell.each_inst()}
+    for name, spec in bias.ZEROS.items():
+        cap = boxes[f"{bias.NAME}_{name.replace('.', '_')}"]
+        assert boxes[f"{bias.NAME}_{spec.name.replace('.', '_')}"].inside(cap)
 
 
 # margins
@@ -196,6 +270,15 @@ def test_garbled_rule_table(tmp_path):
     path.write_text(TABLE.read_text().replace('"TGO.e" = { value = 0.86', '"TGO.e" = { value = "wide"'))
     with pytest.raises(RuleTableError, match="TGO.e"):
         Rules(path)
+
+
+def test_resistor_under_the_landings(io, monkeypatch):
+    columns = [list(column) for column in bias.RESISTOR_COLUMNS]
+    spec, _ = columns[0][1]
+    columns[0][1] = (spec, 112.0)
+    monkeypatch.setattr(bias, "RESISTOR_COLUMNS", columns)
+    with pytest.raises(ValueError, match="landings"):
+        bias.draw(io=io)
 
 
 def test_ring_without_iovss_on_metal3(io):

@@ -56,37 +56,48 @@ class Mos:
 @dataclass(frozen=True)
 class Resistor:
     name: str
+    width: float
     length: float
     low: str
     high: str
 
 
-def amp(prefix, inp, inn, out, core):
+def amp(prefix, inp, inn, out, bias, core):
     """the devices of ufp_bias_amp_core (core) or ufp_bias_amp, with their nets in the top cell"""
-    pair = (160, 16) if core else (40, 4)
-    load = (40, 4) if core else (10, 1)
-    tail, d1, o1 = f"{prefix}.TAIL", f"{prefix}.D1", f"{prefix}.O1"
+    tail, d1, o1, zero = f"{prefix}.TAIL", f"{prefix}.D1", f"{prefix}.O1", f"{prefix}.CZ"
+    if core:
+        pmos = [Mos(f"{prefix}.XMT", "p", 4, 2, 1, tail, bias, "iovdd"),
+                Mos(f"{prefix}.XM1", "p", 160, 4, 16, d1, inn, tail),
+                Mos(f"{prefix}.XM2", "p", 160, 4, 16, o1, inp, tail),
+                Mos(f"{prefix}.XM6", "p", 2, 2, 1, out, bias, "iovdd")]
+        nmos = [Mos(f"{prefix}.XM3", "n", 40, 4, 4, d1, d1, "iovss"),
+                Mos(f"{prefix}.XM4", "n", 40, 4, 4, o1, d1, "iovss"),
+                Mos(f"{prefix}.XM5", "n", 40, 4, 4, out, o1, "iovss")]
+    else:
+        pmos = [Mos(f"{prefix}.XMT", "p", 16, 2, 2, tail, bias, "iovdd"),
+                Mos(f"{prefix}.XM1", "p", 40, 4, 4, d1, inn, tail),
+                Mos(f"{prefix}.XM2", "p", 40, 4, 4, o1, inp, tail),
+                Mos(f"{prefix}.XM6", "p", 32, 2, 4, out, bias, "iovdd")]
+        nmos = [Mos(f"{prefix}.XM3", "n", 10, 2, 1, d1, d1, "iovss"),
+                Mos(f"{prefix}.XM4", "n", 10, 2, 1, o1, d1, "iovss"),
+                Mos(f"{prefix}.XM5", "n", 40, 2, 4, out, o1, "iovss")]
     return {
-        "pmos": [Mos(f"{prefix}.XMT", "p", 4, 2, 1, tail, "PB", "iovdd"),
-                 Mos(f"{prefix}.XM1", "p", pair[0], 4, pair[1], d1, inn, tail),
-                 Mos(f"{prefix}.XM2", "p", pair[0], 4, pair[1], o1, inp, tail),
-                 Mos(f"{prefix}.XM6", "p", 2 if core else 8, 2, 1, out, "PB", "iovdd")],
-        "nmos": [Mos(f"{prefix}.XM3", "n", load[0], 4, load[1], d1, d1, "iovss"),
-                 Mos(f"{prefix}.XM4", "n", load[0], 4, load[1], o1, d1, "iovss"),
-                 Mos(f"{prefix}.XM5", "n", 40, 4, 4, out, o1, "iovss")],
-        "cap": (f"{prefix}.XCC", 18 if core else 26, out, o1),
+        "pmos": pmos,
+        "nmos": nmos,
+        "cap": (f"{prefix}.XCC", 37 if core else 32, out, zero),
+        "zero": Resistor(f"{prefix}.XRZ", 1, 7.2, o1, zero),
     }
 
 
-CORE = amp("XA1", "Y", "X", "G1", core=True)
-IBIAS_AMP = amp("XA2", "BG", "RREF", "G2", core=False)
-IAUX_AMP = amp("XA3", "X", "W", "G3", core=False)
+CORE = amp("XA1", "Y", "X", "G1", "PB", core=True)
+IBIAS_AMP = amp("XA2", "BG", "RREF", "G2", "PC", core=False)
+IAUX_AMP = amp("XA3", "X", "W", "G3", "PC", core=False)
 OTA = {
-    "pmos": [Mos("XA4.XM3", "p", 4, 4, 1, "XA4.D1", "XA4.D1", "iovdd"),
-             Mos("XA4.XM4", "p", 4, 4, 1, "G4", "XA4.D1", "iovdd")],
-    "nmos": [Mos("XA4.XM1", "n", 40, 1, 4, "XA4.D1", "VCC2", "XA4.TAIL"),
-             Mos("XA4.XM2", "n", 40, 1, 4, "G4", "REF", "XA4.TAIL"),
-             Mos("XA4.XMT", "n", 1, 10, 1, "XA4.TAIL", "PB", "iovss")],
+    "pmos": [Mos("XA4.XM3", "p", 16, 2, 2, "XA4.D1", "XA4.D1", "iovdd"),
+             Mos("XA4.XM4", "p", 16, 2, 2, "G4", "XA4.D1", "iovdd")],
+    "nmos": [Mos("XA4.XM1", "n", 80, 2, 8, "XA4.D1", "VCC2", "XA4.TAIL"),
+             Mos("XA4.XM2", "n", 80, 2, 8, "G4", "REF", "XA4.TAIL"),
+             Mos("XA4.XMT", "n", 8, 2, 1, "XA4.TAIL", "NC", "iovss")],
 }
 DECOUPLING_FINGERS = 23
 DECOUPLING_SPLIT = 8
@@ -94,16 +105,18 @@ DECOUPLING_SPLIT = 8
 # rows from the bottom of each band; matched pairs sit side by side in one row
 PMOS_ROWS = [
     IBIAS_AMP["pmos"] + IAUX_AMP["pmos"] + OTA["pmos"] + [
-        Mos("XMPB", "p", 1, 10, 1, "PB", "PB", "iovdd"),
-        Mos("XMS3", "p", 0.5, 10, 1, "S", "PB", "iovdd")],
+        Mos("XMPB", "p", 2, 4, 1, "PB", "PB", "iovdd"),
+        Mos("XMS3", "p", 0.5, 10, 1, "S", "PB", "iovdd"),
+        Mos("XMPP", "p", 8, 2, 1, "PC", "PC", "iovdd")],
     [Mos("XMO", "p", 40, 1, 4, "BG", "G1", "iovdd"),
-     Mos("XMP2", "p", 2.3, 1, 1, "ND", "G1", "iovdd"),
-     Mos("XMC3", "p", 4, 1, 1, "ND", "DC", "iovdd"),
+     Mos("XMP2", "p", 9.2, 1, 1, "ND", "G1", "iovdd"),
+     Mos("XMPC", "p", 1.4, 1, 1, "NC", "G1", "iovdd"),
+     Mos("XMC3", "p", 16, 1, 2, "ND", "DC", "iovdd"),
      Mos("XMC", "p", 30, 1, 4, "DC", "DC", "iovdd"),
-     Mos("XMC2", "p", 80.2, 1, 16, "IAUX", "DC", "iovdd"),
+     Mos("XMC2", "p", 80.24, 1, 16, "IAUX", "DC", "iovdd"),
      Mos("XMA", "p", 60, 1, 6, "DA", "DA", "iovdd"),
-     Mos("XMB", "p", 257.1, 1, 26, "IBIAS", "DA", "iovdd"),
-     Mos("XMPASS", "p", 200, 0.45, 20, "VCC2", "G4", "iovdd")],
+     Mos("XMB", "p", 257.14, 1, 26, "IBIAS", "DA", "iovdd"),
+     Mos("XMPASS", "p", 600, 0.45, 60, "VCC2", "G4", "iovdd")],
     CORE["pmos"],
 ]
 NMOS_ROWS = [
@@ -112,21 +125,28 @@ NMOS_ROWS = [
      Mos("XMCF", "n", 40, 1, 4, "DC", "G3", "W"),
      Mos("XMS1", "n", 0.5, 2, 1, "G1", "S", "iovss"),
      Mos("XMS2", "n", 2, 1, 1, "S", "BG", "iovss"),
-     Mos("XMND", "n", 4, 2, 1, "ND", "ND", "iovss"),
-     Mos("XMNS", "n", 4, 2, 1, "REF", "ND", "iovss"),
-     Mos("XMNB", "n", 1, 10, 1, "PB", "PB", "iovss"),
+     Mos("XMND", "n", 16, 2, 2, "ND", "ND", "iovss"),
+     Mos("XMNS", "n", 16, 2, 2, "REF", "ND", "iovss"),
+     Mos("XMNC", "n", 4, 2, 1, "NC", "NC", "iovss"),
+     Mos("XMNP", "n", 4, 2, 1, "PC", "NC", "iovss"),
+     Mos("XMNB", "n", 2, 4, 1, "PB", "PB", "iovss"),
      Mos("XMDEC.a", "n", 10 * DECOUPLING_SPLIT, 10, DECOUPLING_SPLIT, "iovss", "VCC2", "iovss")],
     [Mos("XMDEC.b", "n", 10 * (DECOUPLING_FINGERS - DECOUPLING_SPLIT), 10, DECOUPLING_FINGERS - DECOUPLING_SPLIT,
          "iovss", "VCC2", "iovss")],
 ]
-CAPS = [CORE["cap"], IBIAS_AMP["cap"], IAUX_AMP["cap"], ("XCC", 18, "G4", "VCC2")]
+CAPS = [CORE["cap"], IBIAS_AMP["cap"], IAUX_AMP["cap"], ("XCC", 37, "G4", "VCC2")]
+# each amplifier's zero resistor stands under its capacitor's CZ landing
+ZEROS = {amplifier["cap"][0]: amplifier["zero"] for amplifier in (CORE, IBIAS_AMP, IAUX_AMP)}
 
 # resistor columns at the left edge, as (resistor, height of its lower end in um); XRA and XRB side by side
 RESISTOR_WIDTH = 2
 RESISTOR_COLUMNS = [
-    [(Resistor("XRON", 70.3, "RREF", "iovss"), 1.5), (Resistor("XRR", 76, "iovdd", "REF"), 100.0)],
-    [(Resistor("XRA", 21.5, "X", "BG"), 10.0), (Resistor("XRC", 20, "W", "iovss"), 36.0)],
-    [(Resistor("XRB", 21.5, "Y", "BG"), 10.0), (Resistor("XR1", 4, "Y", "Z"), 36.0)],
+    [(Resistor("XRON", RESISTOR_WIDTH, 70.3, "RREF", "iovss"), 1.5),
+     (Resistor("XRR", RESISTOR_WIDTH, 19.5, "iovdd", "REF"), 75.0)],
+    [(Resistor("XRA", RESISTOR_WIDTH, 21.5, "X", "BG"), 10.0),
+     (Resistor("XRC", RESISTOR_WIDTH, 20, "W", "iovss"), 36.0)],
+    [(Resistor("XRB", RESISTOR_WIDTH, 21.5, "Y", "BG"), 10.0),
+     (Resistor("XR1", RESISTOR_WIDTH, 4, "Y", "Z"), 36.0)],
 ]
 
 # npn13G2 rows, Q for XQ1 (Nx = 1, X) and N for XQN (Nx = 10, Z); the rows mirror about the middle row
@@ -273,18 +293,21 @@ def mos(top, margins, spec):
                                                 columns[-1].center().x + half, y + half + rise))
         pins.append((net, "Metal2", strap))
 
-    # gate line made tall enough for a pad to land on it
+    # gate line made wide and tall enough that a routing node lands on it clear of the drain pads below,
+    # wherever the row falls on the router's grid
     line = device.gate_metal
     reach = max(0, margins.pad + margins.track - line.width()) // 2
+    below = max(top_y + half, max(column.top for column in device.columns))
     gate = paint(canvas, "Metal1", kdb.Box(line.left - reach, line.bottom, line.right + reach,
-                                           max(line.top, line.bottom + margins.pad)))
+                                           max(line.top, line.bottom + margins.pad,
+                                               below + margins.space["Metal1"] + margins.track)))
     pins.append((spec.gate, "Metal1", gate))
     return Placed(canvas, pins)
 
 
 def resistor(top, spec):
     canvas = subcell(top, spec.name)
-    body = rppd(canvas, 0, 0, to_dbu(RESISTOR_WIDTH), to_dbu(spec.length))
+    body = rppd(canvas, 0, 0, to_dbu(spec.width), to_dbu(spec.length))
     return Placed(canvas, [(spec.low, "Metal1", body.low), (spec.high, "Metal1", body.high)])
 
 
@@ -384,7 +407,7 @@ def npn_array(top, margins, rails, x_centre, y_start):
 # MIM capacitors
 
 def capacitor(top, margins, name, side, top_net, bottom_net, landing_y):
-    """a cap_cmim with a Metal2 landing for each plate, both at landing_y (the rails' gap)"""
+    """a cap_cmim with a Metal2 landing for each plate, both landing_y above the MIM's lower edge"""
     canvas = subcell(top, name)
     size = to_dbu(side)
     mim = kdb.Box(0, 0, size, size)
@@ -733,6 +756,15 @@ def route_all(canvas, margins, router, pins, rails, width, height):
 
 # rails and the cell
 
+def plate_window(io, landing_y, height):
+    """the span from the Metal5 and TopMetal1 rails below the landing gap to those above it, leaving out
+    the rail on either side of the gap"""
+    spans = {(to_dbu(rail.y0), to_dbu(rail.y1)) for rail in io.rails if rail.layer in ("Metal5", "TopMetal1")}
+    below = sorted(y1 for _, y1 in spans if y1 <= landing_y)
+    above = sorted(y0 for y0, _ in spans if y0 >= landing_y)
+    return (below[-2] if len(below) > 1 else 0), (above[1] if len(above) > 1 else height)
+
+
 def rail_pieces(io, width, cut, margins):
     """(rail, box) for every ring rail, with Metal5 and TopMetal1 cut over the capacitors"""
     spacing = {"Metal5": margins.wide_space, "TopMetal1": margins.top_metal_space}
@@ -776,9 +808,11 @@ def draw(rules=None, io=None, layout=None):
     # resistor columns at the left edge
     column_pitch = to_dbu(RESISTOR_WIDTH) + margins.device_space + margins.track
     x = margins.device_space
+    columns = []
     for column in RESISTOR_COLUMNS:
         for spec, start in column:
             part = resistor(canvas, spec).place(canvas, x, to_dbu(start))
+            columns.append(part)
             pins += part.pins
         x += column_pitch
     left = x + margins.band_gap
@@ -797,19 +831,33 @@ def draw(rules=None, io=None, layout=None):
     widths = [sum(part.box.width() for part in parts) + margins.device_space * (len(parts) - 1)
               for parts in pmos_rows + nmos_rows]
     row_width = max(widths)
+
+    # capacitors with their landings in the gap between the iovdd and iovss rails
+    gap_low = max(rail.y1 for rail in iovdd_rails)
+    gap_high = min(rail.y0 for rail in iovss_rails if rail.y0 >= gap_low)
+    landing_y = snap((to_dbu(gap_low) + to_dbu(gap_high)) // 2, grid)
+    floor, ceiling = plate_window(io, landing_y, height)
+    caps = []
+    for name, side, top_net, bottom_net in CAPS:
+        # plates centred in the window, so that Metal5 and TopMetal1 are cut only beside the landing gap,
+        # as long as the landings stay on the plate
+        size = to_dbu(side)
+        bottom = snap((floor + ceiling - size) // 2, grid, up=False)
+        bottom = min(max(bottom, landing_y + margins.stack // 2 - size), landing_y - margins.stack // 2)
+        caps.append(capacitor(canvas, margins, name, side, top_net, bottom_net, landing_y - bottom))
+    cap_width = sum(part.box.width() for part in caps) + margins.top_metal_space * (len(caps) - 1)
+
     npn_centre = snap(left + margins.band_gap + row_width // 2, grid)
     npn_pins, npn_box = npn_array(canvas, margins, iovss_rails, npn_centre,
-                                     diode_top + margins.device_space + margins.band_gap)
+                                  diode_top + margins.device_space + margins.band_gap)
     pins += npn_pins
-    right = max(left + row_width, npn_box.right + margins.pad + margins.band_gap, diode_end) + margins.band_gap
+    right = max(left + row_width + margins.band_gap, npn_box.right + margins.pad + 2 * margins.band_gap,
+                diode_end + margins.band_gap, margins.device_space + cap_width)
     width = snap(right + margins.device_space, site)
     if width > to_dbu(240):
         raise ValueError(f"ufp_bias needs {width / 1000} um, over the 240 um allowed")
 
     # pmos band over the npn array, nmos band over the pmos band, with the capacitors' landings between
-    gap_low = max(rail.y1 for rail in iovdd_rails)
-    gap_high = min(rail.y0 for rail in iovss_rails if rail.y0 >= gap_low)
-    landing_y = snap((to_dbu(gap_low) + to_dbu(gap_high)) // 2, grid)
     y = npn_box.top + margins.row_gap
     for parts in pmos_rows:
         row(canvas, margins, parts, left, y)
@@ -825,10 +873,13 @@ def draw(rules=None, io=None, layout=None):
         for part in parts:
             pins += part.pins
 
-    # capacitors across the gap between the iovdd and iovss rails
-    caps = [capacitor(canvas, margins, name, side, top_net, bottom_net, to_dbu(side) // 2)
-            for name, side, top_net, bottom_net in CAPS]
-    x = left
+    # capacitors in one row from the left edge, over the resistor columns
+    landing_row = kdb.Box(0, landing_y - margins.stack // 2 - margins.track,
+                          width, landing_y + margins.stack // 2 + margins.track)
+    for part in columns:
+        if part.box.overlaps(landing_row):
+            raise ValueError(f"a resistor at {part.box.to_dtype(0.001)} lies under the capacitors' landings")
+    x = margins.device_space
     for part in caps:
         origin_y = landing_y - (part.pins[0][2].center().y - part.box.bottom)
         part.place(canvas, x, origin_y)
@@ -839,6 +890,18 @@ def draw(rules=None, io=None, layout=None):
         cut += part.box
     if cut.right > width - margins.device_space:
         raise ValueError(f"the capacitors reach {cut.right / 1000} um, past the cell's {width / 1000} um")
+
+    # zero resistors under the CZ landings, clear of the pmos band
+    placed = {name: part for (name, *_), part in zip(CAPS, caps)}
+    for name, spec in ZEROS.items():
+        landing = placed[name].pins[0][2]
+        part = resistor(canvas, spec)
+        top = landing.bottom - 2 * margins.track
+        origin_x = snap(landing.center().x - part.box.width() // 2, grid, up=False)
+        part.place(canvas, origin_x, top - part.box.height())
+        if part.box.bottom < pmos_top + margins.row_gap:
+            raise ValueError(f"{spec.name} reaches down to the pmos band")
+        pins += part.pins
 
     # ring rails, labelled once on Metal3
     labelled = set()
