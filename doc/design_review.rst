@@ -211,3 +211,45 @@ Before the benches were final, one reviewer who had no part in the design was gi
 Two more observations of the review changed the design without being counted as faults. The level calculation took the bias cell's 30 mV VCC2 tolerance on Q3 alone, while the off-state V_CE of Q1, Q2 and both partners moves with VCC2 as well (Q1 peaked at 1.547 V with VCC2 30 mV high). It now takes the tolerance on all six, which put Q1 and Q1N over their 1.35 V target at fast, so M_off was moved 20 mV under the middle and R_h raised from 100 to 120 ohm to lower Q2's turn-on peak at code 0. And the kit's dantenna and dpantenna models hide their junction capacitance behind a series resistance fitted for reverse DC, so the pair loaded OUT with 7 to 8 fF in simulation against the 90 to 104 fF of its junctions. The prbs and cascode benches now add 97 fF at OUT (doc/central_set.rst, Protection at the pad).
 
 The review did not work the typical corner in PRBS7, codes 1 to 6, mismatch, an extracted netlist or the real ufp_bias.
+
+Review of the bias cell's schematic
+-----------------------------------
+
+Before ufp_bias was drawn, one reviewer who had no part in the design was given the specification, the plan, the level table, the schematic of ufp_bias as first written and the slice's schematic. It worked the three corners with its own decks on the kit's models, with the slice's schematic on the bias cell's outputs, and stopped at five faults. Each was fixed in the schematic where the cause allowed, and the schematic was drawn after the fixes. The figures of the failing cases are the review's own, on the first schematic. The covering figures come from ``make bias-study`` (``benches/bias_study.toml``) and from the bias bench of ``signoff run signoff/pad.toml``, both on the schematic and layout named in doc/ufp_bias.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - high
+     - VCC2 lagged iovdd by 0.68 to 0.78 V during a 1 us supply ramp, and the slice's Q2 reached 1.96 V (typ), 1.81 V (slow) and 2.11 V (fast). The regulator's amplifier ran from a tail of 1.3 uA at slow.
+     - The amplifiers other than the core's take their tail from the core's PTAT current (about 20 uA), and the pass device is three times wider. The lag that remains comes from the core's start-up overshoot, which pulls the drop reference of VCC2 down. ufp_bias holds the slice under 1.6 V for iovdd ramps of 10 us and longer, which is the condition of use.
+     - ``benches/bias_study.toml``: the slice peaks at 1.993 V (typ) and 2.281 V (fast) after a 1 us ramp, 1.593 and 1.604 V after 3 us, and 1.369 and 1.530 V after 10 us. A listed miss, ``case:supply_ramp``.
+   * - 24
+     - high
+     - The core loop had 19 to 37 degrees of phase margin, and the IBIAS loop 23 to 54 degrees with 20 pF at RREF.
+     - The core amplifier's compensation is 2.05 pF of cap_cmim with a 2 kohm rppd in series, and the IBIAS and IAUX amplifiers' is 1.54 pF with the same resistor. The regulator's is 2.05 pF.
+     - ``benches/bias_study.toml``: 70 to 72 degrees (core), 74 to 78 (IBIAS, 2 pF at RREF), 63 to 67 (IBIAS, 20 pF), 78 to 82 (IAUX) and 70 to 73 (VCC2) at the three corners.
+   * - 25
+     - medium
+     - IAUX led IBIAS in every start-up, by up to 2.7 times its target share of IBIAS at slow, and reached 52 % of its target while IBIAS was under 30 % of its own.
+     - Not fixed. A limit at a fixed share of IBIAS cannot follow the share, which runs from 0.55 at slow to 0.84 at fast.
+     - ``benches/bias_study.toml``: 1.45 to 1.77 times the share at typ and fast. A listed miss, ``case:bias_sequence``.
+   * - 26
+     - medium
+     - At slow the IBIAS amplifier's tail and load, its follower, the regulator amplifier's input device and the pass device were in or near triode. The regulator's gain fell to 22 dB, and VCC2 left its 30 mV band at 3.45 mA of load.
+     - Wider amplifier tails and loads, a follower five times wider, the IBIAS mirror at 1 um length, and a pass device of 600 um.
+     - The bias bench: vcc2_error_mv and the regulator's 73 dB of loop gain at slow in ``benches/bias_study.toml``.
+   * - 27
+     - high
+     - IBIAS over mismatch, and VCC2: IBIAS was 1.7 % high at slow and 1.4 % at fast before mismatch, and VCC2's 3 sigma spread reached 30 to 35 mV, mostly from the small devices of the drop reference.
+     - The core's HBTs are 16 and 32 separate instances, because the kit's mismatch model varies each instance's area alone, and the drop reference's devices are four times larger. IBIAS is centred at typ, where the mismatch rows are taken, so that slow and fast keep 1.2 to 1.4 points of the 3 % row.
+     - The bias bench's 30 samples at typ (rows ``ibias_mismatch`` and ``ibias_signed_spread``) and ibias_error_pct at every corner.
+
+The review found these parts sound: the outputs at the slice's port voltages at slow, the common-mode range of the core and IAUX amplifiers, the IAUX and VCC2 loops, VCC2 through PRBS7 with the slice attached (within 20 mV of its DC level), and the V_CE of the bias cell's own HBTs (at most 0.82 V, all diode-connected). It did not run mismatch in start-up or stability, RREF open or off its value, noise or supply rejection, or the extracted netlist.

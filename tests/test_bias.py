@@ -225,3 +225,16 @@ def test_droop_of_a_current_step_against_the_decoupling(tmp_path):
     assert length == 7
     hand = 1e3 * target.i_c3_a * length / biasbench.RATE / decoupling_farads()
     assert 0.6 * hand < figures["vcc2_droop_mv"] < 1.1 * hand
+
+
+def test_breakpoints_are_fine_over_the_longest_run_and_coarse_after():
+    pattern = [0] + prbs.bits(biasbench.BITS)
+    stop = biasbench.START + (len(pattern) + 2) / biasbench.RATE
+    times = np.array(biasbench.breakpoints(pattern, stop))
+    first, length = biasbench.longest_run(pattern)
+    run_end = biasbench.START + (first + length) / biasbench.RATE
+    inside = times <= run_end
+    assert np.all(np.diff(times[inside]) <= biasbench.STEP * 1.001)
+    assert np.max(np.diff(times)) <= biasbench.PATTERN_STEP * 1.001
+    assert times[0] == pytest.approx(biasbench.START) and times[-1] >= stop
+    assert np.all(np.diff(times) > 0)

@@ -18,6 +18,7 @@ RATE = 10e9
 EDGE = 20e-12
 BITS = 127
 STEP = 1e-12
+PATTERN_STEP = 10e-12
 COARSE = 1e-9
 
 # the slice's reference branches and one R_h pair with its switch, taken from its schematic
@@ -92,8 +93,7 @@ def deck(target, header, cells, vcc, vdd, load=None, step=STEP, count=BITS):
     # PRBS7 opens with its run of seven ones, so one opposite bit leads it in and the run starts on an edge
     pattern = [1 - bit for bit in prbs.bits(1)] + prbs.bits(count) if count else [0]
     stop = START + (len(pattern) + 2) / RATE if count else START
-    points = int(round((stop - START) / step)) + 1 if count else 1
-    grid = " ".join(f"{START + k * step:.12g} 0" for k in range(points))
+    grid = " ".join(f"{time:.12g} 0" for time in breakpoints(pattern, stop, step) if count) or f"{START:.12g} 0"
     tail = target.e3_v / target.i_c3_a
     lines = [
         f"* ufp_bias settled and PRBS7 at {RATE / 1e9:g} Gb/s on one R_h pair",
@@ -109,7 +109,8 @@ def deck(target, header, cells, vcc, vdd, load=None, step=STEP, count=BITS):
         f"cbank b 0 {BANK:g}",
         f"rtail e3 0 {tail:.6g}",
         *prbs.differential("sw", "a1", "a1n", pattern, RATE, target.a1_high_v, target.a1_low_v, EDGE, START),
-        # breakpoints hold the step at most STEP over the pattern and leave the start-up coarse
+        # breakpoints hold the step at STEP over the longest run and at PATTERN_STEP over the rest of the
+        # pattern, and leave the settled stretch before it coarse
         f"vgrid grid 0 pwl({grid})",
         "rgrid grid 0 1k",
         f"x1 {' '.join(PORTS)} ufp_bias",
@@ -123,6 +124,18 @@ def deck(target, header, cells, vcc, vdd, load=None, step=STEP, count=BITS):
         ".end",
     ]
     return "\n".join(lines) + "\n", pattern
+
+
+def breakpoints(pattern, stop, step=STEP, coarse=PATTERN_STEP):
+    """times from START to stop, step apart from the longest run's first bit to two bits after it"""
+    first, length = longest_run(pattern)
+    fine_end = START + (first + length + 2) / RATE
+    times = []
+    steps = int(round((fine_end - START) / step))
+    times += [START + k * step for k in range(steps)]
+    coarse_steps = int(np.ceil((stop - fine_end) / coarse))
+    times += [fine_end + k * coarse for k in range(coarse_steps + 1)]
+    return times
 
 
 def _finite(values, what):

@@ -12,6 +12,7 @@ Every cell is drawn by plain klayout.db scripts from one rule table of kit value
 | ufp_capbank3_ring2 | drawn; its drc, lvs, pex and ring bench items pass | abutment array of two banks under the kit's ring rails, the second mirrored; a test cell of the sign-off with no LEF, not a product cell |
 | ufp_doubler | schematic; the schematic items of its prbs rows pass | the BV-doubler output slice, sized by the level calculation (doc/levels.rst) |
 | ufp_cascode | schematic; the schematic item of its top-share row passes | the same slice with the upper base on a fixed bias, for comparison |
+| ufp_bias | drawn; see doc/ufp_bias.rst for the state of its items | VCC2 regulator and the IBIAS and IAUX references of the slice |
 
 The other cells of the plan, and the layout items of the two slices, are rows of `signoff/pending` until they are drawn.
 
@@ -59,7 +60,9 @@ The netlist that the sign-off simulates gives every MOS `pre_layout=0`, which dr
 
 `make levels` runs the slice's level calculation (`ufpadskew/levels.py`) at the three corners of the locked limits and writes `benches/levels.toml`, the targets (VCC2, IBIAS, IAUX and the level of every node in both static states) that the prbs and cascode benches read. It prints the level table with each HBT's V_CE and margin, and it exits with an error when a static V_CE is over its target or a conducting one is under the floor. `make test` runs it with `--check`, which prints the same table and fails when the committed file is not what the calculation gives. It takes about 30 s on two cores.
 
-`make vce-step` runs the prbs bench on the slice's netlist at every corner and code at 1 ps, runs the one with the greatest V_CE again at 0.25 ps, and writes the difference with the netlist's digest to `benches/vce_step.toml`. The prbs bench adds that difference to vce_max_v, and it stops with an error when the study ran on another netlist, so the study must be made again after any change of the slice's schematic. It takes about 2 minutes.
+`make vce-step` runs the prbs bench on the slice's netlist at every corner and code at 1 ps, runs the one with the greatest V_CE again at 0.25 ps, and writes the difference with the netlist's digest to `benches/vce_step.toml`. The prbs bench adds that difference to vce_max_v, and it stops with an error when the study ran on another netlist, so the study must be made again after any change of the slice's schematic or of ufp_bias's, which feeds the slice in the prbs bench. It takes about 7 minutes.
+
+`make bias-study` measures the phase margin of each of ufp_bias's four loops at every corner, and runs cold starts of ufp_bias with the slice's schematic attached after iovdd ramps of 1, 3 and 10 us at the typical and fast corners. It writes `benches/bias_study.toml` and takes about a minute on four cores. It is not part of `make test`; doc/ufp_bias.rst quotes it.
 
 Built files are written under `build/`, which is never committed.
 
@@ -70,7 +73,7 @@ Built files are written under `build/`, which is never committed.
 | `rules/` | the rule table of kit values that every dimension is drawn from |
 | `ufpadskew/` | the generator: kit reader, devices, cells, LEF writer and analysis |
 | `schematics/` | SPICE subcircuits, written apart from the layout |
-| `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets and step study |
+| `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets, step study and bias study |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `lef/` | committed LEF abstracts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
