@@ -66,7 +66,7 @@ IBIAS is therefore the sum of two currents that are equal at the typical corner.
 Bias sequencing
 ---------------
 
-The slice holds its stacks under the V_CE limit only while its three bias inputs keep their proportions. Two cases are the bias cell's to prevent, because the slice alone cannot. With IAUX present and IBIAS under about 30 % of its target, Q3 holds node B at its on level while the weak tail leaves OUT near VCC, and Q2 reaches 1.86 V at the fast corner (1.78 V at 10 % of IBIAS). With VCC2 0.30 V under its target, the off device of each stack reaches 1.62 V. ufp_bias therefore holds IAUX at most at its target share of IBIAS at every instant, start-up included, and holds VCC2 within 0.25 V of its target whenever iovdd is up. The bias bench shows both over a supply ramp at every corner.
+The slice holds its stacks under the V_CE limit only while its three bias inputs keep their proportions. Two cases are the bias cell's to prevent, because the slice alone cannot. With IAUX present and IBIAS under about 30 % of its target, Q3 holds node B at its on level while the weak tail leaves OUT near VCC, and Q2 reaches 1.86 V at the fast corner (1.78 V at 10 % of IBIAS). With VCC2 0.30 V under its target, the off device of each stack reaches 1.62 V. ufp_bias therefore must hold IAUX at most at its target share of IBIAS at every instant, start-up included, and hold VCC2 within 0.25 V of its target whenever iovdd is up. ``make bias-study`` runs cold starts of ufp_bias with the slice attached at the typical and fast corners. The drawn ufp_bias meets the VCC2 rule once a ramp of 10 us or longer ends, but not the IAUX rule, which is the listed miss ``case:bias_sequence``. Ramps of 1 and 3 us take the slice over the V_CE limit (``case:supply_ramp``), so iovdd must ramp over 10 us or longer.
 
 The slice itself stays under the limit when IBIAS and IAUX are absent, late or low together. A 1.3 kohm resistor from E1 to iovss holds E1 near half of M while the main tail has no current, and a diode-connected npn13G2 in series with the auxiliary tail with a 5 kohm resistor across that tail does the same for Q3's tail. With both currents absent or at 1 % of their targets the greatest static V_CE is 1.38 V at the fast corner.
 
@@ -121,7 +121,7 @@ The test of the post script gives errors of both signs and checks that the print
 Pending rows
 ------------
 
-Each rule stands as a row of the pending list of the ``pad`` configuration until its part and its test exist. The step is that of the order of work in the architecture document.
+Each rule stands as a row of the pending list of the ``pad`` configuration until its part and its test exist, or while its part misses it. The step is that of the order of work in the architecture document.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +131,9 @@ Each rule stands as a row of the pending list of the ``pad`` configuration until
      - Step
    * - Protection at the pad
      - ``case:esd_out``
-     - 2 for RREF, 3 for OUT
+     - 3 for OUT; RREF's pair is drawn in ufp_bias
    * - Bias reference
-     - ``case:ibias_two_currents``
+     - none; built in ufp_bias (doc/ufp_bias.rst)
      - 2
    * - V_CE and the time step
      - ``case:vce_step_margin``, ``study:vce_step``
@@ -145,8 +145,8 @@ Each rule stands as a row of the pending list of the ``pad`` configuration until
      - ``case:kink_ties``
      - 4
    * - IBIAS spread over mismatch
-     - ``case:ibias_signed_spread``
+     - none; the row ``ibias_signed_spread`` of ``signoff/pad.toml``
      - 2
    * - Bias sequencing
-     - ``case:bias_sequence``
-     - 2
+     - ``case:bias_sequence``, and ``case:supply_ramp`` for iovdd ramps under 10 us
+     - 2, not met
