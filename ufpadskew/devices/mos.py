@@ -1,24 +1,17 @@
 from dataclasses import dataclass, field
 
 from .canvas import Box
+from .fingers import Columns
 
 
 @dataclass
-class Mos:
+class Mos(Columns):
     activ: Box
     gates: list = field(default_factory=list)
     columns: list = field(default_factory=list)
     gate_bar: Box = None
     gate_metal: Box = None
     oxide: Box = None
-
-    @property
-    def sources(self):
-        return self.columns[0::2]
-
-    @property
-    def drains(self):
-        return self.columns[1::2]
 
 
 def finger_pitch(rules, length):

@@ -2,27 +2,14 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .grid import UNITS_PER_UM, bounding, check_units, cut_positions, draw, rule
+from .fingers import Columns, FingerRules, draw_fingers, finger_fields
+from .grid import bounding, draw, rule
 from .ties import TieMargins, strip
 
 
 @dataclass(frozen=True)
-class PmosMargins:
+class PmosMargins(FingerRules):
     """distances of the sg13_hv pmos, in database units"""
-    grid: int
-    least_length: int
-    least_width: int
-    most_width: int
-    contact: int
-    contact_space: int
-    activ_over_contact: int
-    gate_to_contact: int
-    poly_over_contact: int
-    endcap: int
-    gate_contact_to_activ: int
-    metal_space: int
-    metal_endcap: int
-    metal_area: int
     implant_side: int
     implant_end: int
     tie_gap: int
@@ -39,16 +26,7 @@ class PmosMargins:
             least_length=max(rule(rules, "pmosHV_minL"), rule(rules, "Gat.a4")),
             least_width=rule(rules, "pmosHV_minW"),
             most_width=rule(rules, "pmosHV_maxW"),
-            contact=rule(rules, "Cnt.a"),
-            contact_space=rule(rules, "Cnt.b"),
-            activ_over_contact=rule(rules, "Cnt.c"),
-            gate_to_contact=rule(rules, "Cnt.f"),
-            poly_over_contact=rule(rules, "Cnt.d"),
-            endcap=rule(rules, "Gat.c"),
-            gate_contact_to_activ=rule(rules, "Cnt.e"),
-            metal_space=rule(rules, "M1.b"),
-            metal_endcap=rule(rules, "M1.c1"),
-            metal_area=round(rules["M1.d"] * UNITS_PER_UM ** 2),
+            **finger_fields(rules),
             # pSD past the outer contact columns, and past the gate ends
             implant_side=max(rule(rules, "pSD.c"), rule(rules, "pSD.i1") - outer_gate),
             implant_end=rule(rules, "pSD.i1"),
@@ -62,20 +40,9 @@ class PmosMargins:
             oxide_over_poly=rule(rules, "TGO.c"),
         )
 
-    def side(self, column_metal):
-        """Metal1 beside a contact for a column of the given width"""
-        return -(-max(column_metal - self.contact, 0) // (2 * self.grid)) * self.grid
-
-    def pitch(self, length, side):
-        return self.contact + max(length + 2 * self.gate_to_contact, 2 * side + self.metal_space)
-
-    def metal_height(self, width):
-        """least Metal1 height for a shape of the given width to meet M1.d"""
-        return -(-self.metal_area // (width * self.grid)) * self.grid
-
 
 @dataclass
-class Pmos:
+class Pmos(Columns):
     activ: kdb.Box
     gates: list = field(default_factory=list)
     columns: list = field(default_factory=list)
@@ -84,14 +51,6 @@ class Pmos:
     tie: kdb.Box = None
     implant: kdb.Box = None
     well: kdb.Box = None
-
-    @property
-    def sources(self):
-        return self.columns[0::2]
-
-    @property
-    def drains(self):
-        return self.columns[1::2]
 
 
 def pmos_hv(canvas, x, y, width, fingers, length=None, column_metal=None):
@@ -102,53 +61,11 @@ def pmos_hv(canvas, x, y, width, fingers, length=None, column_metal=None):
     GatPoly bar above Activ with a Metal1 gate line; an NWell tie runs
     below Activ, and one box draws both NWell and ThickGateOx."""
     margins = PmosMargins.of(canvas.rules)
-    grid = margins.grid
     length = length or margins.least_length
     column_metal = column_metal or margins.contact
-    check_units(grid, x=x, y=y, width=width, length=length, column_metal=column_metal)
-    if length < margins.least_length:
-        raise ValueError(f"gate length {length} under pmosHV_minL and Gat.a4")
-    if not margins.least_width <= width <= margins.most_width:
-        raise ValueError(f"finger width {width} outside the sg13_hv pmos range")
-    if fingers < 1:
-        raise ValueError("a transistor needs a finger")
-
-    side = margins.side(column_metal)
-    pitch = margins.pitch(length, side)
-    activ_width = 2 * margins.activ_over_contact + margins.contact + fingers * pitch
-    activ = draw(canvas, "Activ", kdb.Box(x, y, x + activ_width, y + width))
-    mos = Pmos(activ=activ)
-
-    # contact columns, Metal1 lengthened past Activ where M1.d needs it
-    rows = cut_positions(y, y + width, margins.contact, margins.contact_space, margins.activ_over_contact, grid)
-    bottom = rows[0] - margins.metal_endcap
-    top = rows[-1] + margins.contact + margins.metal_endcap
-    short = margins.metal_height(margins.contact + 2 * side) - (top - bottom)
-    if short > 0:
-        bottom -= short // 2 // grid * grid
-        top = bottom + margins.metal_height(margins.contact + 2 * side)
-    for column in range(fingers + 1):
-        cx = x + margins.activ_over_contact + column * pitch
-        for cy in rows:
-            draw(canvas, "Cont", kdb.Box(cx, cy, cx + margins.contact, cy + margins.contact))
-        mos.columns.append(draw(canvas, "Metal1", kdb.Box(cx - side, bottom, cx + margins.contact + side, top)))
-
-    # gates and their bar, the gate line clear of the column metal
-    bar_y0 = max(activ.top + margins.endcap, activ.top + margins.gate_contact_to_activ - margins.poly_over_contact,
-                 top + margins.metal_space + side - margins.poly_over_contact)
-    bar_y1 = bar_y0 + margins.contact + 2 * margins.poly_over_contact
-    for finger in range(fingers):
-        gap = (pitch - margins.contact - length) // 2 // grid * grid
-        gx = x + margins.activ_over_contact + margins.contact + gap + finger * pitch
-        mos.gates.append(draw(canvas, "GatPoly", kdb.Box(gx, y - margins.endcap, gx + length, bar_y0)))
-    mos.gate_bar = draw(canvas, "GatPoly", kdb.Box(mos.gates[0].left, bar_y0, mos.gates[-1].right, bar_y1))
-    cy = bar_y0 + margins.poly_over_contact
-    for gate in mos.gates:
-        cx = gate.left + (length - margins.contact) // 2 // grid * grid
-        draw(canvas, "Cont", kdb.Box(cx, cy, cx + margins.contact, cy + margins.contact))
-    line_height = max(margins.contact + 2 * side, margins.metal_height(mos.gate_bar.width()))
-    mos.gate_metal = draw(canvas, "Metal1", kdb.Box(mos.gate_bar.left, cy - side, mos.gate_bar.right,
-                                                    cy - side + line_height))
+    mos = Pmos(activ=None)
+    bottom = draw_fingers(canvas, margins, mos, x, y, width, fingers, length, column_metal, "pmos", "pmosHV_minL and Gat.a4")
+    activ = mos.activ
 
     # NWell tie below, its Metal1 clear of the columns
     tie_top = min(y - margins.tie_gap, bottom - margins.metal_space)
@@ -159,7 +76,7 @@ def pmos_hv(canvas, x, y, width, fingers, length=None, column_metal=None):
 
     mos.implant = draw(canvas, "pSD", kdb.Box(activ.left - margins.implant_side, y - margins.implant_end,
                                               activ.right + margins.implant_side,
-                                              max(activ.top + margins.implant_end, bar_y1)))
+                                              max(activ.top + margins.implant_end, mos.gate_bar.top)))
     poly = bounding(*mos.gates, mos.gate_bar)
     mos.well = draw(canvas, "NWell", bounding(activ.enlarged(margins.well_over_activ, margins.well_over_activ),
                                               tie.activ.enlarged(margins.well_over_tie, margins.well_over_tie),
