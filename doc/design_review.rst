@@ -58,7 +58,7 @@ The first review covered ordinary operation at the typical corner, the limits, e
      - medium
      - At the slow corner the swing row (1.167 V at -10 % on IBIAS) and the 0.4 V floor (0.356 V at +10 %) leave about 3 % on IBIAS, and rsil at res_wcs took Q1 to 0.29 V, while the slice was to be signed off with ideal bias sources.
      - IBIAS is referenced to the termination's resistor type, resistor corners enter the level calculation, the bias tolerance is 3 %, and the prbs bench instantiates ufp_bias. Case 2 of the second review changes the reference again.
-     - Bias rows, step 2, ``pad:spec:vcc2_error``, ``pad:spec:ibias_error``, ``pad:spec:ibias_mismatch`` and ``cell:ufp_bias``. Prbs with ufp_bias, step 3, ``pad:spec:swing`` and ``pad:spec:vce_on_min``.
+     - The rows vcc2_error, ibias_error and ibias_mismatch on the drawn ufp_bias (doc/ufp_bias.rst). Prbs with ufp_bias, step 3, ``pad:spec:swing`` and ``pad:spec:vce_on_min``.
    * - 9
      - medium
      - A cut gate floats to 0 V in ngspice, so a cut b0 gives skew(2k+1) = skew(2k), which a non-decreasing test accepts. A target beyond the bank drove the sweep and the prediction both to code 7, which counted as a match.
@@ -83,14 +83,14 @@ The first review covered ordinary operation at the typical corner, the limits, e
      - high
      - Over the longest PRBS7 run of equal bits (seven, 700 ps at 10 Gb/s) Q3 draws its 14 mA from VCC2, which pulls 20 pF of on-chip decoupling down by about 0.49 V.
      - The collector of Q3's partner returns to VCC2 through a replica of R_h, so VCC2 carries a constant current and needs only a DC regulator and local decoupling.
-     - Bias cell, step 2, ``cell:ufp_bias`` and ``pad:spec:vcc2_error``. Prbs with ufp_bias at every corner, step 3, ``pad:spec:vce_max``.
+     - ufp_bias and its row vcc2_error (doc/ufp_bias.rst). Prbs with ufp_bias at every corner, step 3, ``pad:spec:vce_max``.
 
 The review found these parts of the plan sound: the 80 by 180 um slot holds about 226 emitters with the back termination and the switches, the output path closes at 2 mA/um on Metal2, a 1 ps step resolves the skew to 0.12 ps, the b0 and b2 swap breaks monotonic skew, the share of Q2 stays near 50 % at every corner, and the pad site matches the kit's LEF.
 
 Second review
 -------------
 
-The second review (issue 4) gave six cases from reading the plan. Each case was checked against the plan by arithmetic on the plan's figures and the kit's model cards, and each holds. None of the parts concerned is built yet, so every case is entered as not built yet. Its rule is in the Central set design rules, in the section named below.
+The second review (issue 4) gave six cases from reading the plan. Each case was checked against the plan by arithmetic on the plan's figures and the kit's model cards, and each holds. Its rule is in the Central set design rules, in the section named below. Cases 2 and 6 are built in ufp_bias, and the others wait for their parts.
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +108,9 @@ The second review (issue 4) gave six cases from reading the plan. Each case was 
      - ``case:esd_out``, ``cell:ufp_doubler``
    * - 2
      - The load is the on-chip termination in parallel with a fixed 50 ohm off chip, so an IBIAS that follows the on-chip resistor alone does not hold the swing. A 10 % resistor shift moves the swing by -4.8 % or +5.3 %, beyond the 3 % tolerance, and the kit's rppd corners with temperature move the resistor by about -11 % and +12 %.
-     - not built yet
+     - built in ufp_bias
      - IBIAS is the sum of two equal halves from one reference voltage, one across a resistor of the termination's type and one across an off-chip resistor at the new port RREF (section Bias reference).
-     - ``case:ibias_two_currents``, ``cell:ufp_bias``
+     - the rows ``ibias_error`` and ``ibias_mismatch``, and the IBIAS hand check of tests/test_bias.py
    * - 3
      - At about 15 mV for each halving of the step, a prbs figure of 1.59 V at 1 ps is about 1.62 V at 0.25 ps, yet the row compares the 1 ps figure with 1.6 V. The study ran at typ, not where V_CE is highest.
      - not built yet
@@ -128,9 +128,9 @@ The second review (issue 4) gave six cases from reading the plan. Each case was 
      - ``case:kink_ties``, ``pad:spec:code_interior``
    * - 6
      - The mismatch row takes mean plus 3 sigma of the magnitude of the IBIAS error, whose spread is 0.60 of the true one. A centred IBIAS with a true 3 sigma of 3.3 % scores 2.87 %, and in 4000 seeded draws of 30 samples it passed that row 66 % of the time against 17 % for a signed row.
-     - not built yet
+     - built in ufp_bias
      - A signed IBIAS error is printed for a row of the project's own configuration, with mean - 3 sigma and mean + 3 sigma both within -3 % to +3 % (section IBIAS spread over mismatch).
-     - ``case:ibias_signed_spread``, ``pad:spec:ibias_mismatch``
+     - the row ``ibias_signed_spread`` of ``signoff/pad.toml``, and the fault ``ibias_sign_lost``
 
 Review of the revised level calculation
 ---------------------------------------
@@ -160,7 +160,7 @@ The plan's level section was revised after a schematic run made apart from the p
      - high
      - Q3's off V_CE is VCC2 less E3, so a bias cell 30 mV high put a device at 1.593 V over the limit.
      - Q3 and its partner are taken with VCC2 30 mV over its target (the vcc2_error row). E3 comes from one follower from iovdd (1.81 V at fast, 1.48 V at slow).
-     - A test of the device table at every corner of the committed targets. The prbs bench with ufp_bias is step 2, ``bench:prbs_ufp_bias``.
+     - A test of the device table at every corner of the committed targets. The prbs bench feeds the slice from ufp_bias.
    * - 17
      - high
      - A bleed mirrored from the tail's base line would see up to 2.00 V with Q1 off.
@@ -170,7 +170,7 @@ The plan's level section was revised after a schematic run made apart from the p
      - high
      - With both tails from one IBIAS, no single ratio r held the floor of Q1 and Q2 at both slow and fast for a 1.6 V swing.
      - The auxiliary tail has its own reference IAUX. Its target keeps I_C3 R_h at half the swing less Q2's V_BE step over its bleed current (0.441, 0.498 and 0.536 V at slow, typ and fast, r from 0.339 to 0.412). The swing is 1.30 V at every corner, and the 1.6 V stretch row is given up.
-     - The floors of Q1 and Q2 in the level table at every corner (0.488 V static at slow) and vce_on_min/schematic (0.477 V at slow). ufp_bias makes IAUX in step 2, ``cell:ufp_bias``.
+     - The floors of Q1 and Q2 in the level table at every corner (0.488 V static at slow) and vce_on_min/schematic (0.477 V at slow). ufp_bias makes IAUX (doc/ufp_bias.rst).
 
 
 Review of the slice's schematic

@@ -264,7 +264,7 @@ The floor of Q1 and Q2 at the slow corner (0.488 V) and the off-state V_CE at th
 The schematic in the benches
 ----------------------------
 
-The prbs bench (``benches/prbs.py``) runs the slice with ideal VCC2, IBIAS and IAUX sources at the targets of its corner, until ufp_bias exists. The inputs carry 127 bits of PRBS7 (x^7 + x^6 + 1, seed 0x7F) at 10 Gb/s with 20 ps linear edges at the CML levels, and OUT is loaded with 50 ohm to iovdd, the 150 fF of the pad and 97 fF for the junctions of the ESD pair that the kit's diode models hide. The time step is at most 1 ps. Each corner is run at codes 0, 4 and 7. ``ufpadskew/vce.py`` reads every npn13G2 of the netlist, with its collector, base, emitter and thermal node, and reports:
+The prbs bench (``benches/prbs.py``) runs the slice fed by the schematic of ufp_bias, with RREF at 9.1 kohm (doc/ufp_bias.rst). The figures of this document that name earlier runs were made with ideal VCC2, IBIAS and IAUX sources at the targets of each corner. The inputs carry 127 bits of PRBS7 (x^7 + x^6 + 1, seed 0x7F) at 10 Gb/s with 20 ps linear edges at the CML levels, and OUT is loaded with 50 ohm to iovdd, the 150 fF of the pad and 97 fF for the junctions of the ESD pair that the kit's diode models hide. The time step is at most 1 ps. Each corner is run at codes 0, 4 and 7. ``ufpadskew/vce.py`` reads every npn13G2 of the netlist, with its collector, base, emitter and thermal node, and reports:
 
 - vce_max_v, the greatest V_CE of any of them over the whole run, plus the step study's difference (below); vce_max_raw_v is the figure without it,
 - share_q1_pct and share_q2_pct, the difference of a device's V_CE between the settled off and on states over the difference of the settled OUT levels, where settled means at 90 % of the third of three equal bits,

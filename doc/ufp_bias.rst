@@ -52,7 +52,7 @@ Metal5 and TopMetal1 of the iovdd and iovss rails are cut over the four compensa
 Figures
 -------
 
-The figures below come from ``signoff run signoff/pad.toml`` on the tree of the commit that adds this document, where the bias bench runs on Magic's extraction of the drawn cell. The bench loads IBIAS and IAUX with the slice's own reference branches and VCC2 with one R_h pair and its switch, taken from the slice's schematic, and holds RREF at 9.1 kohm with 2 pF of pad. It starts from the operating point and switches the pair with PRBS7 at 10 Gb/s, led in by one opposite bit so that the run of seven equal bits starts on an edge.
+The figures below come from the sign-off stage of the ``.ci/run`` of commit db3c06a, where the bias bench runs on Magic's extraction of the drawn cell. The run of commit f7d3ece, whose layout is the same to the shape, printed the same figures. The bench loads IBIAS and IAUX with the slice's own reference branches and VCC2 with one R_h pair and its switch, taken from the slice's schematic, and holds RREF at 9.1 kohm with 2 pF of pad. It starts from the operating point and switches the pair with PRBS7 at 10 Gb/s, led in by one opposite bit so that the run of seven equal bits starts on an edge.
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +119,11 @@ The loop gains and the cold starts come from ``make bias-study`` (``benches/bias
      - 80.2, 81.7, 78.3
    * - VCC2
      - 72.0, 72.8, 70.3
+
+The slice fed by ufp_bias
+------------------------
+
+The prbs bench runs the slice's schematic with ufp_bias's schematic in place of ideal sources. In the same run its schematic items pass at every corner and code. The greatest V_CE is 1.5481 V at fast and code 0 (Q2, with the step study's 1.5 mV), the shares are 47.1 % to 52.4 %, the swing is 1.302 to 1.321 V, the least on-state V_CE is 0.461 V at slow and code 7, and the greatest thermal rise is 19.0 K. With ideal sources the least on-state V_CE was 0.475 V at slow. The supply current is 70.6 mA at typ, 66.0 mA at slow and 78.1 mA at fast, and it holds ufp_bias's own current, I_C3 through the pass device, IBIAS and IAUX. ``tests/test_slice.py`` compares it at typ with the level calculation's tail, bleed, follower and reference currents plus I_C3 and the cell's own current, within 3 %.
 
 Checks of the bench's own figures
 ---------------------------------
