@@ -238,3 +238,10 @@ def test_breakpoints_are_fine_over_the_longest_run_and_coarse_after():
     assert np.max(np.diff(times)) <= biasbench.PATTERN_STEP * 1.001
     assert times[0] == pytest.approx(biasbench.START) and times[-1] >= stop
     assert np.all(np.diff(times) > 0)
+
+
+def test_bench_error_fails_the_command_on_one_line(capsys):
+    def body():
+        raise BiasBenchError("no figure")
+    assert slicebench.command("bias", body) == 1
+    assert capsys.readouterr().err.strip() == "bias: no figure"

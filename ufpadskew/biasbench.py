@@ -3,21 +3,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, ngspice, prbs, raw
+from . import netlist, ngspice, prbs, raw, slicebench
+from .slicebench import BITS, EDGE, RATE, RREF, RREF_PAD, STEP
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICE = ROOT / "schematics" / "ufp_doubler.spice"
 PORTS = ("vcc2", "ibias", "iaux", "rref", "iovdd", "0", "vdd", "0")
-RREF = 9.1e3
-RREF_PAD = 2e-12
 # the bank's greatest capacitance at node B (code 7, doc/ufp_capbank3.rst)
 BANK = 483e-15
 START = 0.5e-6
 WINDOW = 0.4e-6
-RATE = 10e9
-EDGE = 20e-12
-BITS = 127
-STEP = 1e-12
 PATTERN_STEP = 10e-12
 COARSE = 1e-9
 
@@ -28,7 +23,8 @@ NETS = {"IBIAS": "ibias_l", "IAUX": "iaux_l", "VCC2": "vcc2", "iovdd": "iovdd", 
         "B": "b", "B_N": "b_n", "A1": "a1", "A1N": "a1n", "E3": "e3"}
 
 
-class BiasBenchError(Exception):
+# a bench error, so that the bench command's wrapper prints it on one line
+class BiasBenchError(slicebench.BenchError):
     pass
 
 

@@ -13,7 +13,6 @@ BIAS = ROOT / "schematics" / "ufp_bias.spice"
 OUT = ROOT / "benches" / "bias_study.toml"
 FOLDER = ROOT / "build" / "bias_study"
 WORKERS = 4
-RREF = 9.1e3
 
 # each loop is cut at its amplifier's output
 LOOPS = {"core": ("XA1 Y X G1 ", "G1"), "ibias": ("XA2 BG RREF G2 ", "G2"),
@@ -51,7 +50,7 @@ def loop_deck(corner, target, loop, pad, folder):
     lines = [
         f"* ufp_bias {loop} loop gain, {pad * 1e12:g} pF at RREF",
         f".include {folder / 'cell.spice'}",
-        f"vio iovdd 0 dc {vcc:g}", f"rref rref 0 {RREF:g}", f"cref rref 0 {pad:g}",
+        f"vio iovdd 0 dc {vcc:g}", f"rref rref 0 {slicebench.RREF:g}", f"cref rref 0 {pad:g}",
         "x1 vcc2 ibias iaux rref iovdd 0 iovdd 0 ufp_bias",
         f"vib ibias 0 dc {target['on']['IBIAS']:.6g}", f"via iaux 0 dc {target['on']['IAUX']:.6g}",
         "xrh vcc2 b 0 rppd w=30u l=13.59u", "xrhn vcc2 bn 0 rppd w=30u l=13.59u",
@@ -92,7 +91,7 @@ def ramp_deck(corner, target, ramp, header, folder):
         f"* ufp_bias cold start over {ramp * 1e6:g} us with the slice",
         f".include {header}", f".include {cells}", f".include {BIAS}",
         f"vio iovdd 0 pwl(0 0 {LEAD:g} 0 {LEAD + ramp:g} {vcc:g})", f"vdd vdd 0 dc {corner.vdd:g}",
-        f"rref rref 0 {RREF:g}", "vmib ibias_s ibias dc 0", "vmia iaux_s iaux dc 0",
+        f"rref rref 0 {slicebench.RREF:g}", "vmib ibias_s ibias dc 0", "vmia iaux_s iaux dc 0",
         "x1 vcc2 ibias_s iaux_s rref iovdd 0 vdd 0 ufp_bias",
         # the predriver's levels follow iovdd up
         "ba a 0 v = max(v(iovdd), 0)", "ban a_n 0 v = max(v(iovdd) - 0.4, 0)",
