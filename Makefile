@@ -50,22 +50,22 @@ extract: $(STAMP) tools
 # the bank bench with the MOS fringe that the sign-off's netlist drops (signoff/pending, netlist:mos_fringe)
 fringe: $(STAMP) tools
 	signoff extract $(CONFIG) ufp_capbank3
-	$(PYTHON) -m ufpadskew.fringe
+	$(PYTHON) -m ufpadskew.sim.fringe
 
 # the slice's level calculation writes the targets that the prbs and cascode benches read
 levels: $(STAMP) tools
-	$(PYTHON) -m ufpadskew.levels
+	$(PYTHON) -m ufpadskew.sim.levels
 
 levels-check: $(STAMP) tools
-	$(PYTHON) -m ufpadskew.levels --check
+	$(PYTHON) -m ufpadskew.sim.levels --check
 
 # the 0.25 ps step study on the slice's netlist, which the prbs bench adds to vce_max_v
 vce-step: $(STAMP) tools
-	$(PYTHON) -m ufpadskew.vcestep
+	$(PYTHON) -m ufpadskew.sim.vcestep
 
 # loop gains of ufp_bias and its cold starts with the slice, written to benches/bias_study.toml
 bias-study: $(STAMP) tools
-	$(PYTHON) -m ufpadskew.biasstudy
+	$(PYTHON) -m ufpadskew.sim.biasstudy
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q

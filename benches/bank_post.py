@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ufpadskew import bank, post  # noqa: E402
+from ufpadskew.sim import bank, post  # noqa: E402
 
 
 def figures(text):

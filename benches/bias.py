@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ufpadskew import biasbench, slicebench  # noqa: E402
+from ufpadskew.sim import biasbench, slicebench  # noqa: E402
 
 
 def main():

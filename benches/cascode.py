@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ufpadskew import slicebench, vce  # noqa: E402
+from ufpadskew.sim import slicebench, vce  # noqa: E402
 
 CODE = 4
 

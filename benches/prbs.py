@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ufpadskew import levels, slicebench  # noqa: E402
+from ufpadskew.sim import levels, slicebench  # noqa: E402
 
 
 def main():

@@ -98,7 +98,7 @@ ufp_cascode is the same slice without the auxiliary switch, its tail and its ref
 The level calculation
 ---------------------
 
-``ufpadskew/levels.py`` follows section IV of the breakdown voltage multiplier paper with SG13G2 devices. It reads the corners, the V_CE limit, the floor row, the swing row and the bias cell's VCC2 tolerance from the locked limits file, and the sizes of every device from the schematic, whose nets it checks against the equations. It takes every V_BE and current gain from DC ngspice runs of single npn13G2 at their emitter current and V_CE (self-heating included), every resistor from a DC run of its own size at its current and the corner's resistor model, and each helper's V_GS from a sweep with its source at the base line. It repeats until no level moves by more than 50 uV.
+``ufpadskew/sim/levels.py`` follows section IV of the breakdown voltage multiplier paper with SG13G2 devices. It reads the corners, the V_CE limit, the floor row, the swing row and the bias cell's VCC2 tolerance from the locked limits file, and the sizes of every device from the schematic, whose nets it checks against the equations. It takes every V_BE and current gain from DC ngspice runs of single npn13G2 at their emitter current and V_CE (self-heating included), every resistor from a DC run of its own size at its current and the corner's resistor model, and each helper's V_GS from a sweep with its source at the base line. It repeats until no level moves by more than 50 uV.
 
 Three figures are chosen at each corner:
 
@@ -113,7 +113,7 @@ Every HBT is then listed with its V_CE in both states. The off-state V_CE of Q1,
 Targets by corner
 -----------------
 
-From ``python -m ufpadskew.levels`` on the tree of commit ac2d5f1, which ``make levels-check`` gave again in the ``.ci/run`` of commit ddc6bad.
+From ``python -m ufpadskew.sim.levels`` on the tree of commit ac2d5f1, which ``make levels-check`` gave again in the ``.ci/run`` of commit ddc6bad.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ The floor of Q1 and Q2 at the slow corner (0.488 V) and the off-state V_CE at th
 The schematic in the benches
 ----------------------------
 
-The prbs bench (``benches/prbs.py``) runs the slice fed by the schematic of ufp_bias, with RREF at 9.1 kohm (doc/ufp_bias.rst). The figures of this document that name earlier runs were made with ideal VCC2, IBIAS and IAUX sources at the targets of each corner. The inputs carry 127 bits of PRBS7 (x^7 + x^6 + 1, seed 0x7F) at 10 Gb/s with 20 ps linear edges at the CML levels, and OUT is loaded with 50 ohm to iovdd, the 150 fF of the pad and 97 fF for the junctions of the ESD pair that the kit's diode models hide. The time step is at most 1 ps. Each corner is run at codes 0, 4 and 7. ``ufpadskew/vce.py`` reads every npn13G2 of the netlist, with its collector, base, emitter and thermal node, and reports:
+The prbs bench (``benches/prbs.py``) runs the slice fed by the schematic of ufp_bias, with RREF at 9.1 kohm (doc/ufp_bias.rst). The figures of this document that name earlier runs were made with ideal VCC2, IBIAS and IAUX sources at the targets of each corner. The inputs carry 127 bits of PRBS7 (x^7 + x^6 + 1, seed 0x7F) at 10 Gb/s with 20 ps linear edges at the CML levels, and OUT is loaded with 50 ohm to iovdd, the 150 fF of the pad and 97 fF for the junctions of the ESD pair that the kit's diode models hide. The time step is at most 1 ps. Each corner is run at codes 0, 4 and 7. ``ufpadskew/sim/vce.py`` reads every npn13G2 of the netlist, with its collector, base, emitter and thermal node, and reports:
 
 - vce_max_v, the greatest V_CE of any of them over the whole run, plus the step study's difference (below); vce_max_raw_v is the figure without it,
 - share_q1_pct and share_q2_pct, the difference of a device's V_CE between the settled off and on states over the difference of the settled OUT levels, where settled means at 90 % of the third of three equal bits,

@@ -110,7 +110,7 @@ The model's fringe
 
 The netlist that the sign-off simulates gives every MOS ``pre_layout=0``. In the sg13_hv nmos model card this sets the outer fringe capacitance cfrw to zero and cuts the gate overlap length lov by 10 nm, on the understanding that the layout extractor supplies those capacitances. The extraction rules of the kit's Magic technology file define no capacitance between poly and diffusion. Their poly rules couple poly to the substrate and to the metals above, so Magic's netlist of the bank holds only wiring capacitors between drawn conductors (for example 7.7 fF between the B2 gate and bottom plate bot2, which includes the gate's sidewall to the drain's Metal1 strap), and those are the same with and without the flag. The fringe from each gate edge to its drain is therefore missing from the netlist that the sign-off simulates. With the switches off it loads the bottom plates, so it raises every code with a unit switched off and leaves code 7 alone.
 
-The fringe bench (``make fringe``, ``ufpadskew/fringe.py``) runs the bank bench on Magic's netlist with ``pre_layout=1`` on every MOS, with the kit's models of each locked corner, and holds the project rows bank_monotonic and bank_tau there. The figures below are from the run of ``.ci/run`` on a clean clone of commit a370e40. That run's sign-off figures are those of the table above.
+The fringe bench (``make fringe``, ``ufpadskew/sim/fringe.py``) runs the bank bench on Magic's netlist with ``pre_layout=1`` on every MOS, with the kit's models of each locked corner, and holds the project rows bank_monotonic and bank_tau there. The figures below are from the run of ``.ci/run`` on a clean clone of commit a370e40. That run's sign-off figures are those of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The fringe bench (``make fringe``, ``ufpadskew/fringe.py``) runs the bank bench 
 
 Code 0 rises by 17 % at every corner and the LSB step falls by 10 %. bank_monotonic is 1 and R_on C is at most 2.20 ps at every corner with the fringe kept, so both rows hold on either netlist.
 
-The hand calculation (section Hand calculation) takes the fringe from the model card. A finger of the switch, as the extraction writes it (one device with ng = 1), gains 0.96 fF of outer fringe (cfrw of 0.12 fF for each um of finger width, over 7.965 um plus the model's dwq) and 0.37 fF of gate overlap when ``pre_layout=1``, 1.33 fF in all. ``benches/drain_fringe.sp`` simulates the same finger both ways and finds 1.30 fF, 2 % less (run at the typical corner through ``ufpadskew.ngspice`` on the tree of commit 2328569). Over the 63 fingers the hand figure puts 84 fF more on the bottom plates and 30.4 fF more on node B at code 0, which is also the difference between the two benches.
+The hand calculation (section Hand calculation) takes the fringe from the model card. A finger of the switch, as the extraction writes it (one device with ng = 1), gains 0.96 fF of outer fringe (cfrw of 0.12 fF for each um of finger width, over 7.965 um plus the model's dwq) and 0.37 fF of gate overlap when ``pre_layout=1``, 1.33 fF in all. ``benches/drain_fringe.sp`` simulates the same finger both ways and finds 1.30 fF, 2 % less (run at the typical corner through ``ufpadskew.sim.ngspice`` on the tree of commit 2328569). Over the 63 fingers the hand figure puts 84 fF more on the bottom plates and 30.4 fF more on node B at code 0, which is also the difference between the two benches.
 
 The physical figure is the one with ``pre_layout=1``: 207.9 fF at code 0 at the typical corner. The outer fringe is a field between the gate's sidewall and the drain that every gate edge has in silicon, and nothing in the sign-off's netlist stands for it. Of the 30.4 fF at code 0 it accounts for 22.5 fF in the hand calculation. The other 7.9 fF comes from the 10 nm of overlap. Magic's netlist holds gate-to-drain wiring capacitors (13.6 fF at the three bottom plates), which include the gate's sidewall to the drain's Metal1 strap, so part of those 7.9 fF may be counted twice with ``pre_layout=1``. The physical code 0 therefore lies between about 200 fF and 207.9 fF at the typical corner, and the larger figure is taken. The pole model of the code sweep takes C_h for each code from the fringe bench, not from the sign-off's netlist.
 

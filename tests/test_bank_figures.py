@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew.bank import BankError, lsb_step, monotonic, parse, steps
+from ufpadskew.sim.bank import BankError, lsb_step, monotonic, parse, steps
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew import fringe, handcalc, kit, ngspice
+from ufpadskew import kit
+from ufpadskew.sim import fringe, handcalc, ngspice
 from ufpadskew.rules import default
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ufpadskew import biasbench, levels, netlist, ngspice, prbs, raw, slicebench
-from ufpadskew.biasbench import BiasBenchError
+from ufpadskew.sim import biasbench, levels, netlist, ngspice, prbs, raw, slicebench
+from ufpadskew.sim.biasbench import BiasBenchError
 from ufpadskew.kit import kit_root
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -4,7 +4,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from ufpadskew import kit, netlist
+from ufpadskew import kit
+from ufpadskew.sim import netlist
 from ufpadskew.cells import bias
 from ufpadskew.devices import Canvas
 from ufpadskew.devices.grid import to_dbu

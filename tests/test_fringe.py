@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew import fringe
-from ufpadskew.fringe import FringeError, Row
+from ufpadskew.sim import fringe
+from ufpadskew.sim.fringe import FringeError, Row
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -105,14 +105,14 @@ def test_no_corner_fails():
 # the whole bench
 
 def test_missing_netlist_fails(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "ufpadskew.fringe", "--netlist", str(tmp_path / "absent.spice"),
+    run = subprocess.run([sys.executable, "-m", "ufpadskew.sim.fringe", "--netlist", str(tmp_path / "absent.spice"),
                           "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert "cannot read the netlist" in run.stderr
 
 
 def test_garbled_netlist_fails(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "ufpadskew.fringe", "--netlist", str(CASES / "fringe_flag_set.spice"),
+    run = subprocess.run([sys.executable, "-m", "ufpadskew.sim.fringe", "--netlist", str(CASES / "fringe_flag_set.spice"),
                           "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert "without exactly one pre_layout=0" in run.stderr
@@ -120,7 +120,7 @@ def test_garbled_netlist_fails(tmp_path):
 
 def test_row_just_missed_fails(tmp_path, extracted_bank):
     # bank_tau is about 2.20 ps at the slow corner, so a bar of 2.2 ps is just missed
-    run = subprocess.run([sys.executable, "-m", "ufpadskew.fringe", "--netlist", str(extracted_bank),
+    run = subprocess.run([sys.executable, "-m", "ufpadskew.sim.fringe", "--netlist", str(extracted_bank),
                           "--out", str(tmp_path / "out"), "--config", str(CASES / "fringe_config_tight.toml")],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew import levels, ngspice
-from ufpadskew.levels import Device, LevelsError
+from ufpadskew.sim import levels, ngspice
+from ufpadskew.sim.levels import Device, LevelsError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew import ngspice
+from ufpadskew.sim import ngspice
 from ufpadskew.kit import KitError
-from ufpadskew.ngspice import SpiceError
+from ufpadskew.sim.ngspice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

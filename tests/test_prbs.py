@@ -5,8 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from ufpadskew import prbs, raw
-from ufpadskew.prbs import PatternError
+from ufpadskew.sim import prbs, raw
+from ufpadskew.sim.prbs import PatternError
 
 FIRST_BITS = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1]
 

@@ -5,8 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from ufpadskew import raw
-from ufpadskew.raw import RawError
+from ufpadskew.sim import raw
+from ufpadskew.sim.raw import RawError
 
 SOURCE_TIMES = [0.0, 10e-12, 30e-12, 100e-12]
 SOURCE_VOLTS = [0.0, 0.0, 1.0, 1.0]

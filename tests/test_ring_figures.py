@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew.bank import BankError, mirror_difference, parse_pairs
+from ufpadskew.sim.bank import BankError, mirror_difference, parse_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew import levels, netlist, ngspice, raw, slicebench, vce
-from ufpadskew.slicebench import BenchError
+from ufpadskew.sim import levels, netlist, ngspice, raw, slicebench, vce
+from ufpadskew.sim.slicebench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -163,7 +163,7 @@ def test_missing_study_fails(tmp_path):
 
 
 def test_step_pick_in_both_orders():
-    from ufpadskew import vcestep
+    from ufpadskew.sim import vcestep
     device = vce.Hbt("x1.xq2", "out", "x1.b", "x1.m", "x1.xq2.t")
     low = ("typ", 0, vce.Peak(device, 1.51, 1e-9))
     high = ("fast", 0, vce.Peak(device, 1.53, 1e-9))

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ufpadskew import ngspice
+from ufpadskew.sim import ngspice
 from ufpadskew.cells.capbank3 import Design
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ufpadskew import levels, netlist, ngspice, raw, slicebench, vce
-from ufpadskew.vce import Hbt, Peak, VceError
+from ufpadskew.sim import levels, netlist, ngspice, raw, slicebench, vce
+from ufpadskew.sim.vce import Hbt, Peak, VceError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

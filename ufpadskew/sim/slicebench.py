@@ -4,9 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import files, levels, netlist, ngspice, prbs, raw, vce
+from .. import files
+from . import levels, netlist, ngspice, prbs, raw, vce
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "benches" / "vce_step.toml"
 SCHEMATICS = (ROOT / "schematics" / "ufp_capbank3.spice", ROOT / "schematics" / "ufp_doubler.spice")
 BIAS = ROOT / "schematics" / "ufp_bias.spice"

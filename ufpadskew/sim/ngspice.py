@@ -6,10 +6,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import files
-from .kit import KitError, kit_root
+from .. import files
+from ..kit import KitError, kit_root
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "pad.limits.toml"
 KIT = "ihp-sg13g2"
 MODELS = Path("libs.tech/ngspice")

@@ -6,7 +6,7 @@ import numpy as np
 from . import netlist, ngspice, prbs, raw, slicebench
 from .slicebench import BITS, EDGE, RATE, RREF, RREF_PAD, STEP
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SLICE = ROOT / "schematics" / "ufp_doubler.spice"
 PORTS = ("vcc2", "ibias", "iaux", "rref", "iovdd", "0", "vdd", "0")
 # the bank's greatest capacitance at node B (code 7, doc/ufp_capbank3.rst)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from .rules import default as default_rules
+from ..rules import default as default_rules
 
 EPSILON_OX = 3.9 * 8.8541878128e-12
 

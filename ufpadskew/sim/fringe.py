@@ -8,12 +8,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bank, files, ngspice
+from .. import files
+from . import bank, ngspice
 from .bank import BankError
-from .kit import KitError
+from ..kit import KitError
 from .ngspice import SpiceError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CELL = "ufp_capbank3"
 BENCH = ROOT / "benches" / "bank.sp"
 CONFIG = ROOT / "signoff" / "pad.toml"
@@ -140,7 +141,7 @@ def table(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ufpadskew.fringe")
+    parser = argparse.ArgumentParser(prog="python3 -m ufpadskew.sim.fringe")
     parser.add_argument("--netlist", type=Path, default=EXTRACTED,
                         help="Magic's netlist of the bank, as signoff extract writes it")
     parser.add_argument("--out", type=Path, default=OUT)
@@ -156,7 +157,7 @@ def main(argv=None):
         args.out.mkdir(parents=True, exist_ok=True)
         netlist = args.out / f"{CELL}.spice"
         netlist.write_text(f"* {CELL}: {args.netlist} with pre_layout=1 on every MOS, "
-                           f"written by ufpadskew.fringe\n" + keep_fringe(text))
+                           f"written by ufpadskew.sim.fringe\n" + keep_fringe(text))
         limits = rows(args.config)
         figures = {corner.name: bench(netlist, corner, args.out / "bank" / corner.name)
                    for corner in ngspice.corners()}

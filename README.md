@@ -58,7 +58,7 @@ The netlist that the sign-off simulates gives every MOS `pre_layout=0`, which dr
 
 ### The level calculation and the step study
 
-`make levels` runs the slice's level calculation (`ufpadskew/levels.py`) at the three corners of the locked limits and writes `benches/levels.toml`, the targets (VCC2, IBIAS, IAUX and the level of every node in both static states) that the prbs and cascode benches read. It prints the level table with each HBT's V_CE and margin, and it exits with an error when a static V_CE is over its target or a conducting one is under the floor. `make test` runs it with `--check`, which prints the same table and fails when the committed file is not what the calculation gives. It takes about 30 s on two cores.
+`make levels` runs the slice's level calculation (`ufpadskew/sim/levels.py`) at the three corners of the locked limits and writes `benches/levels.toml`, the targets (VCC2, IBIAS, IAUX and the level of every node in both static states) that the prbs and cascode benches read. It prints the level table with each HBT's V_CE and margin, and it exits with an error when a static V_CE is over its target or a conducting one is under the floor. `make test` runs it with `--check`, which prints the same table and fails when the committed file is not what the calculation gives. It takes about 30 s on two cores.
 
 `make vce-step` runs the prbs bench on the slice's netlist at every corner and code at 1 ps, runs the one with the greatest V_CE again at 0.25 ps, and writes the difference with the netlist's digest to `benches/vce_step.toml`. The prbs bench adds that difference to vce_max_v, and it stops with an error when the study ran on another netlist, so the study must be made again after any change of the slice's schematic or of ufp_bias's, which feeds the slice in the prbs bench. It takes about 7 minutes.
 
@@ -71,7 +71,8 @@ Built files are written under `build/`, which is never committed.
 | Path | Contents |
 |---|---|
 | `rules/` | the rule table of kit values that every dimension is drawn from |
-| `ufpadskew/` | the generator: kit reader, devices, cells, LEF writer and analysis |
+| `ufpadskew/` | the generator: kit reader, rule table, devices, cells and the LEF writer |
+| `ufpadskew/sim/` | the simulation side: netlist and raw readers, ngspice decks, benches, studies and the level calculation |
 | `schematics/` | SPICE subcircuits, written apart from the layout |
 | `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets, step study and bias study |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
