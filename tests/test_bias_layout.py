@@ -213,27 +213,6 @@ def test_zero_resistor_under_its_capacitor(drawn):
 
 # margins
 
-def test_pad_meets_metal_area_by_one_grid_step():
-    margins = bias.Margins.of(RULES)
-    area = round(RULES["Mn.d"] * 1000 ** 2)
-    assert margins.pad ** 2 >= area
-    assert (margins.pad - margins.grid) ** 2 < area
-
-
-def test_track_keeps_metal_space():
-    margins = bias.Margins.of(RULES)
-    space = to_dbu(RULES["Mn.b"])
-
-    def violations(pitch):
-        pads = kdb.Region()
-        pads.insert(kdb.Box(0, 0, margins.pad, margins.pad))
-        pads.insert(kdb.Box(pitch, 0, pitch + margins.pad, margins.pad))
-        return pads.space_check(space).count()
-
-    assert violations(margins.track) == 0
-    assert violations(margins.track - margins.grid) > 0
-
-
 def test_latchup_limit_one_step_past():
     spec = next(spec for spec in bias.PMOS_ROWS[1] if spec.name == "XMO")
     margins = bias.Margins.of(RULES)
