@@ -8,7 +8,7 @@ STAGE := tools/stage
 CONFIG := signoff/pad.toml
 SIGNOFF_LOG := build/logs/signoff-pad.log
 
-DEBS := python3-venv patch make git time
+DEBS := python3-venv patch make git time poppler-utils
 TOOLS := klayout magic netgen ngspice signoff patch
 
 # the venv is made from the python3 found before .venv/bin is put first
@@ -19,7 +19,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract fringe levels levels-check vce-step bias-study pytest signoff test tools clean
+.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step bias-study op-grid pytest signoff test tools clean
 
 all: gds lef
 
@@ -67,6 +67,14 @@ vce-step: $(STAMP) tools
 bias-study: $(STAMP) tools
 	$(PYTHON) -m ufpadskew.sim.biasstudy
 
+# the slice with ufp_bias at every process, temperature, supply and input state, written to benches/op_grid.toml
+op-grid: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.sim.opgrid
+
+# greatest static current of each of the slice's resistors against the process specification's limits
+currents: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.sim.currents
+
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q
 
@@ -80,6 +88,7 @@ test: tools
 	@$(STAGE) build $(MAKE) --no-print-directory all
 	@$(STAGE) fringe $(MAKE) --no-print-directory fringe
 	@$(STAGE) levels $(MAKE) --no-print-directory levels-check
+	@$(STAGE) currents $(MAKE) --no-print-directory currents
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
 tools:

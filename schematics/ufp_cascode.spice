@@ -3,14 +3,14 @@
 * input followers
 XF1 iovdd A_N A1 iovss npn13G2 Nx=10
 XF1N iovdd A A1N iovss npn13G2 Nx=10
-XRF1 A1 iovss iovss rppd w=1u l=4.4u
-XRF1N A1N iovss iovss rppd w=1u l=4.4u
+XRF1 A1 iovss iovss rppd w=3.2u l=14.56u
+XRF1N A1N iovss iovss rppd w=3.2u l=14.56u
 XD2 iovdd iovdd C2 iovss npn13G2 Nx=10
 XD2N iovdd iovdd C2N iovss npn13G2 Nx=10
 XF2 C2 A1 A2 iovss npn13G2 Nx=10
 XF2N C2N A1N A2N iovss npn13G2 Nx=10
-XRF2 A2 iovss iovss rppd w=1u l=1.8u
-XRF2N A2N iovss iovss rppd w=1u l=1.8u
+XRF2 A2 iovss iovss rppd w=5u l=9.995u
+XRF2N A2N iovss iovss rppd w=5u l=9.995u
 
 * main switch and stack
 XQ1 M A2 E1 iovss npn13G2 Nx=10 m=5
@@ -28,10 +28,10 @@ XCB B B2 B1 B0 iovss ufp_capbank3
 
 * tail
 XQT1 E1 L1 ET1 iovss npn13G2 Nx=10 m=5
-XRE1 ET1 iovss iovss rsil w=1u l=6.03u m=50
+XRE1 ET1 iovss iovss rsil w=2u l=13.24u m=50
 XDR1 IBIAS IBIAS NR1 iovss npn13G2 Nx=1
 XQR1 NR1 L1 ER1 iovss npn13G2 Nx=1
-XRR1 ER1 iovss iovss rsil w=1u l=6.03u
+XRR1 ER1 iovss iovss rsil w=2u l=13.24u
 XMH1 iovdd IBIAS L1 iovss sg13_hv_nmos w=50u l=0.45u ng=5
 XRL1 L1 iovss iovss rppd w=1u l=7.1u
 

@@ -57,7 +57,13 @@ def test_load_devices_come_from_the_slice():
     assert len(lines) == len(biasbench.LOAD)
     rh = next(line for line in lines if line.startswith("xl_xrhn "))
     assert rh.split()[1:3] == ["vcc2", "b_n"]
-    assert all("selft=0" in line for line in lines if "npn13G2" in line)
+    assert not any("selft" in line for line in lines)
+
+
+def test_every_hbt_thermal_node_starts_at_zero_rise():
+    lines = biasbench.thermal_lines(slicebench.BIAS)
+    assert ".nodeset v(x1.xq1_0.t)=0" in lines and ".nodeset v(xl_xq3n.t)=0" in lines
+    assert len(lines) == 48 + 6
 
 
 def test_slice_without_its_rh_pair_fails():

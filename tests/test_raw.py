@@ -156,3 +156,23 @@ def test_empty_file_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RawError, match="cannot read the raw file"):
         raw.read(tmp_path / "absent.raw")
+
+
+# operating point
+
+def test_operating_point(tmp_path):
+    folder = _ngspice(tmp_path, "set filetype=binary\nop\nwrite op.raw")
+    waves = raw.read(folder / "op.raw", "operating point")
+    assert waves.data.shape[0] == 1
+    assert waves.vector("b")[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_operating_point_is_not_a_transient(tmp_path):
+    folder = _ngspice(tmp_path, "set filetype=binary\nop\nwrite op.raw")
+    with pytest.raises(RawError, match="no transient plot, only Operating Point"):
+        raw.read(folder / "op.raw")
+
+
+def test_unknown_plot_kind_fails(rc):
+    with pytest.raises(RawError, match="no plot kind 'noise'"):
+        raw.read(rc, "noise")

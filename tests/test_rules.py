@@ -1,6 +1,8 @@
 import json
 import math
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -9,7 +11,11 @@ from ufpadskew.rules import TABLE, RuleTableError, Rules
 
 TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+SPECIFICATION = "libs.doc/doc/SG13G2_os_process_spec.pdf"
 TOLERANCE = 1e-9
+
+# a section of the layout rules, by number and title
+SECTION = re.compile(r"\d+(?:\.\d+)* \S.*")
 
 # spice suffixes, read without regard to case
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -198,6 +204,32 @@ def test_layers_cite_sections(rules):
         assert cites(rules.entries[name]), name
 
 
+# citation form
+
+def miscited(rules):
+    names = [name for name in [*rules.rules, *rules.layers]
+             if not SECTION.fullmatch(rules.entries[name]["section"])]
+    names += [name for name in rules.devices
+              if rules.entries[name]["section"] != f"technology parameter file, {name}"]
+    names += [name for name, template in rules.templates.items() if not SECTION.fullmatch(template.section)]
+    names += [name for name, current in rules.currents.items() if not SECTION.fullmatch(current.section)]
+    return names
+
+
+def test_citation_form(rules):
+    assert miscited(rules) == []
+
+
+@pytest.mark.parametrize("old, new, entry", [
+    ('section = "7.2.2 Additional Rules for Subtrate and NWell Ties" }\n"LU.b"', 'section = "7.2.2" }\n"LU.b"', "LU.a"),
+    ('"Metal5" = { gds = [67, 0], section = "2 Layer Table" }', '"Metal5" = { gds = [67, 0], section = "page 5" }', "Metal5"),
+    ('section = "technology parameter file, cmim_caspec"', 'section = "technology parameter file, cmim_cpspec"', "cmim_caspec"),
+    ('section = "6.1 keeps', 'section = "keeps', "npn13G2"),
+])
+def test_planted_citation(tmp_path, old, new, entry):
+    assert miscited(Rules(planted(tmp_path, old, new))) == [entry]
+
+
 # missing or garbled table
 
 @pytest.mark.parametrize("old, new, message", [
@@ -209,6 +241,26 @@ def test_layers_cite_sections(rules):
     ('"Metal5" = { gds = [67, 0],', '"Metal5" = { gds = [67],', "layer Metal5 needs gds"),
     ('value = 0.04, unit = "fF/um",', 'value = 0.04,', "device figure cmim_cpspec has no unit"),
     ("[layers]", "[layer]", r"group \[layers\] is missing"),
+    ('"JMAXCNT" = { value = 0.3, ', '"JMAXCNT" = { ', "current JMAXCNT has no value"),
+    ('"JMAXCNT" = { value = 0.3,', '"JMAXCNT" = { value = "0.3",', "current JMAXCNT has no usable value"),
+    ('"JMAXCNT" = { value = 0.3,', '"JMAXCNT" = { value = true,', "current JMAXCNT has no usable value"),
+    ('"JMAXCNT" = { value = 0.3,', '"JMAXCNT" = { value = 0.0,', "current JMAXCNT has no usable value"),
+    ('"JMAXCNT" = { value = 0.3,', '"JMAXCNT" = { value = nan,', "current JMAXCNT has no usable value"),
+    ('"IMRPPD" = { value = 1.2, unit = "mA/um",', '"IMRPPD" = { value = 1.2, unit = "A/um",',
+     "current IMRPPD has unit 'A/um', which is not one of"),
+    ('"IMRPPD" = { value = 1.2, unit = "mA/um",', '"IMRPPD" = { value = 1.2, unit = "mA/µm",', "current IMRPPD has unit"),
+    ('"IMRPPD" = { value = 1.2, unit = "mA/um", ', '"IMRPPD" = { value = 1.2, ', "current IMRPPD has no unit"),
+    ('document = "SG13G2 Process Specification", section = "2.8 Rppd"', 'section = "2.8 Rppd"',
+     "current IMRPPD has no document"),
+    ('section = "2.8 Rppd", condition = "11 years at 105 C"', 'section = " ", condition = "11 years at 105 C"',
+     "current IMRPPD has no section"),
+    ('section = "2.9 Rhigh", condition = "11 years at 105 C" }', 'section = "2.9 Rhigh" }', "current IMRHIGH has no condition"),
+    ('width = { min = 0.16, max = 0.36 }', 'width = { min = 0.16 }', "current IMAXM1 width needs min and max, or over"),
+    ('width = { min = 0.16, max = 0.36 }', 'width = { min = 0.36, max = 0.16 }', "current IMAXM1 width runs from 0.36 down"),
+    ('width = { min = 0.16, max = 0.36 }', 'width = { min = 0.16, max = "0.36" }', "current IMAXM1 width max is not a length"),
+    ('width = { over = 0.36 }', 'width = { over = 0.36, max = 1.0 }', "current JMAXM1 width needs min and max, or over"),
+    ('width = { over = 0.36 }', 'widths = { over = 0.36 }', "current JMAXM1 has unknown key widths"),
+    ("[current]", "[currents]", r"group \[current\] is missing"),
 ])
 def test_garbled_table(tmp_path, old, new, message):
     path = planted(tmp_path, old, new)
@@ -282,3 +334,137 @@ def test_lookup(rules):
         rules.layer("Metal9")
     with pytest.raises(KeyError, match="rule Mn.z"):
         rules["Mn.z"]
+
+
+# current limits
+
+def test_current_lookup(rules):
+    contact = rules.current("JMAXCNT")
+    assert (contact.value, contact.unit, contact.width) == (0.3, "mA/Cnt", None)
+    assert contact.document == "SG13G2 Process Specification"
+    assert rules.current("IMAXM1").width == (0.16, 0.36, True)
+    assert rules.current("JMAXM1").width == (0.36, math.inf, False)
+    assert rules.current("IMRPPD").section == "2.8 Rppd"
+    with pytest.raises(KeyError, match="current JMAXM9"):
+        rules.current("JMAXM9")
+
+
+# current limits against the text of the process specification
+
+def specification_text(path):
+    tool = shutil.which("pdftotext")
+    if tool is None:
+        raise RuntimeError("pdftotext is not on PATH (Debian package poppler-utils), so the specification cannot be read")
+    run = subprocess.run([tool, "-layout", str(path), "-"], capture_output=True, text=True, timeout=60)
+    if run.returncode != 0 or not run.stdout.strip():
+        raise RuntimeError(f"pdftotext could not read {path}: {run.stderr.strip()}")
+    return run.stdout
+
+
+def plain(line):
+    # the document writes micro as U+00B5 and as U+03BC, and its condition as "@105°C"
+    for old, new in (("\u00b5", "u"), ("\u03bc", "u"), ("\u2026", "..."), ("°C", " C"), ("@", " at ")):
+        line = line.replace(old, new)
+    return " ".join(line.split())
+
+
+def section_lines(text, cited):
+    """the lines of a numbered section, from its heading to the next one, or None where it has no heading"""
+    lines = text.splitlines()
+    # headings stand at the start of a line; the contents list has dot leaders, so it never matches
+    starts = [index for index, line in enumerate(lines) if plain(line) == cited and not line[:1].isspace()]
+    if not starts:
+        return None
+    found = []
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"\d+(?:\.\d+)*\s+[A-Z]", line):
+            break
+        found.append(plain(line))
+    return found
+
+
+def width_text(width):
+    if width is None:
+        return None
+    least, most, held = width
+    return f"w = {least:g} ... {most:g} um" if held else f"w > {least:g} um"
+
+
+def unfound(rules, text):
+    """current entries whose name, unit, value, width, condition or document the cited section does not hold"""
+    title = next((plain(line) for line in text.splitlines() if line.strip()), "")
+    missing = []
+    for name, current in rules.currents.items():
+        lines = section_lines(text, current.section)
+        if lines is None or not title.startswith(current.document) or current.condition not in " ".join(lines):
+            missing.append(name)
+            continue
+        rows = [line.split() for line in lines if name in line.split()]
+        if len(rows) != 1:
+            missing.append(name)
+            continue
+        words = rows[0]
+        after = words[words.index(name) + 1:]
+        try:
+            value = float(after[1])
+        except (IndexError, ValueError):
+            value = None
+        row = " ".join(words)
+        widths = re.findall(r"w [=>] [^u]*um", row)
+        if after[:1] != [current.unit] or value != current.value or widths != ([width_text(current.width)]
+                                                                                 if current.width else []):
+            missing.append(name)
+    return missing
+
+
+@pytest.fixture(scope="module")
+def specification(rules):
+    return specification_text(kit_root(rules.document["kit"]) / SPECIFICATION)
+
+
+def test_currents_match_the_specification(rules, specification):
+    assert rules.currents
+    assert unfound(rules, specification) == []
+
+
+def test_rsil_is_limited_by_its_contacts(specification):
+    # the rsil check of ufpadskew.sim.currents rests on this sentence
+    assert "Max. Current Density is limited by contacts" in " ".join(section_lines(specification, "2.7 Rsil"))
+
+
+@pytest.mark.parametrize("old, new, entry", [
+    ('"JMAXCNT" = { value = 0.3,', '"JMAXCNT" = { value = 0.6,', "JMAXCNT"),
+    ('"JMAXCNT" = { value = 0.3,', '"JMAXCNT" = { value = 0.15,', "JMAXCNT"),
+    ('"JMAXVIA1" = { value = 0.4, unit = "mA/Via"', '"JMAXVIA1" = { value = 0.4, unit = "mA/Cnt"', "JMAXVIA1"),
+    ('"JMAXM6" = { value = 15.0,', '"JMAXM6" = { value = 16.0,', "JMAXM6"),
+    ('"IMRPPD" = { value = 1.2, unit = "mA/um", document = "SG13G2 Process Specification", section = "2.8 Rppd"',
+     '"IMRPPD" = { value = 1.2, unit = "mA/um", document = "SG13G2 Process Specification", section = "2.9 Rhigh"', "IMRPPD"),
+    ('"IMRPPD" = { value = 1.2, unit = "mA/um", document = "SG13G2 Process Specification"',
+     '"IMRPPD" = { value = 1.2, unit = "mA/um", document = "SG13G2 Layout Rules"', "IMRPPD"),
+    ('width = { min = 0.16, max = 0.36 }', 'width = { min = 0.16, max = 0.3 }', "IMAXM1"),
+    ('"JMAXM1" = { value = 1.0, unit = "mA/um", width = { over = 0.36 }', '"JMAXM1" = { value = 1.0, unit = "mA/um"', "JMAXM1"),
+    ('"JMAXM7" = { value = 16.0, unit = "mA/um",', '"JMAXM7" = { value = 16.0, unit = "mA/um", width = { over = 0.3 },', "JMAXM7"),
+    ('section = "2.9 Rhigh", condition = "11 years at 105 C"', 'section = "2.9 Rhigh", condition = "10 years at 105 C"', "IMRHIGH"),
+    ('"JMAXTVIA2" = {', '"JMAXTVIA3" = {', "JMAXTVIA3"),
+])
+def test_planted_current_is_not_found(tmp_path, specification, old, new, entry):
+    assert unfound(Rules(planted(tmp_path, old, new)), specification) == [entry]
+
+
+def test_garbled_specification_text_finds_nothing(rules, specification):
+    assert unfound(rules, "") == list(rules.currents)
+    assert unfound(rules, specification.replace("2.15 Maximum Current Densities", "2.15 Maximum Currents")) \
+        == [name for name, current in rules.currents.items() if current.section.startswith("2.15")]
+
+
+def test_pdftotext_missing_fails(tmp_path, monkeypatch, rules):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match="pdftotext is not on PATH"):
+        specification_text(kit_root(rules.document["kit"]) / SPECIFICATION)
+
+
+def test_unreadable_specification_fails(tmp_path):
+    path = tmp_path / "garbled.pdf"
+    path.write_text("%PDF-1.4 not a document")
+    with pytest.raises(RuntimeError, match="pdftotext could not read"):
+        specification_text(path)

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import slice_hand
 from ufpadskew.sim import levels, netlist, ngspice, raw, slicebench, vce
 from ufpadskew.sim.slicebench import BenchError
 
@@ -67,39 +68,14 @@ def test_thermal_rise_of_the_tail_against_the_model_cards_rth(typical):
     assert run.figures["thermal_rise_k"] >= printed["rise_tail"]
 
 
-def _rppd(width, length):
-    # the kit's rppd card at typ: 260 ohm a square on w + 6 nm, and 35e-6 / w ohm at each head
-    return 2 * 35 / width + 260 * length / (width + 0.006)
-
-
-def _bias_own_ma(corner, target, folder):
-    """ufp_bias's own supply current at DC, its outputs held at the slice's levels: a second simulation"""
-    deck = "\n".join([
-        "* ufp_bias own current",
-        f".include {slicebench.header_file(corner, folder)}", f".include {slicebench.BIAS}",
-        f"vio iovdd 0 dc {dict(corner.params)['vcc']:g}", f"rref rref 0 {slicebench.RREF:g}",
-        f"vib ibias 0 dc {target['on']['IBIAS']:.6g}", f"via iaux 0 dc {target['on']['IAUX']:.6g}",
-        f"ic3 vcc2 0 dc {target['i_c3_a']:.6g}", "x2 vcc2 ibias iaux rref iovdd 0 iovdd 0 ufp_bias",
-        ".control", "set num_threads=1", "op",
-        "let own = -i(vio) - i(vib) - i(via) - {:.6g}".format(target["i_c3_a"]),
-        "echo \"own_ma = $&own\"", ".endc", ".end"]) + "\n"
-    return 1e3 * ngspice.printed(ngspice.run(deck, folder))["own_ma"]
-
-
 def test_supply_current_against_the_level_calculation(typical, tmp_path):
     # ufp_bias feeds the slice from iovdd, so I_C3 and the bias cell's own current join the slice's
     run, target, _ = typical
     corner = next(item for item in ngspice.corners() if item.name == TYP)
-    sides = {}
-    for state in ("on", "off"):
-        nodes = target[state]
-        followers = (nodes["A1"] + nodes["A1N"]) / _rppd(1, 4.4) + (nodes["A2"] + nodes["A2N"]) / _rppd(1, 1.8)
-        helpers = (nodes["L1"] + nodes["L3"]) / _rppd(1, 7.1)
-        keep = nodes["E1"] / _rppd(1, 4.8)
-        sides[state] = target["i_tail_a"] + keep + followers + helpers + target["ibias_a"] + target["iaux_a"]
-    own = _bias_own_ma(corner, target, tmp_path)
+    own = slice_hand.bias_own_ma(corner, target, tmp_path)
     assert 0.5 < own < 3.0
-    hand = (sides["on"] + sides["off"]) / 2 * 1e3 + target["i_c3_a"] * 1e3 + own
+    sides = [slice_hand.slice_side_ma(target, state) for state in ("on", "off")]
+    hand = sum(sides) / 2 + target["i_c3_a"] * 1e3 + own
     assert run.supply_ma == pytest.approx(hand, rel=0.03)
 
 

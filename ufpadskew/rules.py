@@ -8,6 +8,7 @@ TABLE = Path(__file__).resolve().parent.parent / "rules" / "sg13g2.toml"
 
 # rule values are lengths unless the entry says otherwise
 RULE_UNITS = ("um", "um2")
+CURRENT_UNITS = ("mA", "mA/um", "mA/Cnt", "mA/Via")
 
 # database unit of the drawn layouts, in um
 DBU = Decimal("0.001")
@@ -19,6 +20,18 @@ VALIGN = ("bottom", "centre", "top")
 
 class RuleTableError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Current:
+    """a current limit; width is (least, most, whether the least is held) in um, or None"""
+    name: str
+    value: float
+    unit: str
+    width: tuple
+    document: str
+    section: str
+    condition: str
 
 
 @dataclass(frozen=True)
@@ -77,7 +90,7 @@ class Rules:
         except tomllib.TOMLDecodeError as error:
             raise RuleTableError(f"{self.path}: not a valid rule table ({error})") from None
 
-        for group in ("document", "rules", "devices", "layers"):
+        for group in ("document", "rules", "devices", "layers", "current"):
             if not isinstance(table.get(group), dict) or not table[group]:
                 raise RuleTableError(f"{self.path}: group [{group}] is missing or empty")
 
@@ -107,6 +120,7 @@ class Rules:
                 raise RuleTableError(f"{self.path}: layer {name} needs gds = [layer, datatype]")
             self.layers[name] = tuple(gds)
         self.entries = {**table["rules"], **table["devices"], **table["layers"]}
+        self.currents = {name: self._current(name, entry) for name, entry in table["current"].items()}
 
         templates = table.get("templates", {})
         if not isinstance(templates, dict):
@@ -126,6 +140,40 @@ class Rules:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise RuleTableError(f"{self.path}: entry {name} has no usable value")
         return float(value)
+
+    def _current(self, name, entry):
+        where = f"current {name}"
+        if not isinstance(entry, dict):
+            raise RuleTableError(f"{self.path}: {where} is not a table")
+        self._keys(where, entry, {"value", "unit", "width", "document", "section", "condition"},
+                   {"value", "unit", "document", "section", "condition"})
+        value = entry["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise RuleTableError(f"{self.path}: {where} has no usable value")
+        if entry["unit"] not in CURRENT_UNITS:
+            raise RuleTableError(f"{self.path}: {where} has unit {entry['unit']!r}, "
+                                 f"which is not one of {', '.join(CURRENT_UNITS)}")
+        for key in ("document", "section", "condition"):
+            if not isinstance(entry[key], str) or not entry[key].strip():
+                raise RuleTableError(f"{self.path}: {where} has no {key}")
+        width = entry.get("width")
+        if width is not None:
+            width = self._width(where, width)
+        return Current(name, float(value), entry["unit"], width, entry["document"], entry["section"],
+                       entry["condition"])
+
+    def _width(self, where, width):
+        if not isinstance(width, dict) or set(width) not in ({"min", "max"}, {"over"}):
+            raise RuleTableError(f"{self.path}: {where} width needs min and max, or over")
+        for key, number in width.items():
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) \
+                    or number < 0:
+                raise RuleTableError(f"{self.path}: {where} width {key} is not a length")
+        if "over" in width:
+            return float(width["over"]), math.inf, False
+        if width["min"] > width["max"]:
+            raise RuleTableError(f"{self.path}: {where} width runs from {width['min']} down to {width['max']}")
+        return float(width["min"]), float(width["max"]), True
 
     def _on_grid(self, name, entry, grid):
         unit = entry.get("unit", "um")
@@ -310,6 +358,12 @@ class Rules:
         if name in self.devices:
             return self.devices[name]
         raise KeyError(f"rule {name} is not in {self.path}")
+
+    def current(self, name):
+        try:
+            return self.currents[name]
+        except KeyError:
+            raise KeyError(f"current {name} is not in {self.path}") from None
 
     def layer(self, name):
         try:

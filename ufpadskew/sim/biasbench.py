@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, ngspice, prbs, raw, slicebench
+from . import netlist, ngspice, prbs, raw, slicebench, vce
 from .slicebench import BITS, EDGE, RATE, RREF, RREF_PAD, STEP
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,12 +75,19 @@ def load_lines(slice_path=SLICE, nets=NETS):
             raise BiasBenchError(f"the slice has no {name} to load the bias cell with") from None
         mapped = [nets.get(net, f"l_{net.lower()}") for net in device.nets]
         params = " ".join(f"{key}={value}" for key, value in device.params.items())
-        # the load's own self-heating moves its port voltage by millivolts only, and with it ngspice
-        # finds no operating point at the slow corner
-        if device.model.lower() == "npn13g2":
-            params += " selft=0"
         lines.append(f"xl_{name.lower()} {' '.join(mapped)} {device.model} {params}".rstrip())
     return lines
+
+
+def thermal_lines(cells, load=None):
+    """nodesets of the thermal node of every HBT of the bias cell and of the load"""
+    try:
+        devices = vce.hbts(netlist.read(cells), "ufp_bias", "x1", PORTS)
+    except (OSError, netlist.NetlistError, vce.VceError) as error:
+        raise BiasBenchError(f"cannot list the bias cell's HBTs ({error})") from None
+    loaded = [line.split()[0] for line in (load if load is not None else load_lines())
+              if "npn13g2" in line.lower().split()[1:]]
+    return slicebench.thermal_nodesets(devices) + [f".nodeset v({name}.t)=0" for name in loaded]
 
 
 def deck(target, header, cells, vcc, vdd, load=None, step=STEP, count=BITS):
@@ -110,6 +117,7 @@ def deck(target, header, cells, vcc, vdd, load=None, step=STEP, count=BITS):
         f"vgrid grid 0 pwl({grid})",
         "rgrid grid 0 1k",
         f"x1 {' '.join(PORTS)} ufp_bias",
+        *thermal_lines(cells, load),
         ".control",
         "set num_threads=1",
         "set filetype=binary",

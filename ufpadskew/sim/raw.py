@@ -10,6 +10,8 @@ FIELD = re.compile(r"^([A-Za-z][A-Za-z. ]*):(.*)$")
 VOLTAGE = re.compile(r"^v\((.+)\)$")
 TRAILING = re.compile(rb"\s*\Z")
 LONGEST_LINE = 4096
+# plot kinds that can be read, with the scale each must start with
+PLOTS = {"transient": "time", "operating point": None}
 
 
 class RawError(Exception):
@@ -127,8 +129,10 @@ def _ascii(data, position, points, names, complex_values, path):
     return values, end
 
 
-def read(path):
-    """the last transient plot of an ngspice raw file, binary or ASCII"""
+def read(path, plot="transient"):
+    """the last plot of the given kind (transient, or operating point) of an ngspice raw file, binary or ASCII"""
+    if plot not in PLOTS:
+        raise RawError(f"no plot kind {plot!r}; the kinds are {', '.join(PLOTS)}")
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -151,13 +155,13 @@ def read(path):
         values, position = section(data, position, points, names, complex_values, path)
         plots.append((fields, names, values))
 
-    transient = [plot for plot in plots if plot[0]["plotname"].lower().startswith("transient")]
-    if not transient:
+    chosen = [item for item in plots if item[0]["plotname"].lower().startswith(plot)]
+    if not chosen:
         found = ", ".join(fields["plotname"] for fields, _, _ in plots)
-        raise RawError(f"{path}: no transient plot, only {found}")
-    fields, names, values = transient[-1]
-    if names[0] != "time":
-        raise RawError(f"{path}: the transient plot starts with {names[0]!r}, not time")
+        raise RawError(f"{path}: no {plot} plot, only {found}")
+    fields, names, values = chosen[-1]
+    if PLOTS[plot] and names[0] != PLOTS[plot]:
+        raise RawError(f"{path}: the {plot} plot starts with {names[0]!r}, not {PLOTS[plot]}")
     keys = [_key(name) for name in names]
     if len(set(keys)) != len(keys):
         raise RawError(f"{path}: two vectors of the plot share a name")

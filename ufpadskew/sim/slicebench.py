@@ -66,36 +66,65 @@ class Run:
     log: str = ""
 
 
-def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=()):
-    """a PRBS7 run of one slice at one bank code; the doubler is fed by ufp_bias, the cascode by an
-    ideal VB and IBIAS from the level calculation"""
+BIAS_PORTS = ("vcc2", "ibias_b", "iaux_b", "rref", "iovdd", "0", "vdd", "0")
+
+
+def thermal_nodesets(devices):
+    """every HBT's thermal node held at the ambient while ngspice looks for the operating point
+
+    With self-heating on, the first Newton steps of the whole slice can drive an HBT's thermal node
+    to a temperature where its model returns NaN (seen on Q3 at 125 C), and no operating point is
+    found; held at zero rise, the circuit converges first and the rise follows once it is released.
+    """
+    return [f".nodeset v({device.thermal})=0" for device in devices]
+
+
+def circuit(cell, code, target, cells, inputs):
+    """the slice at one bank code with its load, its bias and the given input sources, and every
+    HBT's thermal nodeset; the doubler is fed by ufp_bias through ammeters, the cascode by an ideal
+    VB and IBIAS from the level calculation"""
     if cell not in PORTS:
         raise BenchError(f"no bench for {cell}")
     if not 0 <= code <= 7:
         raise BenchError(f"code {code} is outside 0..7")
-    pattern = prbs.bits(count)
-    high, low = target["off"]["A"], target["on"]["A"]
-    stop = LEAD + count / RATE
-    devices = vce.hbts(netlist.read(cells), cell, "x1", PORTS[cell])
-    saved = " ".join(vce.vectors(devices) + ["out", "a", "a_n", "x1.e1", "i(vio)"])
+    found = netlist.read(cells, BIAS) if cell == "ufp_doubler" else netlist.read(cells)
+    devices = vce.hbts(found, cell, "x1", PORTS[cell])
     if cell == "ufp_doubler":
-        bias = [f".include {BIAS}", "x2 vcc2 ibias iaux rref iovdd 0 vdd 0 ufp_bias",
+        bias_devices = vce.hbts(found, "ufp_bias", "x2", BIAS_PORTS)
+        bias = [f".include {BIAS}", f"x2 {' '.join(BIAS_PORTS)} ufp_bias",
+                "vmib ibias_b ibias dc 0", "vmia iaux_b iaux dc 0",
                 f"rref rref 0 {RREF:g}", f"cref rref 0 {RREF_PAD:g}"]
     else:
+        bias_devices = []
         bias = [f"vb vb 0 dc {target['vb_cascode_v']:.6g}", f"ibias iovdd ibias dc {target['ibias_a']:.6g}"]
     lines = [
-        f"* {cell} PRBS7 at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps",
-        f".include {header}",
         f".include {cells}",
         "vio iovdd 0 dc {vcc}",
         "vdd vdd 0 dc {vdd}",
         *bias,
         *(f"v{name} {name} 0 dc {{vcc * {(code >> shift) & 1}}}" for name, shift in (("b2", 2), ("b1", 1), ("b0", 0))),
-        *prbs.differential("in", "a", "a_n", pattern, RATE, high, low, EDGE, LEAD),
+        *inputs,
         f"rload out iovdd {LOAD:g}",
         f"cpad out 0 {PAD:g}",
         f"cdiodes out 0 {DIODES:g}",
         f"x1 {' '.join(PORTS[cell])} {cell}",
+        *thermal_nodesets(devices + bias_devices),
+    ]
+    return lines, devices, bias_devices
+
+
+def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=()):
+    """a PRBS7 run of one slice at one bank code"""
+    pattern = prbs.bits(count)
+    high, low = target["off"]["A"], target["on"]["A"]
+    stop = LEAD + count / RATE
+    inputs = prbs.differential("in", "a", "a_n", pattern, RATE, high, low, EDGE, LEAD)
+    body, devices, _ = circuit(cell, code, target, cells, inputs)
+    saved = " ".join(vce.vectors(devices) + ["out", "a", "a_n", "x1.e1", "i(vio)"])
+    lines = [
+        f"* {cell} PRBS7 at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps",
+        f".include {header}",
+        *body,
         ".control",
         "set num_threads=1",
         "set filetype=binary",

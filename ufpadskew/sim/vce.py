@@ -86,7 +86,7 @@ def vectors(devices):
 
 def _series(waves, name):
     if name == "0":
-        return np.zeros_like(waves.vector("time"))
+        return np.zeros(waves.data.shape[0])
     return waves.vector(name)
 
 

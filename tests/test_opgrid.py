@@ -1,0 +1,187 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import slice_hand
+from ufpadskew.sim import levels, ngspice, opgrid, raw
+from ufpadskew.sim.opgrid import GridError, Point
+
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
+LIMIT = 1.6
+FIGURES = {"vcc2_v": 2.74, "ibias_ma": 1.06, "iaux_ma": 0.75, "supply_ma": 70.7, "vce_max_v": 1.28}
+
+
+def point(vce=1.28, temp=25.0, state="on", converged=True, device="x1.xq2n"):
+    figures = dict(FIGURES, vce_max_v=vce) if converged else {}
+    return Point("tt", temp, 3.3, state, converged, figures, device if converged else "",
+                 error="" if converged else "doAnalyses: OP:  Timestep too small",
+                 method=opgrid.METHODS[0] if converged else "")
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return opgrid.read()
+
+
+@pytest.fixture(scope="module")
+def typical_corner():
+    return next(corner for corner in ngspice.corners() if corner.process == "tt")
+
+
+# judging
+
+def test_just_past_the_limit_is_a_miss():
+    found = opgrid.misses([point(LIMIT + 1e-4), point(LIMIT, temp=85.0), point(LIMIT - 1e-4, temp=105.0)], LIMIT)
+    assert found == ["tt 25 C 3.3 V on: x1.xq2n at 1.600 V"]
+
+
+def test_a_point_with_no_operating_point_is_a_miss():
+    found = opgrid.misses([point(converged=False), point(1.2, temp=85.0)], LIMIT)
+    assert found == ["tt 25 C 3.3 V on: no operating point (doAnalyses: OP:  Timestep too small)"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_greatest_in_either_order(order):
+    points = [point(1.31, temp=85.0), point(1.42, temp=105.0), point(converged=False, temp=125.0)][::order]
+    assert opgrid.worst(points).temp == 105.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_device_in_either_order(order):
+    assert opgrid.greatest([(1.2, "x1.xq1"), (1.3, "x1.xq2")][::order]) == (1.3, "x1.xq2")
+    assert opgrid.greatest([(1.3, "x1.xq2"), (1.3, "x1.xq1")][::order]) == (1.3, "x1.xq1")
+
+
+def test_worst_of_no_converged_point_fails():
+    with pytest.raises(GridError, match="no point of the grid converged"):
+        opgrid.worst([point(converged=False)])
+
+
+# inputs and starts
+
+def test_inputs_keep_their_levels_against_iovdd():
+    target = {"on": {"A": 2.9, "A_N": 3.3, "iovdd": 3.3}}
+    assert opgrid.inputs(target, "on", 3.0) == ["va a 0 dc 2.6", "van a_n 0 dc 3"]
+
+
+def test_nodesets_leave_out_inner_nodes_and_currents():
+    waves = raw.Waves(Path("op.raw"), "t", "Operating Point",
+                      ["v(x1.b)", "v(n.x2.xm1.nsg13_hv_pmos#bi)", "i(vio)", "v(x1.xq3.t)"],
+                      np.array([[2.26, 1.0, -0.07, 5.5]]))
+    assert opgrid.nodesets(waves) == [".nodeset v(x1.b)=2.26", ".nodeset v(x1.xq3.t)=5.5"]
+
+
+def test_reason_is_the_line_where_ngspice_gave_up(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                   "doAnalyses: OP:  Timestep too small; trouble with x2.xq1_0\n")
+    assert opgrid.reason(log) == "doAnalyses: OP:  Timestep too small; trouble with x2.xq1_0"
+    assert opgrid.reason(tmp_path / "none.log") == ""
+
+
+# the grid file
+
+def test_committed_grid_holds_every_point(committed):
+    points, limit = committed
+    assert len(points) == 3 * len(opgrid.TEMPS) * len(opgrid.SUPPLIES) * len(opgrid.STATES)
+    assert limit == levels.limits().vce_max
+
+
+def test_written_grid_reads_back(tmp_path, typical_corner):
+    points = [Point("tt", temp, vcc, state, True, dict(FIGURES), "x1.xq2n", method=opgrid.METHODS[0])
+              for temp in opgrid.TEMPS for vcc in opgrid.SUPPLIES for state in opgrid.STATES]
+    points[5] = Point("tt", points[5].temp, points[5].vcc, points[5].state, False, {},
+                      error='no "operating" point')
+    opgrid.write(points, LIMIT, tmp_path / "grid.toml")
+    read, limit = opgrid.read(tmp_path / "grid.toml", [typical_corner])
+    assert read == points and limit == LIMIT
+
+
+def _without_first_point(text):
+    blocks = text.split("[[point]]")
+    return "[[point]]".join([blocks[0], *blocks[2:]])
+
+
+@pytest.mark.parametrize("change, message", [
+    (_without_first_point, "1 points missing, the first tt -40 C 3 V on"),
+    (lambda text: text.replace("[[point]]", "[[point]", 1), "not a valid operating point grid"),
+    (lambda text: re.sub(r"vcc2_v = [\d.]+", 'vcc2_v = "2.7"', text, count=1), "vcc2_v is not a number"),
+    (lambda text: text.replace('method = "thermal nodesets"', 'method = "guess"', 1), "method 'guess'"),
+    (lambda text: text.replace("converged = true", "converged = 1", 1), "converged is not true or false"),
+    (lambda text: text.replace("limit_v = 1.6", ""), "limit_v is not a number"),
+    (lambda text: text + text[text.index("[[point]]"):text.index("[[point]]", text.index("[[point]]") + 1)],
+     "a point is given twice"),
+])
+def test_garbled_or_short_grid_fails(tmp_path, change, message):
+    path = tmp_path / "grid.toml"
+    path.write_text(change(opgrid.GRID.read_text()))
+    with pytest.raises(GridError, match=re.escape(message)):
+        opgrid.read(path)
+
+
+def test_missing_grid_fails(tmp_path):
+    with pytest.raises(GridError, match="run make op-grid"):
+        opgrid.read(tmp_path / "none.toml")
+
+
+# against the level calculation at the locked corners
+
+def _locked_points(committed, corner):
+    points, _ = committed
+    vcc = dict(corner.params)["vcc"]
+    return [opgrid.point_at(points, corner.process, corner.temp, vcc, state) for state in opgrid.STATES]
+
+
+def _matches(found, target):
+    return (abs(found.figures["vcc2_v"] - target["vcc2_v"]) < 0.030
+            and abs(found.figures["ibias_ma"] / (1e3 * target["ibias_a"]) - 1) < 0.02)
+
+
+def test_locked_corners_against_the_level_calculation(committed):
+    # VCC2 within its 30 mV tolerance and IBIAS within 2 %, which no other corner's targets meet
+    targets = levels.read()
+    for corner in ngspice.corners():
+        for found in _locked_points(committed, corner):
+            assert _matches(found, targets[corner.name]), (corner.name, found.figures)
+            others = [name for name in targets if name != corner.name and _matches(found, targets[name])]
+            assert not others, (corner.name, others)
+
+
+def test_greatest_static_vce_against_the_level_calculation(committed):
+    # the level table's V_CE of the same device and state, which takes VCC2 30 mV high
+    targets = levels.read()
+    limits = levels.limits()
+    for corner in ngspice.corners():
+        rows = {row.name.lower(): row for row in levels.table_rows(targets[corner.name], limits)}
+        for found in _locked_points(committed, corner):
+            row = rows[found.vce_device.split(".")[-1]]
+            assert found.figures["vce_max_v"] == pytest.approx(row.vce[found.state], abs=0.05), found.label
+            other = "off" if found.state == "on" else "on"
+            assert abs(found.figures["vce_max_v"] - row.vce[other]) > 0.05, found.label
+
+
+def test_supply_current_against_the_level_calculation(committed, typical_corner, tmp_path):
+    # the slice's own current from the level calculation, I_C3 and ufp_bias's own current
+    target = levels.read()[typical_corner.name]
+    own = slice_hand.bias_own_ma(typical_corner, target, tmp_path)
+    for found in _locked_points(committed, typical_corner):
+        hand = slice_hand.slice_side_ma(target, found.state) + 1e3 * target["i_c3_a"] + own
+        assert found.figures["supply_ma"] == pytest.approx(hand, rel=0.03), found.state
+        assert found.figures["iaux_ma"] == pytest.approx(1e3 * target["iaux_a"], rel=0.03)
+
+
+# the pending list
+
+def test_pending_names_every_miss(committed):
+    points, limit = committed
+    found = opgrid.misses(points, limit)
+    rows = [line for line in PENDING.read_text().splitlines() if line.startswith("case:op_grid ")]
+    if not found:
+        assert not rows, "case:op_grid is listed but the grid has no miss"
+        return
+    assert len(rows) == 1
+    for miss in found:
+        assert miss.split(":")[0] in rows[0], miss

@@ -1,0 +1,316 @@
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .. import files
+from . import levels, netlist, ngspice, raw, slicebench, vce
+
+ROOT = slicebench.ROOT
+GRID = ROOT / "benches" / "op_grid.toml"
+FOLDER = ROOT / "build" / "op_grid"
+TEMPS = (-40.0, 0.0, 25.0, 85.0, 105.0, 125.0)
+SUPPLIES = (3.0, 3.3, 3.6)
+STATES = ("on", "off")
+CODE = 0
+FIGURES = ("vcc2_v", "ibias_ma", "iaux_ma", "supply_ma", "vce_max_v")
+START = 25.0
+METHODS = ("thermal nodesets", f"nodesets from {START:g} C")
+
+
+class GridError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    process: str
+    temp: float
+    vcc: float
+    state: str
+    converged: bool
+    figures: dict
+    vce_device: str = ""
+    error: str = ""
+    method: str = ""
+
+    @property
+    def label(self):
+        return f"{self.process} {self.temp:g} C {self.vcc:g} V {self.state}"
+
+    @property
+    def key(self):
+        return (self.process, self.temp, self.vcc, self.state)
+
+
+def keys(corners):
+    return [(corner.process, temp, vcc, state)
+            for corner in corners for temp in TEMPS for vcc in SUPPLIES for state in STATES]
+
+
+def inputs(target, state, vcc):
+    """the input pair held in one state, its levels kept against iovdd as the level calculation set them"""
+    levels_ = target[state]
+    shift = vcc - levels_["iovdd"]
+    return [f"va a 0 dc {levels_['A'] + shift:.6g}", f"van a_n 0 dc {levels_['A_N'] + shift:.6g}"]
+
+
+def deck(corner, target, state, header, cells, start=()):
+    lines, devices, bias_devices = slicebench.circuit("ufp_doubler", CODE, target, cells,
+                                                      inputs(target, state, dict(corner.params)["vcc"]))
+    text = "\n".join([
+        f"* ufp_doubler with ufp_bias, operating point, input {state}, bank code {CODE}",
+        f".include {header}",
+        *lines,
+        *start,
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "op",
+        "write op.raw",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return text, devices + bias_devices
+
+
+def measure(waves, devices):
+    """the grid's figures of one operating point, and the device of the greatest V_CE"""
+    def value(name):
+        number = float(waves.vector(name)[0])
+        if not math.isfinite(number):
+            raise GridError(f"{name} is not a number in the operating point")
+        return number
+
+    found_vce = [(float(vce.vce(waves, device)[0]), device.name) for device in devices]
+    vce_max, vce_device = greatest(found_vce)
+    figures = {"vcc2_v": value("vcc2"), "ibias_ma": 1e3 * value("i(vmib)"), "iaux_ma": 1e3 * value("i(vmia)"),
+               "supply_ma": -1e3 * value("i(vio)"), "vce_max_v": vce_max}
+    return figures, vce_device
+
+
+def greatest(pairs):
+    """the greatest (value, name) pair; equal values go to the first name"""
+    if not pairs:
+        raise GridError("no device to compare")
+    return min(pairs, key=lambda pair: (-pair[0], pair[1]))
+
+
+def nodesets(waves):
+    """a nodeset of every node of an operating point but the devices' own inner nodes"""
+    found = []
+    for name, value in zip(waves.names, waves.data[0]):
+        if name.startswith("v(") and "#" not in name and math.isfinite(value):
+            found.append(f".nodeset {name}={value:.9g}")
+    if not found:
+        raise GridError("the operating point holds no node to start from")
+    return found
+
+
+def solve(corner, target, state, cells, folder, start=()):
+    """the operating point of one run, its figures and devices; a failure names ngspice's own reason"""
+    header = slicebench.header_file(corner, folder)
+    text, devices = deck(corner, target, state, header, cells, start)
+    try:
+        ngspice.run(text, folder)
+    except ngspice.SpiceError:
+        raise GridError(reason(Path(folder) / "run.log") or "ngspice stopped and its log names no reason") from None
+    return raw.read(Path(folder) / "op.raw", "operating point"), devices
+
+
+def reason(log):
+    """the line where ngspice gave up on the operating point"""
+    try:
+        text = log.read_text()
+    except OSError:
+        return ""
+    lines = [line.strip() for line in text.splitlines()
+             if line.startswith(("doAnalyses:", "Warning: singular matrix", "Error:"))]
+    return lines[0] if lines else ""
+
+
+def run_point(job):
+    """the operating point with every thermal node held at the start; where ngspice finds none, again from
+    nodesets of every node of the same point at 25 C"""
+    corner, target, state, cells, folder = job
+    vcc = dict(corner.params)["vcc"]
+    errors = []
+    try:
+        waves, devices = solve(corner, target, state, cells, Path(folder) / "direct")
+        method = METHODS[0]
+    except (GridError, raw.RawError) as error:
+        errors.append(f"{METHODS[0]}: {error}")
+        try:
+            warm, _ = solve(replace(corner, temp=START), target, state, cells, Path(folder) / "start")
+            waves, devices = solve(corner, target, state, cells, Path(folder) / "restart", nodesets(warm))
+            method = METHODS[1]
+        except (GridError, raw.RawError) as error:
+            errors.append(f"{METHODS[1]}: {error}")
+            return Point(corner.process, corner.temp, vcc, state, False, {}, error="; ".join(errors))
+    try:
+        figures, vce_device = measure(waves, devices)
+    except (raw.RawError, vce.VceError, GridError) as error:
+        return Point(corner.process, corner.temp, vcc, state, False, {}, error=str(error), method=method)
+    return Point(corner.process, corner.temp, vcc, state, True, figures, vce_device, method=method)
+
+
+def jobs(corners, targets, cells, folder):
+    """one run a point: the locked corner's models at each temperature and supply of the grid"""
+    found = []
+    for corner in corners:
+        target = targets.get(corner.name)
+        if target is None:
+            raise GridError(f"no levels for corner {corner.name}; run make levels")
+        for temp in TEMPS:
+            for vcc in SUPPLIES:
+                point = replace(corner, temp=temp, params=tuple(sorted({**dict(corner.params), "vcc": vcc}.items())))
+                for state in STATES:
+                    name = f"{corner.process}_{temp:g}C_{vcc:g}V_{state}"
+                    found.append((point, target, state, cells, Path(folder) / name))
+    return found
+
+
+def misses(points, limit):
+    """points that found no operating point or hold a static V_CE over the limit, as text"""
+    found = []
+    for point in points:
+        if not point.converged:
+            found.append(f"{point.label}: no operating point ({point.error})")
+        elif point.figures["vce_max_v"] > limit:
+            found.append(f"{point.label}: {point.vce_device} at {point.figures['vce_max_v']:.3f} V")
+    return found
+
+
+def worst(points):
+    """the converged point with the greatest static V_CE; equal values go to the first label"""
+    converged = [point for point in points if point.converged]
+    if not converged:
+        raise GridError("no point of the grid converged")
+    return min(converged, key=lambda point: (-point.figures["vce_max_v"], point.label))
+
+
+def write(points, limit, path=GRID):
+    lines = ["# generated by python -m ufpadskew.sim.opgrid (make op-grid): the operating point of",
+             "# schematics/ufp_doubler.spice fed by schematics/ufp_bias.spice at every point, self-heating on",
+             "",
+             f"code = {CODE}",
+             f"limit_v = {limit:g}",
+             ""]
+    for point in points:
+        lines += ["[[point]]",
+                  f'process = "{point.process}"',
+                  f"temp = {point.temp:g}",
+                  f"vcc = {point.vcc:g}",
+                  f'state = "{point.state}"',
+                  f"converged = {'true' if point.converged else 'false'}"]
+        if point.method:
+            lines.append(f'method = "{point.method}"')
+        if point.converged:
+            lines += [f"{name} = {point.figures[name]:.6g}" for name in FIGURES]
+            lines.append(f'vce_device = "{point.vce_device}"')
+        else:
+            lines.append(f"error = {quoted(point.error)}")
+        lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+def quoted(text):
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def _number(entry, name, where):
+    value = entry.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GridError(f"{where}: {name} is not a number")
+    return float(value)
+
+
+def read(path=GRID, corners=None):
+    """the committed grid; every point of the grid must be there exactly once"""
+    found = files.toml(path, "operating point grid", GridError, "; run make op-grid")
+    entries = found.get("point")
+    if not isinstance(entries, list) or not entries:
+        raise GridError(f"{path}: no [[point]]")
+    limit = _number(found, "limit_v", str(path))
+    points = []
+    for index, entry in enumerate(entries):
+        where = f"{path}: point {index + 1}"
+        if entry.get("process") not in ngspice.PROCESSES or entry.get("state") not in STATES:
+            raise GridError(f"{where}: no known process or state")
+        converged = entry.get("converged")
+        if not isinstance(converged, bool):
+            raise GridError(f"{where}: converged is not true or false")
+        temp, vcc = _number(entry, "temp", where), _number(entry, "vcc", where)
+        if converged:
+            figures = {name: _number(entry, name, where) for name in FIGURES}
+            device = entry.get("vce_device")
+            if not isinstance(device, str) or not device:
+                raise GridError(f"{where}: no device named")
+            if entry.get("method") not in METHODS:
+                raise GridError(f"{where}: method {entry.get('method')!r} is not one of {', '.join(METHODS)}")
+            points.append(Point(entry["process"], temp, vcc, entry["state"], True, figures, device,
+                                method=entry["method"]))
+        else:
+            if not isinstance(entry.get("error"), str):
+                raise GridError(f"{where}: a point that did not converge gives no error")
+            points.append(Point(entry["process"], temp, vcc, entry["state"], False, {}, error=entry["error"]))
+    held = [point.key for point in points]
+    if len(set(held)) != len(held):
+        raise GridError(f"{path}: a point is given twice")
+    missing = [key for key in keys(corners or ngspice.corners()) if key not in held]
+    if missing:
+        process, temp, vcc, state = missing[0]
+        raise GridError(f"{path}: {len(missing)} points missing, the first {process} {temp:g} C {vcc:g} V {state}")
+    return points, limit
+
+
+def point_at(points, process, temp, vcc, state):
+    for point in points:
+        if point.key == (process, float(temp), float(vcc), state):
+            return point
+    raise GridError(f"no point {process} {temp:g} C {vcc:g} V {state}")
+
+
+def table(points):
+    lines = [f"{'point':<22} {'VCC2 V':>7} {'IBIAS mA':>9} {'IAUX mA':>8} {'iovdd mA':>9} {'V_CE max':>9}  {'device':<10} method"]
+    for point in points:
+        if not point.converged:
+            lines.append(f"{point.label:<22} no operating point: {point.error}")
+            continue
+        f = point.figures
+        lines.append(f"{point.label:<22} {f['vcc2_v']:7.4f} {f['ibias_ma']:9.4f} {f['iaux_ma']:8.4f} "
+                     f"{f['supply_ma']:9.3f} {f['vce_max_v']:9.4f}  {point.vce_device:<10} {point.method}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ufpadskew.sim.opgrid")
+    parser.add_argument("--out", default=str(GRID))
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+    try:
+        corners = ngspice.corners()
+        limit = levels.limits().vce_max
+        cells = slicebench.schematic_cells(Path(arguments.folder))
+        work = jobs(corners, levels.read(), cells, arguments.folder)
+        with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+            points = list(pool.map(run_point, work))
+    except (GridError, levels.LevelsError, ngspice.SpiceError, netlist.NetlistError, slicebench.BenchError,
+            vce.VceError) as error:
+        print(f"op-grid: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(table(points)))
+    write(points, limit, arguments.out)
+    found = misses(points, limit)
+    for miss in found:
+        print(f"op-grid: miss: {miss}")
+    print(f"op-grid: {len(points)} points, {sum(point.converged for point in points)} converged, {len(found)} misses")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
