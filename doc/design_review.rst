@@ -253,3 +253,33 @@ Before ufp_bias was drawn, one reviewer who had no part in the design was given 
      - The bias bench's 30 samples at typ (rows ``ibias_mismatch`` and ``ibias_signed_spread``) and ibias_error_pct at every corner.
 
 The review found these parts sound: the outputs at the slice's port voltages at slow, the common-mode range of the core and IAUX amplifiers, the IAUX and VCC2 loops, VCC2 through PRBS7 with the slice attached (within 20 mV of its DC level), and the V_CE of the bias cell's own HBTs (at most 0.82 V, all diode-connected). It did not run mismatch in start-up or stability, RREF open or off its value, noise or supply rejection, or the extracted netlist.
+
+Review of the level calculation, the template and ufp_bias
+----------------------------------------------------------
+
+The third review ran the slice and ufp_bias as a new user would, off the locked corners, and read the level calculation and the rule table against the kit's documents. Its findings changed the benches, the schematic and the rule table. The covering figures come from ``make op-grid`` and ``make currents`` on the tree of commit 44f2659 (doc/levels.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 28
+     - high
+     - The prbs bench's deck (the slice fed by ufp_bias, code 0) found no operating point at the typical process at 105 C and 125 C, or at the fast process with iovdd at 3.6 V and 125 C, in ``op``, in a DC sweep of iovdd and in a transient with ``uic``. It converged with self-heating off in every HBT, and the bias bench ran its load's HBTs with self-heating off for the same reason.
+     - Every bench deck of the slice and of ufp_bias gives each HBT's thermal node a nodeset at zero rise, and the bias bench's load keeps its self-heating. The operating point grid tries a point that still finds none again from nodesets of the same point at 25 C.
+     - ``make op-grid``: 108 of 108 points converge with self-heating on, one of them from the start at 25 C, and none holds a static V_CE over 1.6 V (``benches/op_grid.toml``, tests/test_opgrid.py). The bias bench ran at the three locked corners with the load's self-heating on.
+   * - 29
+     - high
+     - The widths of R_h, the termination, the bleeds and the tail degeneration were not held to a current density. Once the process specification's limits were in the rule table, the follower loads carried 2.1 to 3.2 times IMRPPD and every rsil unit was 1 to 23 % over JMAXCNT at the fast corner.
+     - The rule table holds the limits of sections 2.8 and 2.15 of the process specification. The follower loads are 3.2 and 5 um wide and the rsil units 2 um, each at its former resistance. The specification gives no derating above 105 C, so the check at 125 C plus the thermal rise is open (``case:em_derating``).
+     - ``make currents`` in ``make test``: every resistor at least 1.5 times under its limit. tests/test_rules.py holds every limit against the text of the specification, and tests/test_currents.py a current just past each limit.
+   * - 30
+     - low
+     - ``LU.a`` cited a section of the layout rules that had been inferred, because the document could not be read at the time.
+     - The layout rules were read with pdftotext. LU.a is stated in section 7.2.2 with 20 um, as cited, and every other entry of the rule table matches its section and value.
+     - tests/test_rules.py holds the form of every citation.

@@ -64,7 +64,7 @@ The tails are npn13G2 current sources with emitter degeneration, mirrored from t
      - dantenna and dpantenna, two fingers of 27.78 by 1.26 um each
      - ESD pair from OUT to iovss and iovdd
 
-R_h, the termination and the bleeds are rppd. Its 260 ohm a square puts 120 ohm in a body of 30 by 13.6 um, where rsil at 7 ohm a square would need 17 squares and about 15 times the area and capacitance at node B. The same type for R_h and the termination lets the bias cell reference both tail currents to one resistor type. The widths of the termination (100 um) and of R_h (30 um) are set for their capacitance and have not been held to a current density of rppd yet, because the rule table does not hold one. They are held to it when the layout sizes the output path from the rule table (step 3). The degeneration resistors are rsil, in equal units, so that each mirror ratio is set by counting units. The ESD pair is the kit's dantenna and dpantenna, which Magic's extraction and the kit's LVS deck both recognise, where the kit's diodevdd and diodevss devices would need an extraction of the project's own.
+R_h, the termination and the bleeds are rppd. Its 260 ohm a square puts 120 ohm in a body of 30 by 13.6 um, where rsil at 7 ohm a square would need 17 squares and about 15 times the area and capacitance at node B. The same type for R_h and the termination lets the bias cell reference both tail currents to one resistor type. The widths of the termination (100 um) and of R_h (30 um) are set for their capacitance, and both carry under a quarter of the current density that the process specification allows rppd. The follower loads (3.2 and 5 um) and the rsil units (2 um) are as wide as the current density asks (Resistor currents, below). The degeneration resistors are rsil, in equal units, so that each mirror ratio is set by counting units. The ESD pair is the kit's dantenna and dpantenna, which Magic's extraction and the kit's LVS deck both recognise, where the kit's diodevdd and diodevss devices would need an extraction of the project's own.
 
 The ports are those of the plan, with IAUX added for the auxiliary tail's reference.
 
@@ -260,6 +260,59 @@ Static V_CE of every HBT in volts, in the on state (OUT low) and the off state, 
      - 0.294, slow floor
 
 The floor of Q1 and Q2 at the slow corner (0.488 V) and the off-state V_CE at the fast corner (Q1 and Q1N within 15 mV of 1.35 V with VCC2 at its tolerance) are the two bounds that the design sits between. A DC run of the whole schematic at the targets, the deck of tests/test_levels.py, agrees with every level of the table within 0.53 mV at all three corners (the node ON of the partner at the fast corner) on the tree of commit ddc6bad. The test holds it to 20 mV.
+
+Resistor currents
+-----------------
+
+``make currents`` (``ufpadskew/sim/currents.py``) holds every resistor of the schematic to the current limits of the SG13G2 Process Specification, which the rule table holds in its ``[current]`` table. Each resistor is run alone in ngspice at each of the three corners, with its nets held at the levels of ``benches/levels.toml`` in both static states, and its greatest current is taken. An rppd unit is held to IMRPPD, 1.2 mA per um of width (section 2.8 Rppd). Section 2.7 Rsil limits rsil by its contacts, so the current of an rsil unit is divided over the contacts of one head and held to JMAXCNT, 0.3 mA a contact (section 2.15 Maximum Current Densities). The contacts that fit across a head follow from Cnt.a, Cnt.b and the GatPoly enclosure Cnt.d, six across 2 um, and the count is checked against the kit's rsil PCell code for the same width. ``make test`` runs the command, which exits with an error that names every resistor past its limit.
+
+The specification states both limits for 11 years at 105 C and gives no derating to other temperatures, so they are applied as stated, although the slice runs at up to 150 C (the slow corner's 125 C and the 25 K of the thermal_rise row). The check at that temperature stays open as ``case:em_derating``. The greatest currents are those of the fast corner, where the resistors are lowest.
+
+The first run of the check, on the tree of commit 88c227c, found the follower loads (rppd, 1 um wide) at 2.1 to 3.2 times IMRPPD and every rsil unit (1 um wide, three contacts a head) 1 to 23 % over JMAXCNT. The follower loads are now 3.2 and 5 um wide and the rsil units 2 um wide, each with its length set so that its resistance at the typical corner is unchanged within 0.02 %, and every resistor has a margin of at least 1.5. The level targets and the step study were made again on the new schematic. The drawn rsil must use square contacts, because the kit's rsil PCell draws one ContBar across each head and the specification gives no limit for a ContBar. The kit's technology parameter file gives rsil 0.11 mA a contact (rsilG2_ikspec), under the specification's 0.3 mA, and the check follows the specification.
+
+From ``make currents`` on the tree of commit 44f2659. The current is that of the whole instance, and the density is that of one unit.
+
+========  ================  ============  =============  ============  ============  ======
+Resistor  Device            Current over  Corner, state  Current (mA)  Density       Margin
+========  ================  ============  =============  ============  ============  ======
+XRF1      rppd, 3.2 um      3.2 um        fast, on       2.542         0.795 mA/um   1.51
+XRF1N     rppd, 3.2 um      3.2 um        fast, off      2.542         0.795 mA/um   1.51
+XRF2      rppd, 5 um        5 um          fast, on       3.876         0.775 mA/um   1.55
+XRF2N     rppd, 5 um        5 um          fast, off      3.876         0.775 mA/um   1.55
+XRT       rppd, 100 um      100 um        fast, on       29.331        0.293 mA/um   4.09
+XRBL      rppd, 1 um        1 um          fast, off      0.560         0.560 mA/um   2.14
+XRBLN     rppd, 1 um        1 um          fast, on       0.563         0.563 mA/um   2.13
+XRK1      rppd, 1 um        1 um          fast, off      0.798         0.798 mA/um   1.50
+XRD       rppd, 100 um      100 um        fast, off      55.601        0.556 mA/um   2.16
+XRH       rppd, 30 um       30 um         fast, on       4.797         0.160 mA/um   7.50
+XRHN      rppd, 30 um       30 um         fast, off      4.771         0.159 mA/um   7.55
+XRE1      rsil, 2 um, m=50  6 contacts    fast, on       55.450        0.185 mA/Cnt  1.62
+XRK3      rppd, 1 um        1 um          fast, off      0.203         0.203 mA/um   5.92
+XRE3      rsil, 2 um, m=5   6 contacts    fast, on       4.572         0.152 mA/Cnt  1.97
+XRR1      rsil, 2 um        6 contacts    fast, on       1.087         0.181 mA/Cnt  1.66
+XRL1      rppd, 1 um        1 um          fast, on       0.562         0.562 mA/um   2.14
+XRR3      rsil, 2 um        6 contacts    fast, on       0.908         0.151 mA/Cnt  1.98
+XRL3      rppd, 1 um        1 um          fast, on       0.540         0.540 mA/um   2.22
+========  ================  ============  =============  ============  ============  ======
+
+Operating point over temperature and supply
+-------------------------------------------
+
+``make op-grid`` (``ufpadskew/sim/opgrid.py``) finds the operating point of the slice's schematic fed by ufp_bias's schematic, as the prbs bench joins them, at each process with the resistor, capacitor and HBT corners that the locked corners pair with it, at -40, 0, 25, 85, 105 and 125 C, at iovdd of 3.0, 3.3 and 3.6 V and with the input held in each state at bank code 0. The input levels keep their distance from iovdd that the level calculation set. Every HBT keeps its self-heating. The run writes ``benches/op_grid.toml`` with VCC2, IBIAS, IAUX, the iovdd current and the greatest static V_CE with its device at each of the 108 points, and prints the points that find no operating point or hold a V_CE over the 1.6 V limit. It took 59 s with five jobs (``--jobs 5``) on the tree of commit 44f2659, and it is not part of ``make test``. ``tests/test_opgrid.py`` holds the committed file at the locked corners against the level calculation (VCC2 within 30 mV and IBIAS within 2 %, which no other corner's targets meet, the greatest static V_CE within 50 mV of the level table's, and the iovdd current within 3 % of the level calculation's currents plus ufp_bias's own).
+
+With self-heating on, ngspice found no operating point at the typical process at 105 C and 125 C, and at the fast process with 3.6 V at 125 C. The first Newton steps of the whole slice drive the thermal node of one HBT (Q3 or Q3N at the fast process, 3.6 V and 125 C, found by turning self-heating off one group of HBTs at a time) to a temperature where the model returns NaN, and neither gmin nor source stepping recovers from it. Every bench deck of the slice and of ufp_bias therefore gives each HBT's thermal node a nodeset at zero rise. ngspice holds the nodesets while the circuit converges and then releases them, so the operating point is that of the full electro-thermal circuit. With the nodesets, 107 of the 108 points converge at once. The convergence that remains depends on the starting point, not on the circuit, because a point that fails converges from another start and its neighbours converge. The grid therefore tries a point that finds no operating point again from nodesets of every node of the same point at 25 C, and records which start found it. KLU, ngspice's transient operating point (optran), larger iteration limits and nodesets from the level targets were each tried in place of these and left other points without an operating point.
+
+From ``make op-grid`` on the tree of commit 44f2659. Every point converged, 107 with the thermal nodesets alone and the typical process at 85 C and 3.3 V in the off state from the start at 25 C.
+
+=======  =========  ======================  ===========  ===========  ==============================
+Process  Converged  VCC2 at 3.0/3.3/3.6 V   IBIAS (mA)   IAUX (mA)    Greatest static V_CE
+=======  =========  ======================  ===========  ===========  ==============================
+tt       36 of 36   2.445/2.742/3.039 V     1.044-1.087  0.616-0.830  Q2N 1.359 V, -40 C, 3.6 V, on
+ss       36 of 36   2.441/2.739/3.035 V     1.000-1.046  0.566-0.759  Q2N 1.367 V, -40 C, 3.6 V, on
+ff       36 of 36   2.448/2.745/3.042 V     1.099-1.140  0.679-0.919  Q2N 1.355 V, -40 C, 3.6 V, on
+=======  =========  ======================  ===========  ===========  ==============================
+
+VCC2 moves by at most 2.7 mV over temperature at any process and supply. The iovdd current runs from 61.3 mA (ss, 3.0 V) to 82.9 mA (ff, 3.6 V). The locked rows bind at the locked corners only, and no point of the grid holds a static V_CE over 1.6 V.
 
 The schematic in the benches
 ----------------------------

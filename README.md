@@ -28,7 +28,7 @@ The other cells of the plan, and the layout items of the two slices, are rows of
 | signoff | sign-off of every configuration under `signoff/` |
 | ihp-sg13g2 | the kit, found as `$PDK_ROOT/ihp-sg13g2` |
 
-Python 3.11 or newer must be the `python3` on `PATH` (3.11.7 is used here). When any of the Debian packages python3-venv, patch, make, git and time is missing, the Makefile installs it with apt-get, through sudo unless it runs as root. The sign-off applies the fault patches with patch. The Makefile then makes a virtual environment in `.venv` and installs the package into it with its Python dependencies from PyPI.
+Python 3.11 or newer must be the `python3` on `PATH` (3.11.7 is used here). When any of the Debian packages python3-venv, patch, make, git, time and poppler-utils is missing, the Makefile installs it with apt-get, through sudo unless it runs as root. The sign-off applies the fault patches with patch, and a test reads the current limits out of the kit's process specification with poppler-utils' pdftotext. The Makefile then makes a virtual environment in `.venv` and installs the package into it with its Python dependencies from PyPI.
 
 Two KLayout builds are in play. The cells are drawn by the `klayout` Python module of the virtual environment (the newest release of at least 0.30 that PyPI gives, 0.30.12 when this was written), and the kit's DRC deck is run by the `klayout` program on `PATH` (0.30.8 here). The GDS that the module writes is the one that the program checks.
 
@@ -39,7 +39,7 @@ On a fresh machine, two commands are needed:
     make          # installs what it needs and builds every cell with its views
     make test     # installs what it needs and passes the tests
 
-`make test` runs pytest, builds every cell, runs the fringe bench (below), checks the slice's level targets (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
+`make test` runs pytest, builds every cell, runs the fringe bench (below), checks the slice's level targets and the current in each of its resistors (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
 
 The verdict of the sign-off is the last line that `signoff run` prints, which starts with SIGNOFF. In the output of `make test` it is followed by the line `stage signoff: N s`, and it is also the last line of `build/logs/signoff-pad.log`. Only SIGNOFF PASS is signed off. While `signoff/pending` holds rows, as it does today, the best verdict is SIGNOFF OPEN: every check that failed is a row of that list with its reason, `make test` exits 0, and the library is not signed off. SIGNOFF FAIL or SIGNOFF ERROR makes `make test` fail.
 
@@ -62,6 +62,10 @@ The netlist that the sign-off simulates gives every MOS `pre_layout=0`, which dr
 
 `make vce-step` runs the prbs bench on the slice's netlist at every corner and code at 1 ps, runs the one with the greatest V_CE again at 0.25 ps, and writes the difference with the netlist's digest to `benches/vce_step.toml`. The prbs bench adds that difference to vce_max_v, and it stops with an error when the study ran on another netlist, so the study must be made again after any change of the slice's schematic or of ufp_bias's, which feeds the slice in the prbs bench. It takes about 7 minutes.
 
+`make currents` holds the greatest static current of every resistor of the slice's schematic at the three corners to the current limits of the kit's process specification, which the rule table holds, and fails naming any resistor past its limit. `make test` runs it. doc/levels.rst gives the margins.
+
+`make op-grid` finds the operating point of the slice with ufp_bias at every process, at -40 to 125 C, at iovdd of 3.0 to 3.6 V and in both input states, with self-heating on, and writes `benches/op_grid.toml`. It took 59 s with five jobs on the tree of commit 44f2659; `--jobs N` sets the count. It is not part of `make test`, and `tests/test_opgrid.py` reads the committed file.
+
 `make bias-study` measures the phase margin of each of ufp_bias's four loops at every corner, and runs cold starts of ufp_bias with the slice's schematic attached after iovdd ramps of 1, 3 and 10 us at the typical and fast corners. It writes `benches/bias_study.toml` and takes about a minute on four cores. It is not part of `make test`; doc/ufp_bias.rst quotes it.
 
 Built files are written under `build/`, which is never committed.
@@ -71,7 +75,7 @@ Built files are written under `build/`, which is never committed.
 | Path | Contents |
 |---|---|
 | `rules/` | the rule table of kit values that every dimension is drawn from |
-| `ufpadskew/` | the generator: kit reader, rule table, devices, cells and the LEF writer |
+| `ufpadskew/` | the generator: kit reader, rule table, devices, the router that cells share, cells and the LEF writer |
 | `ufpadskew/sim/` | the simulation side: netlist and raw readers, ngspice decks, benches, studies and the level calculation |
 | `schematics/` | SPICE subcircuits, written apart from the layout |
 | `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets, step study and bias study |
