@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import slice_hand
-from ufpadskew.sim import levels, ngspice, opgrid, raw
+from ufpadskew.sim import levels, ngspice, opgrid, raw, slicebench
 from ufpadskew.sim.opgrid import GridError, Point
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,7 +85,7 @@ def test_reason_is_the_line_where_ngspice_gave_up(tmp_path):
 # the grid file
 
 def test_committed_grid_holds_every_point(committed):
-    points, limit = committed
+    points, limit, _ = committed
     assert len(points) == 3 * len(opgrid.TEMPS) * len(opgrid.SUPPLIES) * len(opgrid.STATES)
     assert limit == levels.limits().vce_max
 
@@ -95,9 +95,12 @@ def test_written_grid_reads_back(tmp_path, typical_corner):
               for temp in opgrid.TEMPS for vcc in opgrid.SUPPLIES for state in opgrid.STATES]
     points[5] = Point("tt", points[5].temp, points[5].vcc, points[5].state, False, {},
                       error='no "operating" point')
-    opgrid.write(points, LIMIT, tmp_path / "grid.toml")
-    read, limit = opgrid.read(tmp_path / "grid.toml", [typical_corner])
-    assert read == points and limit == LIMIT
+    opgrid.write(points, LIMIT, "0123", tmp_path / "grid.toml")
+    assert opgrid.read(tmp_path / "grid.toml", [typical_corner]) == (points, LIMIT, "0123")
+
+
+def test_committed_grid_ran_on_the_committed_schematics(committed, tmp_path):
+    assert committed[2] == slicebench.digest(slicebench.schematic_cells(tmp_path)), "run make op-grid"
 
 
 def _without_first_point(text):
@@ -112,6 +115,7 @@ def _without_first_point(text):
     (lambda text: text.replace('method = "thermal nodesets"', 'method = "guess"', 1), "method 'guess'"),
     (lambda text: text.replace("converged = true", "converged = 1", 1), "converged is not true or false"),
     (lambda text: text.replace("limit_v = 1.6", ""), "limit_v is not a number"),
+    (lambda text: re.sub(r'digest = ".*"', "", text), "no digest of the netlists"),
     (lambda text: text + text[text.index("[[point]]"):text.index("[[point]]", text.index("[[point]]") + 1)],
      "a point is given twice"),
 ])
@@ -130,7 +134,7 @@ def test_missing_grid_fails(tmp_path):
 # against the level calculation at the locked corners
 
 def _locked_points(committed, corner):
-    points, _ = committed
+    points = committed[0]
     vcc = dict(corner.params)["vcc"]
     return [opgrid.point_at(points, corner.process, corner.temp, vcc, state) for state in opgrid.STATES]
 
@@ -176,7 +180,7 @@ def test_supply_current_against_the_level_calculation(committed, typical_corner,
 # the pending list
 
 def test_pending_names_every_miss(committed):
-    points, limit = committed
+    points, limit, _ = committed
     found = opgrid.misses(points, limit)
     rows = [line for line in PENDING.read_text().splitlines() if line.startswith("case:op_grid ")]
     if not found:
