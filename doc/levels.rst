@@ -270,6 +270,8 @@ The specification states both limits for 11 years at 105 C and gives no derating
 
 The first run of the check, on the tree of commit 88c227c, found the follower loads (rppd, 1 um wide) at 2.1 to 3.2 times IMRPPD and every rsil unit (1 um wide, three contacts a head) 1 to 23 % over JMAXCNT. The follower loads are now 3.2 and 5 um wide and the rsil units 2 um wide, each with its length set so that its resistance at the typical corner is unchanged within 0.02 %, and every resistor has a margin of at least 1.5. The level targets and the step study were made again on the new schematic. The drawn rsil must use square contacts, because the kit's rsil PCell draws one ContBar across each head and the specification gives no limit for a ContBar. The kit's technology parameter file gives rsil 0.11 mA a contact (rsilG2_ikspec), under the specification's 0.3 mA, and the check follows the specification.
 
+The wider resistors moved the prbs bench's schematic items by little. In the ``.ci/run`` of commit 44f2659 on a clean clone they gave a greatest V_CE of 1.5481 V with the step study's 1.4 mV, shares of 47.06 % and 52.36 % at their extremes, a least swing of 1.302 V, a least on-state V_CE of 0.461 V and a greatest thermal rise of 19.04 K, and the cascode's least top share was 78.54 %.
+
 From ``make currents`` on the tree of commit 44f2659. The current is that of the whole instance, and the density is that of one unit.
 
 ========  ================  ============  =============  ============  ============  ======

@@ -132,7 +132,7 @@ Two figures of the bench are held against hand calculations in ``tests/test_bias
 
 The bench holds the time step at 1 ps over the longest run and at 10 ps over the rest of the pattern, because a 1 ps step over the whole pattern took over 18 minutes at the slow corner on the extracted netlist. At the fast corner on the schematic a run at 1 ps over the whole pattern gave the same vcc2_error_mv (14.04 mV) and droop.
 
-The load's HBTs keep their self-heating. Every HBT's thermal node, the bias cell's and the load's, carries a nodeset at zero rise, which lets ngspice find the operating point at the slow corner (doc/levels.rst, Operating point over temperature and supply). The figures above were made with the load's self-heating off, on the schematic of the slice before its follower loads and rsil units were widened.
+The load's HBTs keep their self-heating. Every HBT's thermal node, the bias cell's and the load's, carries a nodeset at zero rise, which lets ngspice find the operating point at the slow corner (doc/levels.rst, Operating point over temperature and supply). The figures above were made with the load's self-heating off, on the schematic of the slice before its follower loads and rsil units were widened. In the ``.ci/run`` of commit 44f2659 on a clean clone, with the load's self-heating on and the widened slice, the sign-off's figures were 16.25 mV for vcc2_error (the greatest of the three corners), 1.97 % for ibias_error (slow), 2.26 % for ibias_mismatch and 2.76 % for ibias_signed_spread, and every bias row passed.
 
 Limits of use
 -------------
