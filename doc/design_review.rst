@@ -271,7 +271,7 @@ The third review ran the slice and ufp_bias as a new user would, off the locked 
    * - 28
      - high
      - The prbs bench's deck (the slice fed by ufp_bias, code 0) found no operating point at the typical process at 105 C and 125 C, or at the fast process with iovdd at 3.6 V and 125 C, in ``op``, in a DC sweep of iovdd and in a transient with ``uic``. It converged with self-heating off in every HBT, and the bias bench ran its load's HBTs with self-heating off for the same reason.
-     - Every bench deck of the slice and of ufp_bias gives each HBT's thermal node a nodeset at zero rise, and the bias bench's load keeps its self-heating. The operating point grid tries a point that still finds none again from nodesets of the same point at 25 C.
+     - Every bench deck of the slice and of ufp_bias gives each HBT's thermal node a nodeset at zero rise, and the bias bench's load keeps its self-heating. The operating point grid and the prbs and cascode benches try a point that still finds none again from nodesets of the same point at 25 C.
      - ``make op-grid``: 108 of 108 points converge with self-heating on, one of them from the start at 25 C, and none holds a static V_CE over 1.6 V (``benches/op_grid.toml``, tests/test_opgrid.py). The bias bench ran at the three locked corners with the load's self-heating on.
    * - 29
      - high

@@ -71,7 +71,7 @@ def test_nodesets_leave_out_inner_nodes_and_currents():
     waves = raw.Waves(Path("op.raw"), "t", "Operating Point",
                       ["v(x1.b)", "v(n.x2.xm1.nsg13_hv_pmos#bi)", "i(vio)", "v(x1.xq3.t)"],
                       np.array([[2.26, 1.0, -0.07, 5.5]]))
-    assert opgrid.nodesets(waves) == [".nodeset v(x1.b)=2.26", ".nodeset v(x1.xq3.t)=5.5"]
+    assert slicebench.nodesets(waves) == [".nodeset v(x1.b)=2.26", ".nodeset v(x1.xq3.t)=5.5"]
 
 
 def test_reason_is_the_line_where_ngspice_gave_up(tmp_path):

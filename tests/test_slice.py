@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 from pathlib import Path
 
@@ -216,3 +217,57 @@ def test_cascode_top_share_against_a_hand_estimate(tmp_path):
     hand = (1 - step / target["swing_v"]) * 100
     assert run.figures["share_upper_pct"] == pytest.approx(hand, abs=3.0)
     assert run.figures["share_upper_pct"] + run.figures["share_lower_pct"] == pytest.approx(100, abs=2.0)
+
+
+# a start from 25 C where ngspice finds no operating point
+
+def test_header_at_another_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 125\n.param vcc=3\n")
+    moved = slicebench.header_at(header, 25, tmp_path / "start")
+    assert moved.read_text() == "* corner\n.temp 25\n.param vcc=3\n"
+    header.write_text("* corner\n.param vcc=3\n")
+    with pytest.raises(BenchError, match="sets no .temp"):
+        slicebench.header_at(header, 25, tmp_path / "start")
+
+
+def test_bench_starts_again_from_25_c_only_where_no_operating_point_was_found(tmp_path, monkeypatch):
+    corner = next(item for item in ngspice.corners() if item.name == TYP)
+    header = slicebench.header_file(corner, tmp_path)
+    cells = slicebench.schematic_cells(tmp_path)
+    target = levels.read()[TYP]
+    decks = []
+    log = {"text": "Error: some other failure\n"}
+    run = ngspice.run
+
+    def failing_once(text, folder, *args):
+        decks.append(text)
+        if len(decks) == 1:
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            (Path(folder) / "run.log").write_text(log["text"])
+            raise ngspice.SpiceError("ngspice exited with 1")
+        return run(text, folder, *args)
+
+    monkeypatch.setattr(ngspice, "run", failing_once)
+    with pytest.raises(ngspice.SpiceError):
+        slicebench.simulate("ufp_doubler", CODE, target, header, cells, tmp_path / "other", corner.temp, count=BITS)
+    assert len(decks) == 1
+
+    decks.clear()
+    log["text"] = slicebench.NO_OP + " successfully.\n"
+    found = slicebench.simulate("ufp_doubler", CODE, target, header, cells, tmp_path / "none", corner.temp,
+                                count=BITS)
+    assert [".temp 25" in (tmp_path / "none" / "start" / "header.spice").read_text(), len(decks)] == [True, 3]
+    assert "op\n" in decks[1] and ".nodeset v(x1.b)=" in decks[2] and "tran " in decks[2]
+    assert 1.2 < found.figures["swing_v"] < 1.4
+
+
+def test_bench_finds_its_operating_point_at_85_c(tmp_path):
+    # the typical process at 85 C and 3.3 V at code 0, where ngspice found no operating point with the
+    # thermal nodesets alone on the committed schematic
+    corner = next(item for item in ngspice.corners() if item.name == TYP)
+    moved = dataclasses.replace(corner, temp=85.0)
+    header = slicebench.header_file(moved, tmp_path)
+    found = slicebench.simulate("ufp_doubler", 0, levels.read()[TYP], header, slicebench.schematic_cells(tmp_path),
+                                tmp_path, moved.temp, count=BITS)
+    assert 1.2 < found.figures["swing_v"] < 1.4

@@ -17,8 +17,7 @@ SUPPLIES = (3.0, 3.3, 3.6)
 STATES = ("on", "off")
 CODE = 0
 FIGURES = ("vcc2_v", "ibias_ma", "iaux_ma", "supply_ma", "vce_max_v")
-START = 25.0
-METHODS = ("thermal nodesets", f"nodesets from {START:g} C")
+METHODS = ("thermal nodesets", f"nodesets from {slicebench.START_TEMP:g} C")
 
 
 class GridError(Exception):
@@ -59,22 +58,11 @@ def inputs(target, state, vcc):
 
 
 def deck(corner, target, state, header, cells, start=()):
-    lines, devices, bias_devices = slicebench.circuit("ufp_doubler", CODE, target, cells,
-                                                      inputs(target, state, dict(corner.params)["vcc"]))
-    text = "\n".join([
-        f"* ufp_doubler with ufp_bias, operating point, input {state}, bank code {CODE}",
-        f".include {header}",
-        *lines,
-        *start,
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "op",
-        "write op.raw",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    return text, devices + bias_devices
+    """the operating point deck of one point, its HBTs and the circuit without its control lines"""
+    body, devices, bias_devices = slicebench.circuit("ufp_doubler", CODE, target, cells,
+                                                     inputs(target, state, dict(corner.params)["vcc"]))
+    title = f"* ufp_doubler with ufp_bias, operating point, input {state}, bank code {CODE}"
+    return slicebench.op_deck(title, header, body, start), devices + bias_devices, body
 
 
 def measure(waves, devices):
@@ -99,26 +87,13 @@ def greatest(pairs):
     return min(pairs, key=lambda pair: (-pair[0], pair[1]))
 
 
-def nodesets(waves):
-    """a nodeset of every node of an operating point but the devices' own inner nodes"""
-    found = []
-    for name, value in zip(waves.names, waves.data[0]):
-        if name.startswith("v(") and "#" not in name and math.isfinite(value):
-            found.append(f".nodeset {name}={value:.9g}")
-    if not found:
-        raise GridError("the operating point holds no node to start from")
-    return found
-
-
-def solve(corner, target, state, cells, folder, start=()):
-    """the operating point of one run, its figures and devices; a failure names ngspice's own reason"""
-    header = slicebench.header_file(corner, folder)
-    text, devices = deck(corner, target, state, header, cells, start)
+def solve(text, folder):
+    """the operating point of one deck; a failure names ngspice's own reason"""
     try:
         ngspice.run(text, folder)
-    except ngspice.SpiceError:
-        raise GridError(reason(Path(folder) / "run.log") or "ngspice stopped and its log names no reason") from None
-    return raw.read(Path(folder) / "op.raw", "operating point"), devices
+        return raw.read(Path(folder) / "op.raw", "operating point")
+    except (ngspice.SpiceError, raw.RawError) as error:
+        raise GridError(reason(Path(folder) / "run.log") or str(error).splitlines()[0]) from None
 
 
 def reason(log):
@@ -134,20 +109,26 @@ def reason(log):
 
 def run_point(job):
     """the operating point with every thermal node held at the start; where ngspice finds none, again from
-    nodesets of every node of the same point at 25 C"""
+    nodesets of every node of the same point at 25 C, as the prbs bench does"""
     corner, target, state, cells, folder = job
+    folder = Path(folder)
     vcc = dict(corner.params)["vcc"]
+    header = slicebench.header_file(corner, folder)
+    text, devices, body = deck(corner, target, state, header, cells)
     errors = []
     try:
-        waves, devices = solve(corner, target, state, cells, Path(folder) / "direct")
+        waves = solve(text, folder / "direct")
         method = METHODS[0]
-    except (GridError, raw.RawError) as error:
+    except GridError as error:
         errors.append(f"{METHODS[0]}: {error}")
         try:
-            warm, _ = solve(replace(corner, temp=START), target, state, cells, Path(folder) / "start")
-            waves, devices = solve(corner, target, state, cells, Path(folder) / "restart", nodesets(warm))
+            try:
+                start = slicebench.warm_start(body, header, folder / "start")
+            except (ngspice.SpiceError, raw.RawError, slicebench.BenchError) as failed:
+                raise GridError(reason(folder / "start" / "run.log") or str(failed).splitlines()[0]) from None
+            waves = solve(deck(corner, target, state, header, cells, start)[0], folder / "restart")
             method = METHODS[1]
-        except (GridError, raw.RawError) as error:
+        except GridError as error:
             errors.append(f"{METHODS[1]}: {error}")
             return Point(corner.process, corner.temp, vcc, state, False, {}, error="; ".join(errors))
     try:

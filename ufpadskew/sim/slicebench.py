@@ -1,3 +1,4 @@
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,6 +20,8 @@ BITS = 127
 LEAD = 200e-12
 STEP = 1e-12
 FINE_STEP = 0.25e-12
+START_TEMP = 25.0
+NO_OP = "The operating point could not be simulated"
 LOAD = 50.0
 PAD = 150e-15
 DIODES = 97e-15
@@ -113,8 +116,8 @@ def circuit(cell, code, target, cells, inputs):
     return lines, devices, bias_devices
 
 
-def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=()):
-    """a PRBS7 run of one slice at one bank code"""
+def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), start=()):
+    """a PRBS7 run of one slice at one bank code, and the circuit without its control lines"""
     pattern = prbs.bits(count)
     high, low = target["off"]["A"], target["on"]["A"]
     stop = LEAD + count / RATE
@@ -125,6 +128,7 @@ def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=()):
         f"* {cell} PRBS7 at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps",
         f".include {header}",
         *body,
+        *start,
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -135,12 +139,68 @@ def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=()):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", devices, pattern
+    return "\n".join(lines) + "\n", devices, pattern, body
+
+
+def op_deck(title, header, body, start=()):
+    """the operating point of a circuit, every vector written"""
+    return "\n".join([title, f".include {header}", *body, *start, ".control", "set num_threads=1",
+                      "set filetype=binary", "op", "write op.raw", ".endc", ".end"]) + "\n"
+
+
+def nodesets(waves):
+    """a nodeset of every node of an operating point but the devices' own inner nodes"""
+    found = [f".nodeset {name}={value:.9g}" for name, value in zip(waves.names, waves.data[0])
+             if name.startswith("v(") and "#" not in name and math.isfinite(value)]
+    if not found:
+        raise BenchError("the operating point holds no node to start from")
+    return found
+
+
+def header_at(header, temp, folder):
+    """a copy of a deck header at another temperature"""
+    try:
+        lines = Path(header).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the header {header} ({error.strerror})") from None
+    if not any(line.startswith(".temp ") for line in lines):
+        raise BenchError(f"{header} sets no .temp")
+    changed = [f".temp {temp:g}" if line.startswith(".temp ") else line for line in lines]
+    path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(changed) + "\n")
+    return path
+
+
+def warm_start(body, header, folder):
+    """nodesets of every node of the circuit's operating point at 25 C
+
+    Where ngspice finds no operating point at a corner even with the thermal nodesets, it finds
+    one from these, because the failure depends on where the Newton steps start and not on the
+    circuit (doc/levels.rst, Operating point over temperature and supply).
+    """
+    text = op_deck(f"* operating point at {START_TEMP:g} C", header_at(header, START_TEMP, folder), body)
+    ngspice.run(text, folder)
+    return nodesets(raw.read(Path(folder) / "op.raw", "operating point"))
+
+
+def no_operating_point(folder):
+    try:
+        return NO_OP in (Path(folder) / "run.log").read_text()
+    except OSError:
+        return False
 
 
 def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=BITS, extra=()):
-    text, devices, pattern = deck(cell, code, target, header, cells, step, count, extra)
-    log = ngspice.run(text, folder)
+    text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra)
+    try:
+        log = ngspice.run(text, folder)
+    except ngspice.SpiceError:
+        if not no_operating_point(folder):
+            raise
+        start = warm_start(body, header, Path(folder) / "start")
+        text, devices, pattern, _ = deck(cell, code, target, header, cells, step, count, extra, start)
+        log = ngspice.run(text, folder)
     waves = raw.read(Path(folder) / "prbs.raw")
     found = vce.peaks(waves, devices)
     lower = vce.device(devices, "x1.m", "x1.e1")
