@@ -300,11 +300,11 @@ XRL3      rppd, 1 um        1 um          fast, on       0.540         0.540 mA/
 Operating point over temperature and supply
 -------------------------------------------
 
-``make op-grid`` (``ufpadskew/sim/opgrid.py``) finds the operating point of the slice's schematic fed by ufp_bias's schematic, as the prbs bench joins them, at each process with the resistor, capacitor and HBT corners that the locked corners pair with it, at -40, 0, 25, 85, 105 and 125 C, at iovdd of 3.0, 3.3 and 3.6 V and with the input held in each state at bank code 0. The input levels keep their distance from iovdd that the level calculation set. Every HBT keeps its self-heating. The run writes ``benches/op_grid.toml`` with VCC2, IBIAS, IAUX, the iovdd current and the greatest static V_CE with its device at each of the 108 points, and prints the points that find no operating point or hold a V_CE over the 1.6 V limit. It took 59 s with five jobs (``--jobs 5``) and 145 s with two jobs on two cores, on the tree of commit 44f2659, and both runs wrote the same file. It is not part of ``make test``. The file holds the digest of the netlists it ran on, and ``tests/test_opgrid.py`` fails when the schematics have changed since. The test also holds the committed file at the locked corners against the level calculation (VCC2 within 30 mV and IBIAS within 2 %, which no other corner's targets meet, the greatest static V_CE within 50 mV of the level table's, and the iovdd current within 3 % of the level calculation's currents plus ufp_bias's own).
+``make op-grid`` (``ufpadskew/sim/opgrid.py``) finds the operating point of the slice's schematic fed by ufp_bias's schematic, as the prbs bench joins them, at each process with the resistor, capacitor and HBT corners that the locked corners pair with it, at -40, 0, 25, 85, 105 and 125 C, at iovdd of 3.0, 3.3 and 3.6 V and with the input held in each state at bank code 0. The input levels keep their distance from iovdd that the level calculation set. Every HBT keeps its self-heating. The run writes ``benches/op_grid.toml`` with VCC2, IBIAS, IAUX, the iovdd current and the greatest static V_CE with its device at each of the 108 points, and prints the points that find no operating point or hold a V_CE over the 1.6 V limit. It took 61 s with five jobs (``--jobs 5``) on five cores and 136 s with two jobs on two cores, on the tree of commit d31af9b, and both runs wrote the committed file again unchanged. It is not part of ``make test``. The file holds the digest of the netlists it ran on, and ``tests/test_opgrid.py`` fails when the schematics have changed since. The test also holds the committed file at the locked corners against the level calculation (VCC2 within 30 mV and IBIAS within 2 %, which no other corner's targets meet, the greatest static V_CE within 50 mV of the level table's, and the iovdd current within 3 % of the level calculation's currents plus ufp_bias's own).
 
 With self-heating on, ngspice found no operating point at the typical process at 105 C and 125 C, and at the fast process with 3.6 V at 125 C. The first Newton steps of the whole slice drive the thermal node of one HBT (Q3 or Q3N at the fast process, 3.6 V and 125 C, found by turning self-heating off one group of HBTs at a time) to a temperature where the model returns NaN, and neither gmin nor source stepping recovers from it. Every bench deck of the slice and of ufp_bias therefore gives each HBT's thermal node a nodeset at zero rise. ngspice holds the nodesets while the circuit converges and then releases them, so the operating point is that of the full electro-thermal circuit. With the nodesets, 107 of the 108 points converge at once. The convergence that remains depends on the starting point, not on the circuit, because a point that fails converges from another start and its neighbours converge. The grid therefore tries a point that finds no operating point again from nodesets of every node of the same point at 25 C, and records which start found it. The prbs and cascode benches start again the same way when ngspice reports that it could not find the operating point of their transient, as it does at the typical process at 85 C and 3.3 V at code 0 (tests/test_slice.py). KLU, ngspice's transient operating point (optran), larger iteration limits and nodesets from the level targets were each tried in place of these and left other points without an operating point.
 
-From ``make op-grid`` on the tree of commit 44f2659. Every point converged, 107 with the thermal nodesets alone and the typical process at 85 C and 3.3 V in the off state from the start at 25 C.
+From ``make op-grid`` on the tree of commit 44f2659, which gave the same figures again on the tree of commit d31af9b. Every point converged, 107 with the thermal nodesets alone and the typical process at 85 C and 3.3 V in the off state from the start at 25 C.
 
 =======  =========  ======================  ===========  ===========  ==============================
 Process  Converged  VCC2 at 3.0/3.3/3.6 V   IBIAS (mA)   IAUX (mA)    Greatest static V_CE

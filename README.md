@@ -64,7 +64,7 @@ The netlist that the sign-off simulates gives every MOS `pre_layout=0`, which dr
 
 `make currents` holds the greatest static current of every resistor of the slice's schematic at the three corners to the current limits of the kit's process specification, which the rule table holds, and fails naming any resistor past its limit. `make test` runs it. doc/levels.rst gives the margins.
 
-`make op-grid` finds the operating point of the slice with ufp_bias at every process, at -40 to 125 C, at iovdd of 3.0 to 3.6 V and in both input states, with self-heating on, and writes `benches/op_grid.toml`. It took 59 s with five jobs, and 145 s with two jobs on two cores, on the tree of commit 44f2659; `--jobs N` sets the count. It is not part of `make test`. The file holds the digest of the netlists it ran on, so `tests/test_opgrid.py` fails until `make op-grid` is run again after a change of either schematic.
+`make op-grid` finds the operating point of the slice with ufp_bias at every process, at -40 to 125 C, at iovdd of 3.0 to 3.6 V and in both input states, with self-heating on, and writes `benches/op_grid.toml`. It took 61 s with five jobs on five cores, and 136 s with two jobs on two cores, on the tree of commit d31af9b; `--jobs N` sets the count. It is not part of `make test`. The file holds the digest of the netlists it ran on, so `tests/test_opgrid.py` fails until `make op-grid` is run again after a change of either schematic.
 
 `make bias-study` measures the phase margin of each of ufp_bias's four loops at every corner, and runs cold starts of ufp_bias with the slice's schematic attached after iovdd ramps of 1, 3 and 10 us at the typical and fast corners. It writes `benches/bias_study.toml` and takes about a minute on four cores. It is not part of `make test`; doc/ufp_bias.rst quotes it.
 
