@@ -257,7 +257,7 @@ The review found these parts sound: the outputs at the slice's port voltages at 
 Review of the level calculation, the template and ufp_bias
 ----------------------------------------------------------
 
-The third review ran the slice and ufp_bias as a new user would, off the locked corners, and read the level calculation and the rule table against the kit's documents. Its findings changed the benches, the schematic and the rule table. The covering figures come from ``make op-grid`` and ``make currents`` on the tree of commit 44f2659 (doc/levels.rst).
+The third review ran the slice and ufp_bias as a new user would, off the locked corners, and read the level calculation and the rule table against the kit's documents. Its findings changed the benches, the schematic and the rule table. The failing cases are the review's own. The covering figures come from ``make op-grid`` and ``make currents`` on the tree of commit 44f2659 (doc/levels.rst).
 
 .. list-table::
    :header-rows: 1
