@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import slice_hand
-from ufpadskew.sim import levels, ngspice, opgrid, raw, slicebench
+from ufpadskew.sim import levels, ngspice, opgrid, raw, slicebench, vce
 from ufpadskew.sim.opgrid import GridError, Point
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,10 +49,20 @@ def test_worst_takes_the_greatest_in_either_order(order):
     assert opgrid.worst(points).temp == 105.0
 
 
+def _operating_point(vces):
+    names = ["vcc2", "i(vmib)", "i(vmia)", "i(vio)"] + [f"c{k}" for k in range(len(vces))]
+    values = [2.74, 1.06e-3, 0.75e-3, -70.7e-3] + list(vces)
+    return raw.Waves(Path("op.raw"), "t", "Operating Point", names, np.array([values]))
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_greatest_device_in_either_order(order):
-    assert opgrid.greatest([(1.2, "x1.xq1"), (1.3, "x1.xq2")][::order]) == (1.3, "x1.xq2")
-    assert opgrid.greatest([(1.3, "x1.xq2"), (1.3, "x1.xq1")][::order]) == (1.3, "x1.xq1")
+    devices = [vce.Hbt(name, f"c{k}", "b", "0", f"{name}.t") for k, name in enumerate(["x1.xq1", "x1.xq2"])]
+    figures, device = opgrid.measure(_operating_point([1.2, 1.3][::order]), devices)
+    assert (figures["vce_max_v"], device) == (1.3, "x1.xq2" if order == 1 else "x1.xq1")
+    figures, device = opgrid.measure(_operating_point([1.3, 1.3]), devices[::order])
+    assert (figures["vce_max_v"], device) == (1.3, "x1.xq1")
+    assert (figures["ibias_ma"], figures["supply_ma"]) == (pytest.approx(1.06), pytest.approx(70.7))
 
 
 def test_worst_of_no_converged_point_fails():

@@ -73,18 +73,11 @@ def measure(waves, devices):
             raise GridError(f"{name} is not a number in the operating point")
         return number
 
-    found_vce = [(float(vce.vce(waves, device)[0]), device.name) for device in devices]
-    vce_max, vce_device = greatest(found_vce)
+    # the static V_CE of each device as a peak of a one-point run, so the prbs report's pick applies
+    worst = vce.greatest([vce.Peak(device, float(vce.vce(waves, device)[0]), 0.0) for device in devices])
     figures = {"vcc2_v": value("vcc2"), "ibias_ma": 1e3 * value("i(vmib)"), "iaux_ma": 1e3 * value("i(vmia)"),
-               "supply_ma": -1e3 * value("i(vio)"), "vce_max_v": vce_max}
-    return figures, vce_device
-
-
-def greatest(pairs):
-    """the greatest (value, name) pair; equal values go to the first name"""
-    if not pairs:
-        raise GridError("no device to compare")
-    return min(pairs, key=lambda pair: (-pair[0], pair[1]))
+               "supply_ma": -1e3 * value("i(vio)"), "vce_max_v": worst.vce}
+    return figures, worst.device.name
 
 
 def solve(text, folder):
