@@ -4,6 +4,10 @@ SHELL := /bin/bash
 VENV := .venv
 STAMP := $(VENV)/.installed
 PYTHON := $(VENV)/bin/python
+KPEX_PYTHON := /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV := .kpex
+KPEX_VERSION := 0.6.12
+KPEX_STAMP := $(KPEX_VENV)/.installed-$(KPEX_VERSION)
 STAGE := tools/stage
 CONFIG := signoff/pad.toml
 SIGNOFF_LOG := build/logs/signoff-pad.log
@@ -19,11 +23,11 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step bias-study op-grid pytest signoff test tools clean
+.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step bias-study op-grid nodeb pictures pytest signoff test tools clean
 
 all: gds lef
 
-install: $(STAMP)
+install: $(STAMP) $(KPEX_STAMP)
 
 $(STAMP): pyproject.toml
 	@missing=$$(for package in $(DEBS); do \
@@ -36,12 +40,25 @@ $(STAMP): pyproject.toml
 	fi
 	@echo "python3 -m venv $(VENV)"
 	@PATH='$(BASE_PATH)' python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --quiet -e '.[test,docs]'
+	touch $@
+
+# klayout-pex needs Python 3.12, which the project's own venv need not have
+$(KPEX_STAMP):
+	@found=$$('$(KPEX_PYTHON)' -c 'import sys; print("Python %d.%d" % sys.version_info[:2])' 2>/dev/null) || found="not a Python"; \
+	if [ "$$found" != "Python 3.12" ]; then \
+	    echo "missing Python 3.12: klayout-pex is installed into $(KPEX_VENV) from KPEX_PYTHON=$(KPEX_PYTHON), which is $$found;" \
+	        "install Python 3.12 there or run make KPEX_PYTHON=PATH" >&2; \
+	    exit 1; \
+	fi
+	rm -rf $(KPEX_VENV)
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet klayout-pex==$(KPEX_VERSION)
 	touch $@
 
 gds lef: views
 
-views: $(STAMP)
+views: $(STAMP) $(KPEX_STAMP)
 	$(PYTHON) -m ufpadskew.build
 
 extract: $(STAMP) tools
@@ -52,6 +69,11 @@ fringe: $(STAMP) tools
 	signoff extract $(CONFIG) ufp_capbank3
 	$(PYTHON) -m ufpadskew.sim.fringe
 
+# node B of the extracted slice against the bank bench with the fringe kept and a hand estimate of the wiring
+nodeb: $(STAMP) tools
+	signoff extract $(CONFIG) ufp_capbank3
+	$(PYTHON) -m ufpadskew.sim.nodeb
+
 # the slice's level calculation writes the targets that the prbs and cascode benches read
 levels: $(STAMP) tools
 	$(PYTHON) -m ufpadskew.sim.levels
@@ -60,7 +82,7 @@ levels-check: $(STAMP) tools
 	$(PYTHON) -m ufpadskew.sim.levels --check
 
 # the 0.25 ps step study on the slice's netlist, which the prbs bench adds to vce_max_v
-vce-step: $(STAMP) tools
+vce-step: views tools
 	$(PYTHON) -m ufpadskew.sim.vcestep
 
 # loop gains of ufp_bias and its cold starts with the slice, written to benches/bias_study.toml
@@ -84,9 +106,10 @@ signoff: $(STAMP) tools
 
 test: tools
 	@$(STAGE) install $(MAKE) --no-print-directory install
-	@$(STAGE) pytest $(MAKE) --no-print-directory pytest
 	@$(STAGE) build $(MAKE) --no-print-directory all
+	@$(STAGE) pytest $(MAKE) --no-print-directory pytest
 	@$(STAGE) fringe $(MAKE) --no-print-directory fringe
+	@$(STAGE) nodeb $(MAKE) --no-print-directory nodeb
 	@$(STAGE) levels $(MAKE) --no-print-directory levels-check
 	@$(STAGE) currents $(MAKE) --no-print-directory currents
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff

@@ -6,13 +6,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ufpadskew.sim import slicebench, vce  # noqa: E402
 
-CODE = 4
-
 
 def main():
     target = slicebench.corner_target(os.environ)
-    run = slicebench.simulate("ufp_cascode", CODE, target, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              Path(os.environ["SIGNOFF_DIR"]) / f"code{CODE}", float(os.environ["SIGNOFF_TEMP"]))
+    code = slicebench.SHIPPED_CODE
+    run = slicebench.simulate("ufp_cascode", code, target, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              Path(os.environ["SIGNOFF_DIR"]) / f"code{code}", float(os.environ["SIGNOFF_TEMP"]))
     worst = vce.greatest(run.peaks)
     figures = run.figures
     # no row holds this V_CE: the plain cascode exists to show the upper HBT taking most of the swing

@@ -230,7 +230,7 @@ Before ufp_bias was drawn, one reviewer who had no part in the design was given 
      - high
      - VCC2 lagged iovdd by 0.68 to 0.78 V during a 1 us supply ramp, and the slice's Q2 reached 1.96 V (typ), 1.81 V (slow) and 2.11 V (fast). The regulator's amplifier ran from a tail of 1.3 uA at slow.
      - The amplifiers other than the core's take their tail from the core's PTAT current (about 20 uA), and the pass device is three times wider. The lag that remains comes from the core's start-up overshoot, which pulls the drop reference of VCC2 down. ufp_bias holds the slice under 1.6 V for iovdd ramps of 10 us and longer, which is the condition of use.
-     - ``benches/bias_study.toml``: the slice peaks at 1.993 V (typ) and 2.281 V (fast) after a 1 us ramp, 1.593 and 1.604 V after 3 us, and 1.369 and 1.530 V after 10 us. A listed miss, ``case:supply_ramp``.
+     - ``benches/bias_study.toml``: the slice peaks at 1.998 V (typ) and 2.280 V (fast) after a 1 us ramp, 1.594 and 1.606 V after 3 us, and 1.370 and 1.531 V after 10 us. A listed miss, ``case:supply_ramp``.
    * - 24
      - high
      - The core loop had 19 to 37 degrees of phase margin, and the IBIAS loop 23 to 54 degrees with 20 pF at RREF.
@@ -240,7 +240,7 @@ Before ufp_bias was drawn, one reviewer who had no part in the design was given 
      - medium
      - IAUX led IBIAS in every start-up, by up to 2.7 times its target share of IBIAS at slow, and reached 52 % of its target while IBIAS was under 30 % of its own.
      - Not fixed. A limit at a fixed share of IBIAS cannot follow the share, which runs from 0.55 at slow to 0.84 at fast.
-     - ``benches/bias_study.toml``: 1.45 to 1.77 times the share at typ and fast. A listed miss, ``case:bias_sequence``.
+     - ``benches/bias_study.toml``: 1.45 to 1.76 times the share at typ and fast. A listed miss, ``case:bias_sequence``.
    * - 26
      - medium
      - At slow the IBIAS amplifier's tail and load, its follower, the regulator amplifier's input device and the pass device were in or near triode. The regulator's gain fell to 22 dB, and VCC2 left its 30 mV band at 3.45 mA of load.
@@ -283,3 +283,38 @@ The third review ran the slice and ufp_bias as a new user would, off the locked 
      - ``LU.a`` cited a section of the layout rules that had been inferred, because the document could not be read at the time.
      - The layout rules were read with pdftotext. LU.a is stated in section 7.2.2 with 20 um, as cited, and every other entry of the rule table matches its section and value.
      - tests/test_rules.py holds the form of every citation.
+
+Findings of drawing the slice
+-----------------------------
+
+These were found while ufp_doubler and ufp_cascode were drawn and extracted, not by a reviewer. Each changed the schematic, the benches or the bias cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - high
+     - The slice's devices as sized did not fit its 80 by 180 um frame. Their bodies alone came to about 14,000 um2 of the frame's 14,400, before wiring, and a row of 80 um holds at most 30 emitters of the npn13G2 template, so no group of fifty emitters could meet the next on one band.
+     - The termination, the dummy load and R_h were narrowed to a current-density margin of 1.5 or more at their former resistance, the rsil units shortened to 3.31 um, the stack's HBTs made Nx=5 m=10 and the collector diodes Nx=5 (doc/levels.rst, Resistor currents). The stack abuts rows of five devices so that the tail current runs straight up it, and TopMetal1 joins what meets in more than one place (doc/ufp_doubler.rst).
+     - The sign-off's drc, lvs and pex items of ufp_doubler, ufp_cascode and ufp_doubler_ring2, and the height and width rows. The generator stops with an error when the stack reaches the bank.
+   * - 32
+     - medium
+     - The new degeneration and devices moved the level calculation's IBIAS target by +0.72 % at typ, +1.16 % at slow and -0.37 % at fast, and the bias bench's 3 sigma spread of IBIAS at typ reached -3.31 %, past the -3 % of ibias_signed_spread.
+     - ufp_bias's IBIAS mirror was widened by 0.56 %, which centres IBIAS at typ and keeps fast under 3 %.
+     - The bias bench's rows ibias_error, ibias_mismatch and ibias_signed_spread in the sign-off.
+   * - 33
+     - medium
+     - The cascode bench found no operating point on the klayout-pex netlist of ufp_cascode. The extracted cell holds rail pieces that reach their supply only through the ring's other cells (the vdd and vss layers that do not overlap, and TopMetal2), which float there and make the matrix singular. The doubler's run got through only on ngspice's transient operating point.
+     - The slice benches add 1 Tohm from every node to ground (``.options rshunt``), and the generator stitches the layers of each rail where they overlap.
+     - The cascode and prbs benches at every corner in the sign-off.
+   * - 34
+     - low
+     - The router's wires are wider than the 0.195 um at which the kit's wide-line spacing rules M2.e and M1.e start, and the kit's DRC found five places where a routed wire ran more than 1 um beside a wide shape at Mn.b.
+     - The slice's router keeps M1.e and Mn.e, which leaves the routing of ufp_bias as it was.
+     - The sign-off's drc items of the slices.

@@ -22,16 +22,16 @@ The tails are npn13G2 current sources with emitter degeneration, mirrored from t
      - npn13G2 Nx=10, 1.2 kohm rppd load
      - first input followers; their outputs A1 and A1N drive Q3 and Q3N
    * - XF2, XF2N with XD2, XD2N
-     - npn13G2 Nx=10, 532 ohm rppd load; diode-connected npn13G2 Nx=10
+     - npn13G2 Nx=10, 532 ohm rppd load; diode-connected npn13G2 Nx=5
      - second followers; the diode in each collector keeps its V_CE near one V_BE
    * - XQ1, XQ1N
-     - npn13G2 Nx=10 m=5
+     - npn13G2 Nx=5 m=10
      - main switch
    * - XQ2
-     - npn13G2 Nx=10 m=5
+     - npn13G2 Nx=5 m=10
      - upper device of the stack, collector at OUT
    * - XQ2N, XRD
-     - npn13G2 Nx=10 m=5 with its base on VCC2; 12.5 ohm rppd
+     - npn13G2 Nx=5 m=10 with its base on VCC2; 12.5 ohm rppd
      - partner stack and its dummy load
    * - XRBL, XRBLN
      - 2.6 kohm rppd from M and M_N to E1
@@ -40,13 +40,13 @@ The tails are npn13G2 current sources with emitter degeneration, mirrored from t
      - npn13G2 Nx=5
      - auxiliary switch
    * - XRH, XRHN
-     - 120 ohm rppd, w=30 um
+     - 120 ohm rppd, w=10 um
      - R_h and its copy in the partner's collector
    * - XCB
      - ufp_capbank3
      - C_h at node B, code at B2 B1 B0
    * - XQT1, XRE1
-     - npn13G2 Nx=10 m=5; rsil, 50 units in parallel
+     - npn13G2 Nx=5 m=10; rsil, 50 units in parallel
      - main tail, 50 times the IBIAS reference
    * - XQT3, XRE3, XD3
      - npn13G2 Nx=10; rsil, 5 units; diode-connected npn13G2 Nx=5
@@ -64,7 +64,7 @@ The tails are npn13G2 current sources with emitter degeneration, mirrored from t
      - dantenna and dpantenna, two fingers of 27.78 by 1.26 um each
      - ESD pair from OUT to iovss and iovdd
 
-R_h, the termination and the bleeds are rppd. Its 260 ohm a square puts 120 ohm in a body of 30 by 13.6 um, where rsil at 7 ohm a square would need 17 squares and about 15 times the area and capacitance at node B. The same type for R_h and the termination lets the bias cell reference both tail currents to one resistor type. The widths of the termination (100 um) and of R_h (30 um) are set for their capacitance, and both carry under a quarter of the current density that the process specification allows rppd. The follower loads (3.2 and 5 um) and the rsil units (2 um) are as wide as the current density asks (Resistor currents, below). The degeneration resistors are rsil, in equal units, so that each mirror ratio is set by counting units. The ESD pair is the kit's dantenna and dpantenna, which Magic's extraction and the kit's LVS deck both recognise, where the kit's diodevdd and diodevss devices would need an extraction of the project's own.
+R_h, the termination and the bleeds are rppd. Its 260 ohm a square puts 120 ohm in a body of 10 by 4.4 um, where rsil at 7 ohm a square would need 17 squares and many times the area and capacitance at node B. The same type for R_h and the termination lets the bias cell reference both tail currents to one resistor type. The termination (40 um), the dummy load (70 um) and R_h (10 um) are as narrow as a margin of 1.5 on the process specification's current density allows, or wider, so that the slice fits its 80 by 180 um frame (doc/ufp_doubler.rst). The follower loads (3.2 and 5 um) and the rsil units (2 um) are as wide as the current density asks (Resistor currents, below). The degeneration resistors are rsil, in equal units, so that each mirror ratio is set by counting units. The ESD pair is the kit's dantenna and dpantenna, which Magic's extraction and the kit's LVS deck both recognise, where the kit's diodevdd and diodevss devices would need an extraction of the project's own.
 
 The ports are those of the plan, with IAUX added for the auxiliary tail's reference.
 
@@ -272,7 +272,9 @@ The first run of the check, on the tree of commit 88c227c, found the follower lo
 
 The wider resistors moved the prbs bench's schematic items by little. In the ``.ci/run`` of commit 44f2659 on a clean clone they gave a greatest V_CE of 1.5481 V with the step study's 1.4 mV, shares of 47.06 % and 52.36 % at their extremes, a least swing of 1.302 V, a least on-state V_CE of 0.461 V and a greatest thermal rise of 19.04 K, and the cascode's least top share was 78.54 %.
 
-From ``make currents`` on the tree of commit 44f2659. The current is that of the whole instance, and the density is that of one unit.
+To fit the drawn slice into its 80 by 180 um frame, the schematic was changed again. The termination went from 100 by 19 um to 40 by 7.44 um, the dummy load from 100 by 4.54 um to 70 by 3.095 um, and R_h and its copy from 30 by 13.59 um to 10 by 4.355 um, each with its resistance at the typical corner kept within 0.07 %. Every rsil unit went from 13.24 to 3.31 um long, which quarters the tail degeneration. XQ1, XQ1N, XQ2, XQ2N and XQT1 went from Nx=10 m=5 to Nx=5 m=10, the same fifty emitters in rows of five, and XD2 and XD2N from Nx=10 to Nx=5. After the change the level calculation took 13 passes to settle at the fast corner, so its limit is now 20 passes of the same 50 uV test. The new degeneration and devices moved the IBIAS target by +0.72 % at typ, +1.16 % at slow and -0.37 % at fast, and ufp_bias's IBIAS mirror was widened by 0.56 % to follow it (doc/ufp_bias.rst).
+
+From ``make currents`` on the tree of this change (the commit that brought the drawn slice). The current is that of the whole instance, and the density is that of one unit.
 
 ========  ================  ============  =============  ============  ============  ======
 Resistor  Device            Current over  Corner, state  Current (mA)  Density       Margin
@@ -281,20 +283,20 @@ XRF1      rppd, 3.2 um      3.2 um        fast, on       2.542         0.795 mA/
 XRF1N     rppd, 3.2 um      3.2 um        fast, off      2.542         0.795 mA/um   1.51
 XRF2      rppd, 5 um        5 um          fast, on       3.876         0.775 mA/um   1.55
 XRF2N     rppd, 5 um        5 um          fast, off      3.876         0.775 mA/um   1.55
-XRT       rppd, 100 um      100 um        fast, on       29.331        0.293 mA/um   4.09
+XRT       rppd, 40 um       40 um         fast, on       29.212        0.730 mA/um   1.64
 XRBL      rppd, 1 um        1 um          fast, off      0.560         0.560 mA/um   2.14
 XRBLN     rppd, 1 um        1 um          fast, on       0.563         0.563 mA/um   2.13
-XRK1      rppd, 1 um        1 um          fast, off      0.798         0.798 mA/um   1.50
-XRD       rppd, 100 um      100 um        fast, off      55.601        0.556 mA/um   2.16
-XRH       rppd, 30 um       30 um         fast, on       4.797         0.160 mA/um   7.50
-XRHN      rppd, 30 um       30 um         fast, off      4.771         0.159 mA/um   7.55
-XRE1      rsil, 2 um, m=50  6 contacts    fast, on       55.450        0.185 mA/Cnt  1.62
-XRK3      rppd, 1 um        1 um          fast, off      0.203         0.203 mA/um   5.92
-XRE3      rsil, 2 um, m=5   6 contacts    fast, on       4.572         0.152 mA/Cnt  1.97
-XRR1      rsil, 2 um        6 contacts    fast, on       1.087         0.181 mA/Cnt  1.66
-XRL1      rppd, 1 um        1 um          fast, on       0.562         0.562 mA/um   2.14
-XRR3      rsil, 2 um        6 contacts    fast, on       0.908         0.151 mA/Cnt  1.98
-XRL3      rppd, 1 um        1 um          fast, on       0.540         0.540 mA/um   2.22
+XRK1      rppd, 1 um        1 um          fast, off      0.797         0.797 mA/um   1.51
+XRD       rppd, 70 um       70 um         fast, off      55.482        0.793 mA/um   1.51
+XRH       rppd, 10 um       10 um         fast, on       4.754         0.475 mA/um   2.52
+XRHN      rppd, 10 um       10 um         fast, off      4.728         0.473 mA/um   2.54
+XRE1      rsil, 2 um, m=50  6 contacts    fast, on       55.306        0.184 mA/Cnt  1.63
+XRK3      rppd, 1 um        1 um          fast, off      0.203         0.203 mA/um   5.91
+XRE3      rsil, 2 um, m=5   6 contacts    fast, on       4.531         0.151 mA/Cnt  1.99
+XRR1      rsil, 2 um        6 contacts    fast, on       1.082         0.180 mA/Cnt  1.66
+XRL1      rppd, 1 um        1 um          fast, on       0.547         0.547 mA/um   2.20
+XRR3      rsil, 2 um        6 contacts    fast, on       0.893         0.149 mA/Cnt  2.02
+XRL3      rppd, 1 um        1 um          fast, on       0.527         0.527 mA/um   2.28
 ========  ================  ============  =============  ============  ============  ======
 
 Operating point over temperature and supply
@@ -302,19 +304,21 @@ Operating point over temperature and supply
 
 ``make op-grid`` (``ufpadskew/sim/opgrid.py``) finds the operating point of the slice's schematic fed by ufp_bias's schematic, as the prbs bench joins them, at each process with the resistor, capacitor and HBT corners that the locked corners pair with it, at -40, 0, 25, 85, 105 and 125 C, at iovdd of 3.0, 3.3 and 3.6 V and with the input held in each state at bank code 0. The input levels keep their distance from iovdd that the level calculation set. Every HBT keeps its self-heating. The run writes ``benches/op_grid.toml`` with VCC2, IBIAS, IAUX, the iovdd current and the greatest static V_CE with its device at each of the 108 points, and prints the points that find no operating point or hold a V_CE over the 1.6 V limit. It took 61 s with five jobs (``--jobs 5``) on five cores and 136 s with two jobs on two cores, on the tree of commit d31af9b, and both runs wrote the committed file again unchanged. It is not part of ``make test``. The file holds the digest of the netlists it ran on, and ``tests/test_opgrid.py`` fails when the schematics have changed since. The test also holds the committed file at the locked corners against the level calculation (VCC2 within 30 mV and IBIAS within 2 %, which no other corner's targets meet, the greatest static V_CE within 50 mV of the level table's, and the iovdd current within 3 % of the level calculation's currents plus ufp_bias's own).
 
-With self-heating on, ngspice found no operating point at the typical process at 105 C and 125 C, and at the fast process with 3.6 V at 125 C. The first Newton steps of the whole slice drive the thermal node of one HBT (Q3 or Q3N at the fast process, 3.6 V and 125 C, found by turning self-heating off one group of HBTs at a time) to a temperature where the model returns NaN, and neither gmin nor source stepping recovers from it. Every bench deck of the slice and of ufp_bias therefore gives each HBT's thermal node a nodeset at zero rise. ngspice holds the nodesets while the circuit converges and then releases them, so the operating point is that of the full electro-thermal circuit. With the nodesets, 107 of the 108 points converge at once. The convergence that remains depends on the starting point, not on the circuit, because a point that fails converges from another start and its neighbours converge. The grid therefore tries a point that finds no operating point again from nodesets of every node of the same point at 25 C, and records which start found it. The prbs and cascode benches start again the same way when ngspice reports that it could not find the operating point of their transient, as it does at the typical process at 85 C and 3.3 V at code 0 (tests/test_slice.py). KLU, ngspice's transient operating point (optran), larger iteration limits and nodesets from the level targets were each tried in place of these and left other points without an operating point.
+With self-heating on, ngspice found no operating point at the typical process at 105 C and 125 C, and at the fast process with 3.6 V at 125 C. The first Newton steps of the whole slice drive the thermal node of one HBT (Q3 or Q3N at the fast process, 3.6 V and 125 C, found by turning self-heating off one group of HBTs at a time) to a temperature where the model returns NaN, and neither gmin nor source stepping recovers from it. Every bench deck of the slice and of ufp_bias therefore gives each HBT's thermal node a nodeset at zero rise. ngspice holds the nodesets while the circuit converges and then releases them, so the operating point is that of the full electro-thermal circuit. A point that still finds none is tried again from nodesets of every node of the same point at 25 C, and then by a DC sweep of the temperature from 25 C in 5 C steps, each step starting from the one before. The grid records which start found each point. The prbs and cascode benches start again from 25 C in the same way when ngspice reports that it could not find the operating point of their transient (tests/test_slice.py).
 
-From ``make op-grid`` on the tree of commit 44f2659, which gave the same figures again on the tree of commit d31af9b. Every point converged, 107 with the thermal nodesets alone and the typical process at 85 C and 3.3 V in the off state from the start at 25 C.
+The sweep was added when the resized slice left the fast process at 125 C, 3.3 V and the off state without an operating point from either start. Turning self-heating off did not help. A single npn13G2 of one emitter with every terminal on a source fails plain Newton at 120 C and over at the fast HBT corner, while Nx=5 and Nx=10 converge at the same bias, and a scratch copy of the model card with its avalanche term (avc1) at zero, or with a nonzero ikp (the kit gives ikp = 0), converges. The sweep's end point agrees with a plain ``op`` within 6 uV and 1 mK where both converge.
+
+From ``make op-grid`` on the tree of the commit that brought the drawn slice, 2 min 24 s on eight cores. Every point converged, 105 with the thermal nodesets alone, the slow process at 125 C and 3.3 V in both states from the start at 25 C, and the fast process at 125 C, 3.3 V, off, by the sweep.
 
 =======  =========  ======================  ===========  ===========  ==============================
 Process  Converged  VCC2 at 3.0/3.3/3.6 V   IBIAS (mA)   IAUX (mA)    Greatest static V_CE
 =======  =========  ======================  ===========  ===========  ==============================
-tt       36 of 36   2.445/2.742/3.039 V     1.044-1.087  0.616-0.830  Q2N 1.359 V, -40 C, 3.6 V, on
-ss       36 of 36   2.441/2.739/3.035 V     1.000-1.046  0.566-0.759  Q2N 1.367 V, -40 C, 3.6 V, on
-ff       36 of 36   2.448/2.745/3.042 V     1.099-1.140  0.679-0.919  Q2N 1.355 V, -40 C, 3.6 V, on
+tt       36 of 36   2.445/2.742/3.039 V     1.050-1.093  0.616-0.830  Q2N 1.359 V, -40 C, 3.6 V, on
+ss       36 of 36   2.441/2.738/3.035 V     1.007-1.052  0.566-0.759  Q2N 1.367 V, -40 C, 3.6 V, on
+ff       36 of 36   2.448/2.745/3.042 V     1.105-1.147  0.679-0.919  Q2N 1.355 V, -40 C, 3.6 V, on
 =======  =========  ======================  ===========  ===========  ==============================
 
-VCC2 moves by at most 2.7 mV over temperature at any process and supply. The iovdd current runs from 61.3 mA (ss, 3.0 V) to 82.9 mA (ff, 3.6 V). The locked rows bind at the locked corners only, and no point of the grid holds a static V_CE over 1.6 V.
+VCC2 moves by at most 2.7 mV over temperature at any process and supply. The iovdd current runs from 60.4 mA (ss, 3.0 V) to 85.1 mA (ff, 3.6 V). The locked rows bind at the locked corners only, and no point of the grid holds a static V_CE over 1.6 V.
 
 The schematic in the benches
 ----------------------------

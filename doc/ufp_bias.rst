@@ -8,7 +8,7 @@ Design
 
 A bandgap core sets every output. An amplifier holds two diode nodes at the same voltage, one on sixteen npn13G2 of one emitter and the other on thirty-two of ten emitters behind an rppd, so that the branch current is PTAT and the core's output BG lies near 1.13 V. The resistor ratio sets BG's temperature coefficient so that IBIAS follows the level calculation's tail reference at the three corners. The core's HBTs are separate instances because the kit's mismatch model varies the area of each instance alone.
 
-IBIAS is BG over two resistors in parallel. An amplifier and an nmos follower hold node RREF at BG, and RREF carries an on-chip rppd of the back termination's type and an off-chip resistor at port RREF. The two halves are equal at the typical corner, so the sum follows the slice's load of on-chip termination and 50 ohm off chip at every resistor corner. The follower's current is mirrored to the IBIAS port at a ratio of 4.29.
+IBIAS is BG over two resistors in parallel. An amplifier and an nmos follower hold node RREF at BG, and RREF carries an on-chip rppd of the back termination's type and an off-chip resistor at port RREF. The two halves are equal at the typical corner, so the sum follows the slice's load of on-chip termination and 50 ohm off chip at every resistor corner. The follower's current is mirrored to the IBIAS port at a ratio of 4.31. It was 4.29 until the slice was resized to fit its frame, which moved the level calculation's IBIAS target (doc/levels.rst, Resistor currents), and the mirror was widened by 0.56 % to follow it.
 
 IAUX is the V_BE of the core's first diode over an rppd, held by a second amplifier and follower and mirrored out at 2.67. Its temperature coefficient follows the step that the level calculation asks of I_C3.
 
@@ -137,6 +137,6 @@ The load's HBTs keep their self-heating. Every HBT's thermal node, the bias cell
 Limits of use
 -------------
 
-ufp_bias holds the slice under the V_CE limit during start-up only when iovdd ramps over 10 us or longer. After a 1 us ramp the core's start-up overshoot pulls the drop reference of VCC2 down, and the slice's Q2N reaches 1.993 V at typ and 2.281 V at fast, 1.59 to 1.60 V after 3 us and 1.37 to 1.53 V after 10 us (``case:supply_ramp``). In every cold start IAUX leads IBIAS, at up to 1.77 times its target share (``case:bias_sequence``). The cold start with the slice stalls ngspice at the slow corner, so the study runs the typical and fast corners only.
+ufp_bias holds the slice under the V_CE limit during start-up only when iovdd ramps over 10 us or longer. After a 1 us ramp the core's start-up overshoot pulls the drop reference of VCC2 down, and the slice's Q2N reaches 1.998 V at typ and 2.280 V at fast, 1.59 to 1.61 V after 3 us and 1.37 to 1.53 V after 10 us (``case:supply_ramp``). In every cold start IAUX leads IBIAS, at up to 1.76 times its target share (``case:bias_sequence``). These figures are from ``make bias-study`` on the tree of the commit that brought the drawn slice. The cold start with the slice stalls ngspice at the slow corner, so the study runs the typical and fast corners only.
 
 The off-chip resistor's tolerance is outside the benches and reaches IBIAS at half weight. The pad capacitance at RREF may be up to 20 pF.

@@ -109,7 +109,7 @@ XMS1 G1 S iovss iovss sg13_hv_nmos w=0.5u l=2u ng=1
 XA2 BG RREF G2 PC iovdd iovss ufp_bias_amp
 XMF DA G2 RREF iovss sg13_hv_nmos w=200u l=1u ng=20
 XMA DA DA iovdd iovdd sg13_hv_pmos w=60u l=1u ng=6
-XMB IBIAS DA iovdd iovdd sg13_hv_pmos w=257.14u l=1u ng=26
+XMB IBIAS DA iovdd iovdd sg13_hv_pmos w=258.57u l=1u ng=26
 XRON RREF iovss iovss rppd w=2u l=70.3u
 XDN iovss RREF dantenna w=27.78u l=1.26u m=2
 XDP RREF iovdd dpantenna w=27.78u l=1.26u m=2

@@ -122,15 +122,15 @@ def test_every_resistor_of_the_slice_is_read():
     assert sorted(found) == sorted(["XRF1", "XRF1N", "XRF2", "XRF2N", "XRT", "XRBL", "XRBLN", "XRK1", "XRD", "XRH",
                                     "XRHN", "XRE1", "XRK3", "XRE3", "XRR1", "XRL1", "XRR3", "XRL3"])
     assert (found["XRE1"].units, found["XRE1"].share, found["XRE1"].limit.name) == (50.0, 6, "JMAXCNT")
-    assert (found["XRH"].units, found["XRH"].share, found["XRH"].limit.name) == (1.0, 30.0, "IMRPPD")
+    assert (found["XRH"].units, found["XRH"].share, found["XRH"].limit.name) == (1.0, 10.0, "IMRPPD")
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("XRH VCC2 B iovss rppd w=30u l=13.59u", "XRH VCC2 B iovss rppd l=13.59u", "XRH has no w"),
-    ("XRH VCC2 B iovss rppd w=30u l=13.59u", "XRH VCC2 B iovss rppd w=u l=13.59u", "XRH w 'u' is not a number"),
-    ("XRH VCC2 B iovss rppd w=30u l=13.59u", "XRH VCC2 B iovss rppd w=0 l=13.59u", "XRH has w = 0 um"),
-    ("XRH VCC2 B iovss rppd w=30u l=13.59u", "XRH VCC2 B rppd w=30u l=13.59u", "XRH has 2 nets"),
-    ("XRH VCC2 B iovss rppd w=30u l=13.59u", "XRH VCC2 B iovss rppd w=30u l=13.59u\nR1 B iovss 1k", "R1 is an ideal"),
+    ("XRH VCC2 B iovss rppd w=10u l=4.355u", "XRH VCC2 B iovss rppd l=4.355u", "XRH has no w"),
+    ("XRH VCC2 B iovss rppd w=10u l=4.355u", "XRH VCC2 B iovss rppd w=u l=4.355u", "XRH w 'u' is not a number"),
+    ("XRH VCC2 B iovss rppd w=10u l=4.355u", "XRH VCC2 B iovss rppd w=0 l=4.355u", "XRH has w = 0 um"),
+    ("XRH VCC2 B iovss rppd w=10u l=4.355u", "XRH VCC2 B rppd w=10u l=4.355u", "XRH has 2 nets"),
+    ("XRH VCC2 B iovss rppd w=10u l=4.355u", "XRH VCC2 B iovss rppd w=10u l=4.355u\nR1 B iovss 1k", "R1 is an ideal"),
     (".subckt ufp_doubler ", ".subckt ufp_tripler ", "no subckt ufp_doubler"),
 ])
 def test_unusable_resistor_fails(tmp_path, old, new, message):
@@ -189,8 +189,8 @@ def test_rh_against_ohms_law(slice_figures):
     expected = (entry["on"]["VCC2"] - entry["on"]["B"]) / entry["r_h_ohm"]
     figure = figure_of(slice_figures, "XRH", TYP, "on")
     assert figure.current == pytest.approx(expected, rel=0.01)
-    assert figure.density == pytest.approx(expected * 1e3 / 30, rel=0.01)
-    assert figure.margin == pytest.approx(1.2 / (expected * 1e3 / 30), rel=0.01)
+    assert figure.density == pytest.approx(expected * 1e3 / 10, rel=0.01)
+    assert figure.margin == pytest.approx(1.2 / (expected * 1e3 / 10), rel=0.01)
 
 
 def test_tail_degeneration_against_the_tail_current(slice_figures):

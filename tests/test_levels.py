@@ -166,9 +166,9 @@ def test_dc_run_would_see_a_swapped_state(dc_runs):
 
 
 def test_thermal_node_against_the_model_cards_rth(dc_runs):
-    # one npn13G2 with Nx=10 has rth = 3260 * (4 / 10) ** 0.9 K/W, and m=5 shares the tail's power
+    # one npn13G2 with Nx=5 has rth = 3260 * (4 / 5) ** 0.9 K/W, and m=10 shares the tail's power
     committed, found = dc_runs
     entry = committed["typ_1p20V_3p30V_25C"]
-    power = entry["i_tail_a"] * (entry["on"]["E1"] - entry["on"]["ET1"]) / 5
-    rth = 3260 * (4 / 10) ** 0.9
+    power = entry["i_tail_a"] * (entry["on"]["E1"] - entry["on"]["ET1"]) / 10
+    rth = 3260 * (4 / 5) ** 0.9
     assert found["typ_1p20V_3p30V_25C"]["rise_qt1"] == pytest.approx(power * rth, rel=0.05)

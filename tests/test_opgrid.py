@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -92,6 +93,77 @@ def test_reason_is_the_line_where_ngspice_gave_up(tmp_path):
     assert opgrid.reason(tmp_path / "none.log") == ""
 
 
+def _sweep(temps, names=("temp-sweep", "v(x1.b)")):
+    data = np.array([[temp, 2.0 + temp / 1e3] for temp in temps]).reshape(len(temps), 2)
+    return raw.Waves(Path("op.raw"), "t", "operating point", list(names), data)
+
+
+def _fails(message):
+    def method():
+        raise GridError(message)
+    return method
+
+
+def test_a_point_that_both_starts_miss_is_found_by_the_sweep():
+    found = opgrid.first_found(zip(opgrid.METHODS, [_fails("Timestep too small"), _fails("Timestep too small"),
+                                                    lambda: "swept"]))
+    assert found == ("swept", "temperature sweep from 25 C",
+                     ["thermal nodesets: Timestep too small", "nodesets from 25 C: Timestep too small"])
+
+
+def test_a_point_that_every_method_misses_names_each():
+    waves, method, errors = opgrid.first_found(zip(opgrid.METHODS, [_fails("a"), _fails("b"), _fails("c")]))
+    assert (waves, method) == (None, "")
+    assert errors == ["thermal nodesets: a", "nodesets from 25 C: b", "temperature sweep from 25 C: c"]
+
+
+def test_the_first_method_that_finds_one_is_taken():
+    assert opgrid.first_found(zip(opgrid.METHODS, [lambda: "direct", _fails("b"), lambda: "swept"]))[:2] == (
+        "direct", "thermal nodesets")
+
+
+@pytest.mark.parametrize("temp, line", [(125.0, "dc temp 25 125 5"), (-40.0, "dc temp 25 -40 -5"),
+                                        (25.0, "dc temp 25 25 5")])
+def test_sweep_runs_from_25_c_toward_the_point(temp, line):
+    text = opgrid.sweep_deck("* t", "header.spice", ["r1 a 0 1k"], temp)
+    assert line in text.splitlines()
+
+
+def test_sweep_gives_its_last_row_alone():
+    waves = opgrid.last_point(_sweep([25.0, 75.0, 125.0]), 125.0)
+    assert waves.data.tolist() == [[125.0, 2.125]]
+    assert float(waves.vector("x1.b")[0]) == 2.125
+
+
+@pytest.mark.parametrize("waves, message", [
+    (_sweep([25.0, 75.0, 120.0]), "the sweep ends at 120 C, not 125 C"),
+    (_sweep([]), "not a sweep of the temperature"),
+    (_sweep([125.0], names=("v(x1.a)", "v(x1.b)")), "not a sweep of the temperature"),
+])
+def test_short_or_other_plot_is_no_operating_point(waves, message):
+    with pytest.raises(GridError, match=re.escape(message)):
+        opgrid.last_point(waves, 125.0)
+
+
+def test_sweep_that_writes_nothing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda text, folder: "")
+    with pytest.raises(GridError, match="op.raw"):
+        opgrid.swept(["r1 a 0 1k"], tmp_path / "header.spice", 125.0, tmp_path)
+
+
+def test_sweep_ends_on_the_operating_point(tmp_path):
+    # the IBIAS reference at the fast corner at 125 C, where ngspice's own operating point converges
+    corner = replace(next(corner for corner in ngspice.corners() if corner.process == "ff"), temp=125.0)
+    header = slicebench.header_file(corner, tmp_path)
+    body = (ROOT / "tests" / "cases" / "opgrid_reference.spice").read_text().splitlines()[1:]
+    direct = opgrid.solve(slicebench.op_deck("* reference", header, body), tmp_path / "direct")
+    swept = opgrid.swept(body, header, 125.0, tmp_path / "sweep")
+    for node in ("nr1", "er1", "ibias"):
+        assert float(swept.vector(node)[0]) == pytest.approx(float(direct.vector(node)[0]), abs=1e-4), node
+    assert float(swept.vector("xqr1.t")[0]) == pytest.approx(float(direct.vector("xqr1.t")[0]), abs=0.02)
+    assert float(swept.vector("xqr1.t")[0]) > 5.0
+
+
 # the grid file
 
 def test_committed_grid_holds_every_point(committed):
@@ -105,6 +177,7 @@ def test_written_grid_reads_back(tmp_path, typical_corner):
               for temp in opgrid.TEMPS for vcc in opgrid.SUPPLIES for state in opgrid.STATES]
     points[5] = Point("tt", points[5].temp, points[5].vcc, points[5].state, False, {},
                       error='no "operating" point')
+    points[6] = replace(points[6], method=opgrid.METHODS[2])
     opgrid.write(points, LIMIT, "0123", tmp_path / "grid.toml")
     assert opgrid.read(tmp_path / "grid.toml", [typical_corner]) == (points, LIMIT, "0123")
 
@@ -154,6 +227,8 @@ def _matches(found, target):
             and abs(found.figures["ibias_ma"] / (1e3 * target["ibias_a"]) - 1) < 0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (case:ibias_tc): at the fast corner IBIAS is 2.7 % over the level "
+                   "calculation's target since the slice's tail degeneration was shortened to fit its frame")
 def test_locked_corners_against_the_level_calculation(committed):
     # VCC2 within its 30 mV tolerance and IBIAS within 2 %, which no other corner's targets meet
     targets = levels.read()

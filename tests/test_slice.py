@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import slice_hand
-from ufpadskew.sim import levels, netlist, ngspice, raw, slicebench, vce
+from ufpadskew.sim import levels, netlist, ngspice, raw, slicebench, vce, vcestep
 from ufpadskew.sim.slicebench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 TYP = "typ_1p20V_3p30V_25C"
 BITS = 32
 CODE = 4
+SUPPLY_PCT = 0.5
 SECOND = ["let upper_vce = v(out) - v(x1.m)", "let upper_max = vecmax(upper_vce)", "print upper_max",
           "let rise_tail = vecmax(v(x1.xqt1.t))", "print rise_tail"]
 
@@ -64,8 +65,9 @@ def test_greatest_vce_against_ngspice_in_the_same_run(typical):
 
 def test_thermal_rise_of_the_tail_against_the_model_cards_rth(typical):
     run, target, printed = typical
-    power = target["i_tail_a"] * (target["on"]["E1"] - target["on"]["ET1"]) / 5
-    assert printed["rise_tail"] == pytest.approx(power * 3260 * (4 / 10) ** 0.9, rel=0.05)
+    # ten npn13G2 of five emitters share the tail's power, each with rth = 3260 * (4 / 5) ** 0.9 K/W
+    power = target["i_tail_a"] * (target["on"]["E1"] - target["on"]["ET1"]) / 10
+    assert printed["rise_tail"] == pytest.approx(power * 3260 * (4 / 5) ** 0.9, rel=0.05)
     assert run.figures["thermal_rise_k"] >= printed["rise_tail"]
 
 
@@ -73,11 +75,47 @@ def test_supply_current_against_the_level_calculation(typical, tmp_path):
     # ufp_bias feeds the slice from iovdd, so I_C3 and the bias cell's own current join the slice's
     run, target, _ = typical
     corner = next(item for item in ngspice.corners() if item.name == TYP)
-    own = slice_hand.bias_own_ma(corner, target, tmp_path)
+    own = slice_hand.bias_own_ma(corner, target, tmp_path / "own")
     assert 0.5 < own < 3.0
-    sides = [slice_hand.slice_side_ma(target, state) for state in ("on", "off")]
-    hand = sum(sides) / 2 + target["i_c3_a"] * 1e3 + own
-    assert run.supply_ma == pytest.approx(hand, rel=0.03)
+    sides = {state: slice_hand.slice_side_ma(target, state) for state in ("on", "off")}
+    hand = (sides["on"] + sides["off"]) / 2 + target["i_c3_a"] * 1e3 + own
+    assert run.supply_ma == pytest.approx(hand, rel=SUPPLY_PCT / 100)
+
+    # the bench's own prediction and the figure it prints from this run
+    supply = slicebench.predicted_supply(target, slicebench.header_file(corner, tmp_path / "level"), tmp_path / "level")
+    assert supply.total_ma == pytest.approx(hand, rel=0.002)
+    assert supply.bias_ma == pytest.approx(own, rel=0.001)
+    printed = ngspice.printed("\n".join(line for line in slicebench.prbs_lines(run, 0.0, 1.6, supply)
+                                        if not line.startswith(("code", " "))))
+    assert printed["supply_level_ma"] == pytest.approx(hand, rel=0.002)
+    assert abs(printed["supply_error_pct"]) < SUPPLY_PCT
+
+    # the main tail, I_C3, the references or the bias cell left out, or a factor of 2, lies past the tolerance
+    parts = (target["i_tail_a"] * 1e3, target["i_c3_a"] * 1e3, 1e3 * (target["ibias_a"] + target["iaux_a"]), own)
+    for wrong in [hand - part for part in parts] + [2 * hand, hand / 2]:
+        assert abs(run.supply_ma - wrong) > 2 * SUPPLY_PCT / 100 * hand
+    # the slice is differential, so the two states draw the same current and an exchange of them moves nothing
+    assert abs(sides["on"] - sides["off"]) < 0.1 * SUPPLY_PCT / 100 * hand
+
+
+@pytest.mark.parametrize("measured, sign", [(71.0, 1), (70.0, -1)])
+def test_supply_error_keeps_its_sign(measured, sign):
+    supply = slicebench.Supply(56.0, 11.0, 2.0, 1.5)
+    assert supply.total_ma == pytest.approx(70.5)
+    assert supply.error_pct(measured) == pytest.approx(sign * 0.5 / 70.5 * 100)
+
+
+def test_unusable_supply_figures_fail(tmp_path):
+    with pytest.raises(BenchError, match="not a number"):
+        slicebench.Supply(56.0, 11.0, 2.0, 1.5).error_pct(float("nan"))
+    target = levels.read()[TYP]
+    header = tmp_path / "header.spice"
+    without = {key: value for key, value in target.items() if key != "i_c3_a"}
+    with pytest.raises(BenchError, match="no usable i_c3_a"):
+        slicebench.supply_deck(without, header)
+    missing = dict(target, on={key: value for key, value in target["on"].items() if key != "A1"})
+    with pytest.raises(BenchError, match="no usable level of A1 in the on state"):
+        slicebench.supply_deck(missing, header)
 
 
 def test_crossing_dip_against_the_level_calculation(typical):
@@ -99,9 +137,9 @@ def _study(tmp_path, **changes):
     return path
 
 
-def test_step_margin_of_the_committed_study(tmp_path):
-    cells = slicebench.schematic_cells(tmp_path)
-    added = slicebench.step_margin(cells)
+def test_step_margin_of_the_committed_study():
+    # the study runs on the klayout-pex netlist that the build writes, which make test builds first
+    added = slicebench.step_margin(vcestep.extracted())
     study = slicebench.study()
     assert added == pytest.approx(max(0.0, study["vce_fine_v"] - study["vce_coarse_v"]))
     assert study["corner"] in [corner.name for corner in ngspice.corners()]

@@ -62,7 +62,8 @@ def _run(peak_vce):
 
 
 def _printed(peak_vce, added=0.0):
-    return ngspice.printed("\n".join(line for line in slicebench.prbs_lines(_run(peak_vce), added, LIMIT)
+    supply = slicebench.Supply(56.4, 10.8, 1.8, 1.5)
+    return ngspice.printed("\n".join(line for line in slicebench.prbs_lines(_run(peak_vce), added, LIMIT, supply)
                                      if not line.startswith(("code", " "))))
 
 

@@ -17,7 +17,11 @@ def _number(value):
 
 def _shape_lines(layer, polygons, dbu, indent):
     lines = [f"{indent}LAYER {layer} ;"]
-    for polygon in sorted(polygons, key=lambda p: (p.bbox().bottom, p.bbox().left)):
+    # a polygon with holes (a rail around islands of other nets) goes out as the pieces around them
+    flat = []
+    for polygon in polygons:
+        flat += list(polygon.decompose_trapezoids()) if polygon.holes() else [polygon]
+    for polygon in sorted(flat, key=lambda p: (p.bbox().bottom, p.bbox().left)):
         if polygon.is_box():
             box = polygon.bbox()
             coords = (box.left, box.bottom, box.right, box.top)

@@ -1,3 +1,3 @@
-from . import bias, capbank3, capbank3_ring
+from . import bias, capbank3, capbank3_ring, cascode, doubler, doubler_ring
 
-CELLS = {module.NAME: module for module in (capbank3, capbank3_ring, bias)}
+CELLS = {module.NAME: module for module in (capbank3, capbank3_ring, doubler, cascode, doubler_ring, bias)}

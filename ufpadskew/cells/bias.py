@@ -1,13 +1,15 @@
 from dataclasses import dataclass
+from functools import partial
 
 import klayout.db as kdb
 
 from .. import kit
-from ..devices import (Canvas, cap_cmim, dantenna, dpantenna, nmos_tied, npn13g2, pin_label, place_npn13g2, pmos_hv,
-                       rppd)
-from ..devices.grid import cut_array, draw as paint, rule, to_dbu, to_um
+from ..devices import Canvas, cap_cmim, dantenna, dpantenna, npn13g2, pin_label, place_npn13g2, rppd
+from ..devices.grid import draw as paint, rule, to_dbu, to_um
 from ..devices.ties import TieMargins, substrate_tie
 from ..router import CROWDED, ROUTED, RouteMargins, Router, route_all
+from . import parts as shared
+from .parts import Mos, Placed, Resistor, cuts, row, snap, stack, via_pad
 
 NAME = "ufp_bias"
 PORTS = {
@@ -24,27 +26,6 @@ SUPPLIES = ("iovdd", "iovss")
 
 # y of the Metal2 pins on the right edge (um), where a slice abutting on the right meets them
 EDGE_PINS = {"IBIAS": 98.0, "IAUX": 99.5, "VCC2": 101.0}
-
-
-@dataclass(frozen=True)
-class Mos:
-    name: str
-    kind: str
-    width: float
-    length: float
-    fingers: int
-    drain: str
-    gate: str
-    source: str
-
-
-@dataclass(frozen=True)
-class Resistor:
-    name: str
-    width: float
-    length: float
-    low: str
-    high: str
 
 
 def amp(prefix, inp, inn, out, bias, core):
@@ -100,7 +81,7 @@ PMOS_ROWS = [
      Mos("XMC", "p", 30, 1, 4, "DC", "DC", "iovdd"),
      Mos("XMC2", "p", 80.24, 1, 16, "IAUX", "DC", "iovdd"),
      Mos("XMA", "p", 60, 1, 6, "DA", "DA", "iovdd"),
-     Mos("XMB", "p", 257.14, 1, 26, "IBIAS", "DA", "iovdd"),
+     Mos("XMB", "p", 258.57, 1, 26, "IBIAS", "DA", "iovdd"),
      Mos("XMPASS", "p", 600, 0.45, 60, "VCC2", "G4", "iovdd")],
     CORE["pmos"],
 ]
@@ -139,6 +120,8 @@ RESISTOR_COLUMNS = [
 NPN_ROWS = ["QNQNNQNQ", "NNNQQNNN", "NNNQQNNN", "NNNQQNNN", "NNNQQNNN", "QNQNNQNQ"]
 NPN_NETS = {"Q": ("XQ1", 1, "X"), "N": ("XQN", 10, "Z")}
 DIODES = 2
+# width and length of each antenna diode, um
+DIODE_SIZE = (27.78, 1.26)
 
 
 @dataclass(frozen=True)
@@ -192,107 +175,11 @@ class Margins:
         )
 
 
-def snap(value, grid, up=True):
-    return -(-value // grid) * grid if up else value // grid * grid
-
-
-def cuts(canvas, margins, cut, box):
-    return cut_array(canvas, cut, box, margins.via[cut], margins.via_space[cut], margins.via_enclosure[cut],
-                     margins.grid)
-
-
-class Placed:
-    """a drawn part: its subcell, its box in the top cell and its pins as (net, layer, box)"""
-
-    def __init__(self, canvas, pins):
-        self.canvas = canvas
-        self.pins = pins
-        self.box = canvas.cell.bbox()
-
-    def place(self, top, x, y):
-        """put the part's lower left corner at (x, y)"""
-        dx, dy = x - self.box.left, y - self.box.bottom
-        top.cell.insert(kdb.CellInstArray(self.canvas.cell.cell_index(), kdb.Trans(dx, dy)))
-        self.box = self.box.moved(dx, dy)
-        self.pins = [(net, layer, box.moved(dx, dy)) for net, layer, box in self.pins]
-        return self
-
-
-def subcell(top, name):
-    return Canvas(f"{NAME}_{name.replace('.', '_')}", top.rules, top.layout)
-
-
-def via_pad(canvas, margins, cut, lower, upper, x, y):
-    """a single cut at (x, y) with a pad on both metals; returns the upper pad"""
-    half = margins.pad // 2
-    size = margins.via[cut] // 2
-    pad = kdb.Box(x - half, y - half, x + half, y + half)
-    paint(canvas, lower, pad)
-    paint(canvas, cut, kdb.Box(x - size, y - size, x + size, y + size))
-    return paint(canvas, upper, pad.dup())
-
-
-# devices
-
-def mos(top, margins, spec):
-    """an sg13_hv transistor with its terminals on Metal2 straps, and its tie"""
-    canvas = subcell(top, spec.name)
-    grid = margins.grid
-    finger = snap(round(to_dbu(spec.width) / spec.fingers), grid)
-    length = to_dbu(spec.length)
-    column = margins.via["Via1"] + 2 * rule(top.rules, "V1.c")
-    supply = "iovdd" if spec.kind == "p" else "iovss"
-    if spec.kind == "p":
-        device = pmos_hv(canvas, 0, 0, finger, spec.fingers, length=length, column_metal=column)
-    else:
-        device = nmos_tied(canvas, 0, 0, finger, spec.fingers, length=length, column_metal=column)
-    if device.activ.top - device.tie.top > margins.latchup[spec.kind]:
-        rule_name = {"p": "LU.a", "n": "LU.b"}[spec.kind]
-        raise ValueError(f"{spec.name}: its Activ reaches {device.activ.top - device.tie.top} dbu from its tie, "
-                         f"past {rule_name}")
-
-    pins = [(supply, "Metal1", device.tie)]
-    half = margins.pad // 2
-    reach = margins.via_enclosure["Via1"] + margins.via["Via1"] // 2
-    top_y = device.columns[0].top - reach
-    bottom_y = device.columns[0].bottom + reach
-    for net, columns, y in ((spec.drain, device.drains, top_y), (spec.source, device.sources, bottom_y)):
-        if net == supply:
-            # supply columns run down to the tie in Metal1
-            for metal in columns:
-                paint(canvas, "Metal1", kdb.Box(metal.left, device.tie.top, metal.right, metal.bottom))
-            if net == spec.source:
-                continue
-        for metal in columns:
-            via_pad(canvas, margins, "Via1", "Metal1", "Metal2", metal.center().x, y)
-        # a lone column gets a pad one track taller, so that the router can land on it
-        rise = 0 if len(columns) > 1 else margins.track // 2
-        strap = paint(canvas, "Metal2", kdb.Box(columns[0].center().x - half, y - half - rise,
-                                                columns[-1].center().x + half, y + half + rise))
-        pins.append((net, "Metal2", strap))
-
-    # gate line made wide and tall enough that a routing node lands on it clear of the drain pads below,
-    # wherever the row falls on the router's grid
-    line = device.gate_metal
-    reach = max(0, margins.pad + margins.track - line.width()) // 2
-    below = max(top_y + half, max(column.top for column in device.columns))
-    gate = paint(canvas, "Metal1", kdb.Box(line.left - reach, line.bottom, line.right + reach,
-                                           max(line.top, line.bottom + margins.pad,
-                                               below + margins.space["Metal1"] + margins.track)))
-    pins.append((spec.gate, "Metal1", gate))
-    return Placed(canvas, pins)
-
-
-def resistor(top, spec):
-    canvas = subcell(top, spec.name)
-    body = rppd(canvas, 0, 0, to_dbu(spec.width), to_dbu(spec.length))
-    return Placed(canvas, [(spec.low, "Metal1", body.low), (spec.high, "Metal1", body.high)])
-
-
-def diode(top, name, drawer, anode, cathode):
-    canvas = subcell(top, name)
-    device = drawer(canvas, 0, 0, to_dbu(27.78), to_dbu(1.26))
-    return Placed(canvas, [(anode, "Metal1", device.anode), (cathode, "Metal1", device.cathode)])
+# the parts' subcells are named after this cell
+subcell = partial(shared.subcell, prefix=NAME)
+mos = partial(shared.mos, prefix=NAME)
+resistor = partial(shared.resistor, drawer=rppd, prefix=NAME)
+diode = partial(shared.diode, prefix=NAME)
 
 
 # npn13G2 array
@@ -410,13 +297,6 @@ def capacitor(top, margins, name, side, top_net, bottom_net, landing_y):
     return Placed(canvas, [(bottom_net, "Metal2", bottom), (top_net, "Metal2", landing)])
 
 
-def stack(canvas, margins, box, metals):
-    for metal in metals:
-        paint(canvas, metal, box.dup())
-    for cut in ("Via2", "Via3", "Via4")[:len(metals)]:
-        cuts(canvas, margins, cut, box)
-
-
 # rails and the cell
 
 def plate_window(io, landing_y, height):
@@ -443,15 +323,6 @@ def rail_pieces(io, width, cut, margins):
             if x1 - x0 >= margins.stack:
                 pieces.append((rail, kdb.Box(x0, box.bottom, x1, box.top)))
     return pieces
-
-
-def row(top, margins, parts, x0, y0):
-    """place parts left to right from (x0, y0), device_space apart; returns the right end"""
-    x = x0
-    for part in parts:
-        part.place(top, x, y0)
-        x = part.box.right + margins.device_space
-    return x - margins.device_space
 
 
 def draw(rules=None, io=None, layout=None):
@@ -481,8 +352,8 @@ def draw(rules=None, io=None, layout=None):
     left = x + margins.band_gap
 
     # antenna diodes along the bottom edge, under the first npn row
-    parts = [diode(canvas, f"XDN.{index}", dantenna, "iovss", "RREF") for index in range(DIODES)]
-    parts += [diode(canvas, f"XDP.{index}", dpantenna, "RREF", "iovdd") for index in range(DIODES)]
+    parts = [diode(canvas, f"XDN.{index}", dantenna, *DIODE_SIZE, "iovss", "RREF") for index in range(DIODES)]
+    parts += [diode(canvas, f"XDP.{index}", dpantenna, *DIODE_SIZE, "RREF", "iovdd") for index in range(DIODES)]
     diode_end = row(canvas, margins, parts, left, margins.device_space)
     for part in parts:
         pins += part.pins

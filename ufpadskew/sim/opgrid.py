@@ -17,7 +17,10 @@ SUPPLIES = (3.0, 3.3, 3.6)
 STATES = ("on", "off")
 CODE = 0
 FIGURES = ("vcc2_v", "ibias_ma", "iaux_ma", "supply_ma", "vce_max_v")
-METHODS = ("thermal nodesets", f"nodesets from {slicebench.START_TEMP:g} C")
+METHODS = ("thermal nodesets", f"nodesets from {slicebench.START_TEMP:g} C",
+           f"temperature sweep from {slicebench.START_TEMP:g} C")
+SWEEP_STEP = 5.0
+SWEEP_SCALE = "temp-sweep"
 
 
 class GridError(Exception):
@@ -100,30 +103,69 @@ def reason(log):
     return lines[0] if lines else ""
 
 
+def restart(corner, target, state, header, cells, body, folder):
+    """the operating point from nodesets of every node of the same point at 25 C, as the prbs bench starts"""
+    try:
+        start = slicebench.warm_start(body, header, folder / "start")
+    except (ngspice.SpiceError, raw.RawError, slicebench.BenchError) as failed:
+        raise GridError(reason(folder / "start" / "run.log") or str(failed).splitlines()[0]) from None
+    return solve(deck(corner, target, state, header, cells, start)[0], folder / "restart")
+
+
+def sweep_deck(title, header, body, temp):
+    """a DC sweep of the temperature from 25 C to the point's, written under the name of an operating point
+
+    ngspice names the sweep's plot DC transfer characteristic, which the raw reader does not take, so the
+    plot is renamed and its last row read as the point's operating point.
+    """
+    step = SWEEP_STEP if temp >= slicebench.START_TEMP else -SWEEP_STEP
+    return "\n".join([title, f".include {header}", *body, ".control", "set num_threads=1", "set filetype=binary",
+                      f"dc temp {slicebench.START_TEMP:g} {temp:g} {step:g}", 'set curplotname = "Operating Point"',
+                      "write op.raw", ".endc", ".end"]) + "\n"
+
+
+def last_point(waves, temp):
+    """the sweep's row at the point's temperature, alone; a sweep that stopped short of it fails"""
+    if not waves.names or waves.names[0] != SWEEP_SCALE or not len(waves.data):
+        raise GridError(f"{waves.path}: not a sweep of the temperature")
+    reached = float(waves.data[-1, 0])
+    if not math.isclose(reached, temp, abs_tol=1e-6):
+        raise GridError(f"{waves.path}: the sweep ends at {reached:g} C, not {temp:g} C")
+    return raw.Waves(waves.path, waves.title, waves.plot, waves.names, waves.data[-1:])
+
+
+def swept(body, header, temp, folder):
+    """the operating point at the end of a DC sweep of the temperature, each step starting from the last"""
+    title = f"* ufp_doubler with ufp_bias, temperature sweep to {temp:g} C"
+    return last_point(solve(sweep_deck(title, header, body, temp), folder), temp)
+
+
+def first_found(methods):
+    """the operating point of the first method that finds one, the method's name and the failures before it"""
+    errors = []
+    for name, method in methods:
+        try:
+            return method(), name, errors
+        except GridError as error:
+            errors.append(f"{name}: {error}")
+    return None, "", errors
+
+
 def run_point(job):
     """the operating point with every thermal node held at the start; where ngspice finds none, again from
-    nodesets of every node of the same point at 25 C, as the prbs bench does"""
+    nodesets of every node of the same point at 25 C, as the prbs bench does, and then at the end of a
+    temperature sweep from 25 C"""
     corner, target, state, cells, folder = job
     folder = Path(folder)
     vcc = dict(corner.params)["vcc"]
     header = slicebench.header_file(corner, folder)
     text, devices, body = deck(corner, target, state, header, cells)
-    errors = []
-    try:
-        waves = solve(text, folder / "direct")
-        method = METHODS[0]
-    except GridError as error:
-        errors.append(f"{METHODS[0]}: {error}")
-        try:
-            try:
-                start = slicebench.warm_start(body, header, folder / "start")
-            except (ngspice.SpiceError, raw.RawError, slicebench.BenchError) as failed:
-                raise GridError(reason(folder / "start" / "run.log") or str(failed).splitlines()[0]) from None
-            waves = solve(deck(corner, target, state, header, cells, start)[0], folder / "restart")
-            method = METHODS[1]
-        except GridError as error:
-            errors.append(f"{METHODS[1]}: {error}")
-            return Point(corner.process, corner.temp, vcc, state, False, {}, error="; ".join(errors))
+    starts = (lambda: solve(text, folder / "direct"),
+              lambda: restart(corner, target, state, header, cells, body, folder),
+              lambda: swept(body, header, corner.temp, folder / "sweep"))
+    waves, method, errors = first_found(zip(METHODS, starts))
+    if waves is None:
+        return Point(corner.process, corner.temp, vcc, state, False, {}, error="; ".join(errors))
     try:
         figures, vce_device = measure(waves, devices)
     except (raw.RawError, vce.VceError, GridError) as error:

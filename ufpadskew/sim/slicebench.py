@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,7 +26,10 @@ NO_OP = "The operating point could not be simulated"
 LOAD = 50.0
 PAD = 150e-15
 DIODES = 97e-15
-CODES = (0, 4, 7)
+SHIPPED_CODE = 4
+CODES = (0, SHIPPED_CODE, 7)
+RSHUNT = 1e12
+SAVED_A_LINE = 8
 PORTS = {
     "ufp_doubler": ("a", "a_n", "out", "b2", "b1", "b0", "vcc2", "ibias", "iaux", "iovdd", "0", "vdd", "0"),
     "ufp_cascode": ("a", "a_n", "out", "b2", "b1", "b0", "vb", "ibias", "iovdd", "0", "vdd", "0"),
@@ -102,6 +106,9 @@ def circuit(cell, code, target, cells, inputs):
         bias = [f"vb vb 0 dc {target['vb_cascode_v']:.6g}", f"ibias iovdd ibias dc {target['ibias_a']:.6g}"]
     lines = [
         f".include {cells}",
+        # an extracted slice holds rail pieces that reach their supply only through the ring's other
+        # cells, so they float here; a teraohm from every node to ground gives them a level
+        f".options rshunt={RSHUNT:g}",
         "vio iovdd 0 dc {vcc}",
         "vdd vdd 0 dc {vdd}",
         *bias,
@@ -123,16 +130,18 @@ def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), sta
     stop = LEAD + count / RATE
     inputs = prbs.differential("in", "a", "a_n", pattern, RATE, high, low, EDGE, LEAD)
     body, devices, _ = circuit(cell, code, target, cells, inputs)
-    saved = " ".join(vce.vectors(devices) + ["out", "a", "a_n", "x1.e1", "i(vio)"])
+    saved = list(dict.fromkeys(vce.vectors(devices) + ["out", "a", "a_n", "i(vio)"]))
     lines = [
         f"* {cell} PRBS7 at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps",
         f".include {header}",
         *body,
         *start,
+        # saved from the netlist: a save in the control block takes the $ of a klayout-pex net (x1.\$12)
+        # for a variable
+        *(f".save {' '.join(saved[index:index + SAVED_A_LINE])}" for index in range(0, len(saved), SAVED_A_LINE)),
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"save {saved}",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         *extra,
         "write prbs.raw",
@@ -191,8 +200,16 @@ def no_operating_point(folder):
         return False
 
 
+def slice_stack(cell, cells, devices):
+    """Q1, Q2, M and E1 of the slice from the topology at its port OUT, so that a netlist whose
+    inner nets are numbered serves as well as the schematic"""
+    out = vce.joined(netlist.read(cells), cell, PORTS[cell], "OUT")
+    return vce.stack(devices, out)
+
+
 def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=BITS, extra=()):
     text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra)
+    stack = slice_stack(cell, cells, devices)
     try:
         log = ngspice.run(text, folder)
     except ngspice.SpiceError:
@@ -203,13 +220,11 @@ def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=B
         log = ngspice.run(text, folder)
     waves = raw.read(Path(folder) / "prbs.raw")
     found = vce.peaks(waves, devices)
-    lower = vce.device(devices, "x1.m", "x1.e1")
-    upper = vce.device(devices, "out", "x1.m")
     settled = prbs.settled(pattern, RATE, LEAD)
-    figures = vce.figures(waves, devices, settled, "out", lower, upper, temp)
+    figures = vce.figures(waves, devices, settled, "out", stack.lower, stack.upper, temp)
     supply = float(-np.mean(waves.vector("i(vio)")))
-    e1_low, e1_high = vce.settled_levels(waves, "x1.e1", settled)
-    dip = min(e1_low, e1_high) - vce.least_after(waves, "x1.e1", LEAD)
+    e1_low, e1_high = vce.settled_levels(waves, stack.emitter, settled)
+    dip = min(e1_low, e1_high) - vce.least_after(waves, stack.emitter, LEAD)
     return Run(cell, code, step, found, figures, supply * 1e3, dip, log)
 
 
@@ -262,7 +277,19 @@ def step_margin(cells, path=STUDY):
     return float(found["added_v"])
 
 
-def prbs_lines(run, added, limit, every=False, shown=3):
+def run_lines(run, prefix=""):
+    """the figures of one run that both prbs benches print, V_CE as simulated"""
+    figures = run.figures
+    return [f"{prefix}share_q1_pct = {figures['share_lower_pct']:.4f}",
+            f"{prefix}share_q2_pct = {figures['share_upper_pct']:.4f}",
+            f"{prefix}swing_v = {figures['swing_v']:.6f}",
+            f"{prefix}vce_on_min_v = {figures['vce_on_min_v']:.6f}",
+            f"{prefix}thermal_rise_k = {figures['thermal_rise_k']:.4f}",
+            f"{prefix}supply_ma = {run.supply_ma:.4f}",
+            f"{prefix}dip_e1_v = {run.dip_e1_v:.6f}"]
+
+
+def prbs_lines(run, added, limit, supply, every=False, shown=3):
     """the prbs bench's report of one run: text lines, then one 'name = value' line a figure"""
     worst = vce.greatest(run.peaks)
     figures = run.figures
@@ -273,14 +300,209 @@ def prbs_lines(run, added, limit, every=False, shown=3):
     for peak in listed:
         lines.append(f"  {peak.device.name} peak {peak.vce:.4f} V at {peak.time * 1e12:.1f} ps, "
                      f"margin {limit - peak.vce - added:.4f} V to {limit:g} V with the step study's {added:.4f} V")
+    lines.append(f"  {supply.text}")
     lines += [f"vce_max_raw_v = {worst.vce:.6f}",
               f"vce_step_added_v = {added:.6f}",
               f"vce_max_v = {worst.vce + added:.6f}",
-              f"share_q1_pct = {figures['share_lower_pct']:.4f}",
-              f"share_q2_pct = {figures['share_upper_pct']:.4f}",
-              f"swing_v = {figures['swing_v']:.6f}",
-              f"vce_on_min_v = {figures['vce_on_min_v']:.6f}",
-              f"thermal_rise_k = {figures['thermal_rise_k']:.4f}",
-              f"supply_ma = {run.supply_ma:.4f}",
-              f"dip_e1_v = {run.dip_e1_v:.6f}"]
+              *run_lines(run),
+              f"supply_level_ma = {supply.total_ma:.4f}",
+              f"supply_error_pct = {supply.error_pct(run.supply_ma):.4f}"]
+    return lines
+
+
+# supply current predicted from the level targets
+
+SUPPLY_LOADS = ("XRF1", "XRF1N", "XRF2", "XRF2N", "XRL1", "XRL3", "XRK1")
+STATES = ("on", "off")
+
+
+@dataclass(frozen=True)
+class Supply:
+    tails_ma: float
+    loads_ma: float
+    references_ma: float
+    bias_ma: float
+
+    @property
+    def total_ma(self):
+        return self.tails_ma + self.loads_ma + self.references_ma + self.bias_ma
+
+    @property
+    def text(self):
+        return (f"iovdd current from the levels {self.total_ma:.3f} mA: main tail and I_C3 {self.tails_ma:.3f}, "
+                f"follower and helper loads and E1's keep {self.loads_ma:.3f}, IBIAS and IAUX "
+                f"{self.references_ma:.3f}, ufp_bias's own {self.bias_ma:.3f}")
+
+    def error_pct(self, measured_ma):
+        """the run's mean supply current less the prediction, over the prediction, with its sign"""
+        if not math.isfinite(measured_ma):
+            raise BenchError(f"the run's supply current {measured_ma} mA is not a number")
+        return 100 * (measured_ma - self.total_ma) / self.total_ma
+
+
+def _target_number(target, key):
+    value = target.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"the level targets have no usable {key}")
+    return float(value)
+
+
+def _level(target, state, net):
+    nodes = {name.lower(): value for name, value in target[state].items()}
+    value = nodes.get(net.lower())
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"the level targets have no usable level of {net} in the {state} state")
+    return float(value)
+
+
+def supply_deck(target, header, schematic=levels.SCHEMATIC):
+    """ufp_bias alone at the slice's levels with I_C3 drawn from VCC2, and each load of the slice's
+    supply alone with its ends at the levels of both states"""
+    cell = netlist.read(schematic).get("ufp_doubler")
+    if cell is None:
+        raise BenchError(f"{schematic}: no subckt ufp_doubler")
+    i_c3 = _target_number(target, "i_c3_a")
+    lines = ["* supply current predicted from the level targets", f".include {header}", f".include {BIAS}",
+             "vio iovdd 0 dc {vcc}", "vdd vdd 0 dc {vdd}", f"rref rref 0 {RREF:g}",
+             f"vib ibias 0 dc {_level(target, 'on', 'IBIAS')!r}", f"via iaux 0 dc {_level(target, 'on', 'IAUX')!r}",
+             f"ic3 vcc2 0 dc {i_c3!r}", "x2 vcc2 ibias iaux rref iovdd 0 vdd 0 ufp_bias"]
+    prints = ["let bias_own = -i(vio) - i(vib) - i(via) - " + repr(i_c3), "print bias_own"]
+    for name in SUPPLY_LOADS:
+        instance = cell.instance(name)
+        size = " ".join(f"{key}={text}" for key, text in sorted(instance.params.items()))
+        for state in STATES:
+            tag = f"{name}_{state}".lower()
+            ends = []
+            for index, net in enumerate(instance.nets):
+                lines.append(f"v{index}_{tag} n{index}_{tag} 0 dc {_level(target, state, net)!r}")
+                ends.append(f"n{index}_{tag}")
+            lines.append(f"x_{tag} {' '.join(ends)} {instance.model} {size}")
+            for index in (0, 1):
+                prints += [f"let i{index}_{tag} = i(v{index}_{tag})", f"print i{index}_{tag}"]
+    return "\n".join([*lines, ".control", "set num_threads=1", "op", *prints, ".endc", ".end"]) + "\n"
+
+
+def predicted_supply(target, header, folder):
+    """the mean iovdd current of the slice with ufp_bias that the level targets give
+
+    The bleeds of M and M_N return through E1 into the main tail, and the keep resistor of Q3's tail
+    draws from Q3's emitter, so neither is counted apart. The base currents of the tails and the
+    references are left out.
+    """
+    printed = ngspice.printed(ngspice.run(supply_deck(target, header), folder))
+    loads = 0.0
+    for name in SUPPLY_LOADS:
+        for state in STATES:
+            ends = [printed.get(f"i{index}_{name}_{state}".lower()) for index in (0, 1)]
+            if None in ends:
+                raise BenchError(f"ngspice printed no current of {name} in the {state} state")
+            # the ends differ only by the bulk's leakage
+            loads += max(abs(ends[0]), abs(ends[1])) / len(STATES)
+    if "bias_own" not in printed:
+        raise BenchError("ngspice printed no current of ufp_bias")
+    tails = _target_number(target, "i_tail_a") + _target_number(target, "i_c3_a")
+    references = _target_number(target, "ibias_a") + _target_number(target, "iaux_a")
+    return Supply(1e3 * tails, 1e3 * loads, 1e3 * references, 1e3 * printed["bias_own"])
+
+
+# the two extractions compared
+
+CONFIG = "signoff/pad.toml"
+AGREEMENT = "extraction_agreement"
+EXTRACT_SECONDS = 600
+PEX_VAR = "_pex"
+
+
+def compared_corners(path=ngspice.LIMITS):
+    """the corners at which the row of the extractions' agreement is read, every corner where it names none"""
+    table = files.toml(path, "limits", BenchError)
+    rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == AGREEMENT]
+    if len(rows) != 1:
+        raise BenchError(f"{path}: {len(rows)} spec rows {AGREEMENT}, not one")
+    if "corners" not in rows[0]:
+        return [corner.name for corner in ngspice.corners(path)]
+    names = rows[0]["corners"]
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) and name for name in names):
+        raise BenchError(f"{path}: the corners of spec row {AGREEMENT} are not a list of names")
+    return names
+
+
+def fresh(path, layout):
+    """refuses an extracted netlist that is missing or older than its layout"""
+    try:
+        made = Path(path).stat().st_mtime_ns
+    except OSError:
+        raise BenchError(f"{path}: no extracted netlist") from None
+    try:
+        drawn = Path(layout).stat().st_mtime_ns
+    except OSError:
+        raise BenchError(f"{layout}: no layout to compare the netlist's age with") from None
+    if made < drawn:
+        raise BenchError(f"{path} is older than {layout}; extract it again")
+    return Path(path)
+
+
+def magic_netlist(cell, folder, root=ROOT, config=CONFIG):
+    """Magic's netlist of the drawn cell, extracted by the sign-off into the bench's own folder, so that
+    it is always that of the layout the run sees
+
+    Where a cell's extracted netlist is set, signoff extract writes that one, so the cell's extracted
+    must be the entry CELL_pex of [vars], which the bench empties to get Magic's.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell}.spice").unlink(missing_ok=True)
+    command = ["signoff", "extract", str(config), cell, "-D", f"{cell}{PEX_VAR}=", "--out", str(folder / "log"),
+               "--to", str(folder)]
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=EXTRACT_SECONDS)
+    except FileNotFoundError:
+        raise BenchError("signoff is not on PATH, so Magic's netlist cannot be extracted") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"signoff extract of {cell} took over {EXTRACT_SECONDS} s") from None
+    (folder / "extract.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        said = (done.stdout + done.stderr).strip().splitlines()
+        raise BenchError(f"signoff extract of {cell} failed: {said[-1] if said else f'exit {done.returncode}'}")
+    path = fresh(folder / f"{cell}.spice", Path(root) / "build" / "gds" / f"{cell}.gds")
+    with open(path) as handle:
+        title = handle.readline().strip()
+    if title != f"* {cell}, extracted by Magic":
+        raise BenchError(f"{path} is not Magic's netlist (its title is {title!r}); the extracted of {cell} "
+                         f"must be ${cell}{PEX_VAR}")
+    return path
+
+
+def holds(path, cell):
+    """the subckt cell of a netlist, refused where the netlist has none"""
+    found = netlist.read(path).get(cell.lower())
+    if found is None:
+        raise BenchError(f"{path}: no subckt {cell}")
+    return found
+
+
+def distinct(first, second, cell):
+    """refuses two netlists that hold the same subckt cell, which would compare a netlist with itself"""
+    found = [holds(path, cell) for path in (first, second)]
+    if found[0] == found[1]:
+        raise BenchError(f"{first} and {second} hold the same {cell}; the sign-off must hand the bench "
+                         f"klayout-pex's netlist (extracted of {cell})")
+
+
+def vce_difference_pct(kpex, magic):
+    """100 |magic - kpex| / kpex of the greatest V_CE of the two runs"""
+    if not (math.isfinite(kpex) and math.isfinite(magic)) or kpex <= 0:
+        raise BenchError(f"no V_CE difference from {kpex} V and {magic} V")
+    return 100 * abs(magic - kpex) / kpex
+
+
+def comparison_lines(kpex_run, magic_run):
+    """the prbs_magic bench's report: both runs' figures by netlist, then their V_CE difference"""
+    runs = (("kpex", kpex_run), ("magic", magic_run))
+    worst = {form: vce.greatest(run.peaks) for form, run in runs}
+    lines = [f"{form}: greatest V_CE {worst[form].vce:.6f} V on {worst[form].device.name} "
+             f"at {worst[form].time * 1e12:.1f} ps, code {run.code}" for form, run in runs]
+    for form, run in runs:
+        lines += [f"{form}_vce_max_raw_v = {worst[form].vce:.6f}", *run_lines(run, f"{form}_")]
+    lines.append(f"vce_max_diff_pct = {vce_difference_pct(worst['kpex'].vce, worst['magic'].vce):.4f}")
     return lines

@@ -128,6 +128,52 @@ def device(devices, collector, emitter):
     return sorted(found, key=lambda item: item.name)[0]
 
 
+@dataclass(frozen=True)
+class Stack:
+    upper: Hbt
+    lower: Hbt
+    middle: str
+    emitter: str
+
+
+def joined(cells, top, ports, name):
+    """the bench's net on the port of subckt top that the schematic calls name"""
+    subckt = cells.get(top.lower())
+    if subckt is None:
+        raise VceError(f"no subckt {top} in the netlist")
+    names = [port.lower() for port in subckt.ports]
+    if name.lower() not in names:
+        raise VceError(f"{top} has no port {name}")
+    if len(ports) != len(names):
+        raise VceError(f"{top} has {len(names)} ports, the bench joins {len(ports)}")
+    net = ports[names.index(name.lower())].lower()
+    return "0" if net in GROUND else net
+
+
+def _common_emitter(units, role):
+    emitters = sorted({unit.emitter for unit in units})
+    if len(emitters) != 1:
+        raise VceError(f"the units of {role} ({', '.join(unit.name for unit in units)}) have their emitters "
+                       f"on {', '.join(emitters)}, not on one node")
+    return emitters[0]
+
+
+def stack(devices, out):
+    """Q2, Q1 and the nodes M and E1 of a slice, found from the nets alone
+
+    Q2's collector is OUT, M is Q2's emitter and Q1's collector, and E1 is Q1's emitter. Parallel
+    units of one device share these nets, and the first by name stands for them.
+    """
+    uppers = sorted((item for item in devices if item.collector == out), key=lambda item: item.name)
+    if not uppers:
+        raise VceError(f"no npn13G2 has its collector on OUT ({out})")
+    middle = _common_emitter(uppers, "Q2")
+    lowers = sorted((item for item in devices if item.collector == middle), key=lambda item: item.name)
+    if not lowers:
+        raise VceError(f"no npn13G2 has its collector on M ({middle}), the emitter of {uppers[0].name}")
+    return Stack(uppers[0], lowers[0], middle, _common_emitter(lowers, "Q1"))
+
+
 def _sampled(waves, name, times):
     return np.interp(times, _finite(waves.vector("time"), "time"), _series(waves, name))
 

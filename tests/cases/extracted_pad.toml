@@ -1,0 +1,17 @@
+include = "signoff/pad.limits.toml"
+
+[vars]
+ufp_capbank3_pex = "build/extracted/ufp_capbank3.spice"
+
+[library]
+cells = ["ufp_capbank3"]
+layout = "build/gds/{cell}.gds"
+schematic = "schematics/{cell}.spice"
+lef = ["lef/{cell}.lef"]
+
+[[cell]]
+name = "ufp_capbank3"
+row = false
+ports = "B B2 B1 B0 iovss"
+extracted = "$ufp_capbank3_pex"
+reason = "a switched capacitor bank has no logic output"
