@@ -307,12 +307,12 @@ These were found while ufp_doubler and ufp_cascode were drawn and extracted, not
      - medium
      - The new degeneration and devices moved the level calculation's IBIAS target by +0.72 % at typ, +1.16 % at slow and -0.37 % at fast, and the bias bench's 3 sigma spread of IBIAS at typ reached -3.31 %, past the -3 % of ibias_signed_spread.
      - ufp_bias's IBIAS mirror was widened by 0.56 %, which centres IBIAS at typ and keeps fast under 3 %.
-     - The bias bench's rows ibias_error, ibias_mismatch and ibias_signed_spread in the sign-off.
+     - The bias bench's rows ibias_error, ibias_mismatch and ibias_signed_spread in the sign-off: 2.70 % at fast, 2.28 % and -2.78 % in the ``.ci/run`` of commit 9e85c96. The fast corner's IBIAS is 2.7 % over its target, past the 2 % at which tests/test_opgrid.py holds it, a listed miss (``case:ibias_tc``).
    * - 33
      - medium
      - The cascode bench found no operating point on the klayout-pex netlist of ufp_cascode. The extracted cell holds rail pieces that reach their supply only through the ring's other cells (the vdd and vss layers that do not overlap, and TopMetal2), which float there and make the matrix singular. The doubler's run got through only on ngspice's transient operating point.
      - The slice benches add 1 Tohm from every node to ground (``.options rshunt``), and the generator stitches the layers of each rail where they overlap.
-     - The cascode and prbs benches at every corner in the sign-off.
+     - The cascode and prbs benches at every corner in the sign-off, which ran on the klayout-pex netlists at every corner in the ``.ci/run`` of commit 9e85c96.
    * - 34
      - low
      - The router's wires are wider than the 0.195 um at which the kit's wide-line spacing rules M2.e and M1.e start, and the kit's DRC found five places where a routed wire ran more than 1 um beside a wide shape at Mn.b.

@@ -274,7 +274,7 @@ The wider resistors moved the prbs bench's schematic items by little. In the ``.
 
 To fit the drawn slice into its 80 by 180 um frame, the schematic was changed again. The termination went from 100 by 19 um to 40 by 7.44 um, the dummy load from 100 by 4.54 um to 70 by 3.095 um, and R_h and its copy from 30 by 13.59 um to 10 by 4.355 um, each with its resistance at the typical corner kept within 0.07 %. Every rsil unit went from 13.24 to 3.31 um long, which quarters the tail degeneration. XQ1, XQ1N, XQ2, XQ2N and XQT1 went from Nx=10 m=5 to Nx=5 m=10, the same fifty emitters in rows of five, and XD2 and XD2N from Nx=10 to Nx=5. After the change the level calculation took 13 passes to settle at the fast corner, so its limit is now 20 passes of the same 50 uV test. The new degeneration and devices moved the IBIAS target by +0.72 % at typ, +1.16 % at slow and -0.37 % at fast, and ufp_bias's IBIAS mirror was widened by 0.56 % to follow it (doc/ufp_bias.rst).
 
-From ``make currents`` on the tree of this change (the commit that brought the drawn slice). The current is that of the whole instance, and the density is that of one unit.
+From ``make currents`` on the tree committed as 9e85c96. The current is that of the whole instance, and the density is that of one unit.
 
 ========  ================  ============  =============  ============  ============  ======
 Resistor  Device            Current over  Corner, state  Current (mA)  Density       Margin
@@ -308,7 +308,7 @@ With self-heating on, ngspice found no operating point at the typical process at
 
 The sweep was added when the resized slice left the fast process at 125 C, 3.3 V and the off state without an operating point from either start. Turning self-heating off did not help. A single npn13G2 of one emitter with every terminal on a source fails plain Newton at 120 C and over at the fast HBT corner, while Nx=5 and Nx=10 converge at the same bias, and a scratch copy of the model card with its avalanche term (avc1) at zero, or with a nonzero ikp (the kit gives ikp = 0), converges. The sweep's end point agrees with a plain ``op`` within 6 uV and 1 mK where both converge.
 
-From ``make op-grid`` on the tree of the commit that brought the drawn slice, 2 min 24 s on eight cores. Every point converged, 105 with the thermal nodesets alone, the slow process at 125 C and 3.3 V in both states from the start at 25 C, and the fast process at 125 C, 3.3 V, off, by the sweep.
+From ``make op-grid`` on the tree committed as 9e85c96, 2 min 24 s on eight cores. Every point converged, 105 with the thermal nodesets alone, the slow process at 125 C and 3.3 V in both states from the start at 25 C, and the fast process at 125 C, 3.3 V, off, by the sweep.
 
 =======  =========  ======================  ===========  ===========  ==============================
 Process  Converged  VCC2 at 3.0/3.3/3.6 V   IBIAS (mA)   IAUX (mA)    Greatest static V_CE

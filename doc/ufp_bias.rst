@@ -132,11 +132,11 @@ Two figures of the bench are held against hand calculations in ``tests/test_bias
 
 The bench holds the time step at 1 ps over the longest run and at 10 ps over the rest of the pattern, because a 1 ps step over the whole pattern took over 18 minutes at the slow corner on the extracted netlist. At the fast corner on the schematic a run at 1 ps over the whole pattern gave the same vcc2_error_mv (14.04 mV) and droop.
 
-The load's HBTs keep their self-heating. Every HBT's thermal node, the bias cell's and the load's, carries a nodeset at zero rise, which lets ngspice find the operating point at the slow corner (doc/levels.rst, Operating point over temperature and supply). The figures above were made with the load's self-heating off, on the schematic of the slice before its follower loads and rsil units were widened. In the ``.ci/run`` of commit 44f2659 on a clean clone, with the load's self-heating on and the widened slice, the sign-off's figures were 16.25 mV for vcc2_error (the greatest of the three corners), 1.97 % for ibias_error (slow), 2.26 % for ibias_mismatch and 2.76 % for ibias_signed_spread, and every bias row passed.
+The load's HBTs keep their self-heating. Every HBT's thermal node, the bias cell's and the load's, carries a nodeset at zero rise, which lets ngspice find the operating point at the slow corner (doc/levels.rst, Operating point over temperature and supply). The figures above were made with the load's self-heating off, on the schematic of the slice before its follower loads and rsil units were widened. In the ``.ci/run`` of commit 44f2659 on a clean clone, with the load's self-heating on and the widened slice, the sign-off's figures were 16.25 mV for vcc2_error (the greatest of the three corners), 1.97 % for ibias_error (slow), 2.26 % for ibias_mismatch and 2.76 % for ibias_signed_spread, and every bias row passed. After the slice was resized to fit its frame and the IBIAS mirror widened to follow the moved target, the ``.ci/run`` of commit 9e85c96 on a clean clone gave IBIAS 0.11 % over its target at typ, 1.45 % at slow and 2.70 % at fast (ibias_error), 2.28 % for ibias_mismatch, -2.78 % for ibias_signed_spread and 16.84 mV for vcc2_error, and every bias row passed. The fast corner's 2.70 % leaves 0.3 points of the row (``case:ibias_tc``).
 
 Limits of use
 -------------
 
-ufp_bias holds the slice under the V_CE limit during start-up only when iovdd ramps over 10 us or longer. After a 1 us ramp the core's start-up overshoot pulls the drop reference of VCC2 down, and the slice's Q2N reaches 1.998 V at typ and 2.280 V at fast, 1.59 to 1.61 V after 3 us and 1.37 to 1.53 V after 10 us (``case:supply_ramp``). In every cold start IAUX leads IBIAS, at up to 1.76 times its target share (``case:bias_sequence``). These figures are from ``make bias-study`` on the tree of the commit that brought the drawn slice. The cold start with the slice stalls ngspice at the slow corner, so the study runs the typical and fast corners only.
+ufp_bias holds the slice under the V_CE limit during start-up only when iovdd ramps over 10 us or longer. After a 1 us ramp the core's start-up overshoot pulls the drop reference of VCC2 down, and the slice's Q2N reaches 1.998 V at typ and 2.280 V at fast, 1.59 to 1.61 V after 3 us and 1.37 to 1.53 V after 10 us (``case:supply_ramp``). In every cold start IAUX leads IBIAS, at up to 1.76 times its target share (``case:bias_sequence``). These figures are from ``make bias-study`` on the tree committed as 9e85c96. The cold start with the slice stalls ngspice at the slow corner, so the study runs the typical and fast corners only.
 
 The off-chip resistor's tolerance is outside the benches and reaches IBIAS at half weight. The pad capacitance at RREF may be up to 20 pF.

@@ -74,7 +74,7 @@ Ports
 
 ufp_cascode has VB in place of VCC2 at y 101.0 um and no IAUX.
 
-ufp_doubler_ring2 holds two slices side by side, the second mirrored, under one set of rails. It is a cell of the sign-off's configuration so that the kit's DRC and LVS check the seam, and it has no LEF.
+ufp_doubler_ring2 holds two slices side by side, the second mirrored, under one set of rails. It is a cell of the sign-off's configuration so that the kit's DRC and LVS check the seam, and it has no LEF. The seam bench (``benches/seam.py``) finds the operating point of both slices of its extracted netlist in each static state, fed by ideal sources at the level targets, and the row slice_seam_match holds OUT of the two within 1 % of the lesser swing.
 
 Output path currents
 --------------------
@@ -94,3 +94,98 @@ Extraction
 The build writes a klayout-pex netlist of each slice (``ufpadskew/kpex.py``, ``kpex --2.5D --blackbox true``), in the schematic's port order. Its devices in parallel are written as one line with their m summed, which is exact for a 2.5D extraction that gives wires no resistance and makes a run of the prbs bench about a third shorter. The sign-off takes it as the slice's netlist (``extracted``), and the prbs and cascode benches run on it. The benches add 1 Tohm from every node to ground, because rail pieces that join their supply only through the ring's other cells float in the extracted cell.
 
 The prbs_magic bench runs the same pattern at the typical corner and the shipped code on Magic's netlist of the slice, and its vce_max_diff_pct holds the two extractions to the extraction_agreement row.
+
+Acceptance figures
+------------------
+
+The prbs bench runs the slice's klayout-pex netlist fed by ufp_bias's schematic, with 127 bits of PRBS7 at 10 Gb/s at codes 0, 4 (the shipped code) and 7 at each locked corner, as doc/levels.rst describes for the schematic. vce_max_v includes the step study's 0.5 mV (below). The figures are from ``signoff run signoff/pad.toml`` in the ``.ci/run`` of commit 9e85c96 on a clean clone, each the worst over the three codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - typ
+     - slow
+     - fast
+   * - vce_max_v (V)
+     - at most 1.6
+     - 1.4879
+     - 1.4099
+     - 1.5191
+   * - share_q1_pct
+     - 40 to 60
+     - 46.97 to 48.02
+     - 46.88 to 48.11
+     - 47.40 to 48.27
+   * - share_q2_pct
+     - 40 to 60
+     - 51.47 to 52.51
+     - 51.45 to 52.67
+     - 51.12 to 51.99
+   * - swing_v (V)
+     - at least 1.2
+     - 1.2942
+     - 1.3117
+     - 1.3327
+   * - vce_on_min_v (V)
+     - at least 0.4
+     - 0.5893
+     - 0.4619
+     - 0.6504
+   * - thermal_rise_k (K)
+     - at most 25
+     - 15.08
+     - 13.40
+     - 17.92
+   * - supply_ma (mA)
+     - none
+     - 70.57
+     - 65.84
+     - 78.74
+
+The greatest V_CE is Q2's at every corner and code, 1.5186 V raw at the fast corner at code 0, 81 mV under the limit with the step study's difference. vce_max_bvceo_min, a stretch row at 1.4 V, is missed at typ and fast. The least on-state V_CE is Q2's too.
+
+ufp_cascode, from the same run at code 4, shows its upper HBT taking most of the swing, as it exists to show: top_share_pct is 85.08 at typ, 77.94 at slow and 89.05 at fast against the row's 60, with V_CE up to 1.97 V, which no row limits.
+
+Figures beside the benches
+--------------------------
+
+The step study (``make vce-step``) ran on the klayout-pex netlist of the same layout. The greatest V_CE of the nine coarse runs at 1 ps was 1.5186 V at the fast corner at code 0, and the same run at 0.25 ps gave 1.5191 V, so 0.5 mV is added to every vce_max_v. On the schematic the same study had found 1.0 mV.
+
+prbs_magic runs code 4 at the typical corner on both extractions. Magic's netlist gave a greatest V_CE of 1.4589 V and klayout-pex's 1.4617 V, 0.19 % apart against the 15 % of extraction_agreement, with shares, swing and supply current within 0.1 %.
+
+The supply current of each run is compared with the level calculation's currents (the main tail, I_C3, IBIAS, IAUX, the follower and helper loads and ufp_bias's own current, ``supply_level_ma``). The run is 0.02 to 0.05 % over it at typ, 1.5 % at slow and 2.0 % at fast, where the level calculation leaves out the base currents and the extracted slice holds its wiring. Leaving out the main tail, I_C3, the references or ufp_bias's own current, or a factor of 2, lies well past that (tests/test_slice.py). An exchange of the two input states cannot be seen in the supply current, because the slice is differential and its two states draw the same current within 4 uA.
+
+``make nodeb`` (``ufpadskew/sim/nodeb.py``) finds node B in the klayout-pex netlist as the base of Q2 and measures the capacitance there by an AC run with every npn13G2 taken out and the bank's gates at the code. It compares that with the fringe bench's figure for the bank at the same code plus a hand estimate of the slice's own wiring to the substrate and R_h's own capacitance. In the ``.ci/run`` of commit 9e85c96, at the typical corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - C_B extracted (fF)
+     - Bank (fF)
+     - Bank, wiring and R_h (fF)
+     - Ratio
+   * - 0
+     - 294.5
+     - 207.9
+     - 242.8
+     - 1.213
+   * - 4
+     - 450.2
+     - 366.0
+     - 400.9
+     - 1.123
+   * - 7
+     - 564.1
+     - 482.5
+     - 517.5
+     - 1.090
+
+The command fails outside 0.8 to 1.25, which catches a factor of 2 of C_B and an exchange of codes 0 and 7 (0.57 and 2.32). The hand estimate counts only the wiring's capacitance to the substrate, 32.4 fF. About 53 fF more is coupling to neighbouring nets that the estimate leaves out, such as Q2's emitter band over the base line, so code 0, whose off units feel the iovdd rail's coupling most, sits nearest the bound.
+
+.. image:: ufp_doubler_eye.png
+   :alt: PRBS7 eye at OUT at the typical corner, code 4
+
+The eye is made by ``python -m ufpadskew.views.pictures eye`` from the raw file of the prbs bench's typical run at code 4 in the same sign-off, and the layout picture by ``python -m ufpadskew.views.pictures layout ufp_doubler`` from the built GDS of the same commit.

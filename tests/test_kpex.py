@@ -171,8 +171,8 @@ def test_build_fails_with_kpex(monkeypatch, tmp_path, cells, capsys):
 
 # the installed tool on the drawn bank
 
-@pytest.mark.skipif(not kpex.KPEX.exists(), reason="klayout-pex is not installed in .kpex (make install)")
 def test_kpex_on_the_bank(tmp_path):
+    assert kpex.KPEX.exists(), "klayout-pex is not installed in .kpex; run make install"
     build.build([CELL], tmp_path)
     text = kpex.extract(CELL, tmp_path).read_text()
     lines = body(text)

@@ -271,8 +271,9 @@ def test_layout_of_a_small_cell(tmp_path):
     assert np.mean(middle != found[0, 0]) > 0.03
 
 
-@pytest.mark.skipif(not DOUBLER.exists(), reason="build/gds/ufp_doubler.gds is not built")
 def test_layout_of_the_slice_is_under_the_limit(tmp_path):
+    # make test builds the cells before it runs the tests
+    assert DOUBLER.exists(), "build/gds/ufp_doubler.gds is not built; run make"
     out = tmp_path / "ufp_doubler.png"
     assert pictures.main(["layout", "ufp_doubler", str(out), "--build", str(ROOT / "build")]) == 0
     assert out.stat().st_size <= LIMIT

@@ -148,6 +148,7 @@ class Margins:
     def of(cls, rules):
         # wires and device pins share the router's pad and track
         routing = RouteMargins.of(rules)
+        vias = shared.via_tables(rules)
         return cls(
             grid=rule(rules, "grid"),
             pad=routing.pad,
@@ -159,12 +160,9 @@ class Margins:
             device_space=rule(rules, "TGO.e"),
             row_gap=6 * routing.track,
             band_gap=2 * routing.track,
-            via={"Via1": rule(rules, "V1.a"), "Via2": rule(rules, "Vn.a"), "Via3": rule(rules, "Vn.a"),
-                 "Via4": rule(rules, "Vn.a")},
-            via_space={"Via1": rule(rules, "V1.b1"), "Via2": rule(rules, "Vn.b1"), "Via3": rule(rules, "Vn.b1"),
-                       "Via4": rule(rules, "Vn.b1")},
-            via_enclosure={"Via1": rule(rules, "V1.c1"), "Via2": rule(rules, "Vn.c1"), "Via3": rule(rules, "Vn.c1"),
-                           "Via4": rule(rules, "Vn.c1")},
+            via=vias[0],
+            via_space=vias[1],
+            via_enclosure=vias[2],
             top_via=rule(rules, "TV1.a"),
             # a plate landing carries TopMetal1, so it is at least TM1.a wide
             stack=max(rule(rules, "TM1.a"), rule(rules, "TV1.a") + 2 * rule(rules, "TV1.d")),

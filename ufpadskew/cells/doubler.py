@@ -131,17 +131,15 @@ class Margins:
     @classmethod
     def of(cls, rules):
         routing = routing_margins(rules)
+        vias = parts.via_tables(rules)
         return cls(
             grid=rule(rules, "grid"),
             pad=routing.pad,
             track=routing.track,
             space=routing.space,
-            via={"Via1": rule(rules, "V1.a"), "Via2": rule(rules, "Vn.a"), "Via3": rule(rules, "Vn.a"),
-                 "Via4": rule(rules, "Vn.a")},
-            via_space={"Via1": rule(rules, "V1.b1"), "Via2": rule(rules, "Vn.b1"), "Via3": rule(rules, "Vn.b1"),
-                       "Via4": rule(rules, "Vn.b1")},
-            via_enclosure={"Via1": rule(rules, "V1.c1"), "Via2": rule(rules, "Vn.c1"), "Via3": rule(rules, "Vn.c1"),
-                           "Via4": rule(rules, "Vn.c1")},
+            via=vias[0],
+            via_space=vias[1],
+            via_enclosure=vias[2],
             # an array of more than three by three cuts keeps the wider Vn.b1
             via_array_space=rule(rules, "Vn.b1"),
             latchup={"p": rule(rules, "LU.a"), "n": rule(rules, "LU.b")},

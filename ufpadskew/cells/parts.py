@@ -27,6 +27,15 @@ class Resistor:
     high: str
 
 
+def via_tables(rules):
+    """size, spacing in an array and end-cap enclosure of Via1 to Via4, in database units"""
+    cuts = ("Via1", "Via2", "Via3", "Via4")
+    size = {cut: rule(rules, "V1.a" if cut == "Via1" else "Vn.a") for cut in cuts}
+    space = {cut: rule(rules, "V1.b1" if cut == "Via1" else "Vn.b1") for cut in cuts}
+    enclosure = {cut: rule(rules, "V1.c1" if cut == "Via1" else "Vn.c1") for cut in cuts}
+    return size, space, enclosure
+
+
 def snap(value, grid, up=True):
     return -(-value // grid) * grid if up else value // grid * grid
 

@@ -12,7 +12,7 @@ Every cell is drawn by plain klayout.db scripts from one rule table of kit value
 | ufp_capbank3_ring2 | drawn; its drc, lvs, pex and ring bench items pass | abutment array of two banks under the kit's ring rails, the second mirrored; a test cell of the sign-off with no LEF, not a product cell |
 | ufp_doubler | drawn; its drc, lvs, pex, lef and original items pass, and its prbs rows run on its klayout-pex netlist (doc/ufp_doubler.rst for the state of each row) | the BV-doubler output slice, sized by the level calculation (doc/levels.rst) and drawn at 80 by 180 um (doc/ufp_doubler.rst) |
 | ufp_cascode | drawn; its drc, lvs, pex, lef and original items pass, and its top-share row runs on its klayout-pex netlist | the same slice with the upper base on a fixed bias, for comparison, drawn by the same generator |
-| ufp_doubler_ring2 | drawn; its drc and lvs items pass | abutment array of two slices, the second mirrored; a test cell of the sign-off with no LEF, not a product cell |
+| ufp_doubler_ring2 | drawn; its drc, lvs and seam bench items pass | abutment array of two slices, the second mirrored; a test cell of the sign-off with no LEF, not a product cell |
 | ufp_bias | drawn; see doc/ufp_bias.rst for the state of its items | VCC2 regulator and the IBIAS and IAUX references of the slice |
 
 The other cells of the plan are rows of `signoff/pending` until they are drawn.
@@ -69,7 +69,7 @@ The netlist that the sign-off simulates gives every MOS `pre_layout=0`, which dr
 
 `make currents` holds the greatest static current of every resistor of the slice's schematic at the three corners to the current limits of the kit's process specification, which the rule table holds, and fails naming any resistor past its limit. `make test` runs it. doc/levels.rst gives the margins.
 
-`make op-grid` finds the operating point of the slice with ufp_bias at every process, at -40 to 125 C, at iovdd of 3.0 to 3.6 V and in both input states, with self-heating on, and writes `benches/op_grid.toml`. It took 2 min 24 s with one job for each of eight cores on the tree of the commit that brought the drawn slice; `--jobs N` sets the count. It is not part of `make test`. The file holds the digest of the netlists it ran on, so `tests/test_opgrid.py` fails until `make op-grid` is run again after a change of either schematic.
+`make op-grid` finds the operating point of the slice with ufp_bias at every process, at -40 to 125 C, at iovdd of 3.0 to 3.6 V and in both input states, with self-heating on, and writes `benches/op_grid.toml`. It took 2 min 24 s with one job for each of eight cores on the tree committed as 9e85c96; `--jobs N` sets the count. It is not part of `make test`. The file holds the digest of the netlists it ran on, so `tests/test_opgrid.py` fails until `make op-grid` is run again after a change of either schematic.
 
 `make bias-study` measures the phase margin of each of ufp_bias's four loops at every corner, and runs cold starts of ufp_bias with the slice's schematic attached after iovdd ramps of 1, 3 and 10 us at the typical and fast corners. It writes `benches/bias_study.toml` and takes about a minute on four cores. It is not part of `make test`; doc/ufp_bias.rst quotes it.
 
