@@ -43,7 +43,7 @@ Under the bank, the output stack is ten rows of five npn13G2 of five emitters, 7
 
 Where a net meets in more than one place, it is joined through TopMetal1. E1 is taken from its three row joins to a trunk along the left edge, OUT from R10 and RT down a trunk along the right edge to the pad strip, and ON from R7 over RD to R6. Each join reaches TopMetal1 through islands cut into the Metal3 and Metal4 rails, so that Metal3, Metal4 and TopMetal2 of the ring stay continuous. Metal5 and TopMetal1 of the rails are left out over the lower part, where the slice's own wires take them. The remaining layers of each rail are stitched together with a cut every 4 um. M and M_N, which carry only the bleed current between their two row joins, are joined by routed wires.
 
-Above the bank are three rows of npn13G2 (the input followers and their collector diodes, then QT3, D3, Q3 and Q3N), a band of R_h and its partner, the helpers MH1 and MH3, the tail references and their rsil, and a column of resistors at each edge (the follower loads at the left, the auxiliary tail's keep resistor and the helpers' loads at the right). Nets cross the bank's ground bus in notches cut into the top of the iovdd rail under the bank, and tongues of the same rail reach up into the gap and feed the followers' collectors.
+Above the bank are three rows of npn13G2 (the input followers and their collector diodes, then QT3, D3, Q3 and Q3N), a band of R_h and its partner, the helpers MH1 and MH3, the tail references and their rsil, and a column of resistors at each edge (three follower loads at the left; the fourth, the auxiliary tail's keep resistor and the helpers' loads at the right). Nets cross the bank's ground bus in notches cut into the top of the iovdd rail under the bank, and tongues of the same rail reach up into the gap as iovdd landings for the upper part.
 
 The router (``ufpadskew/router.py``) joins every net that the drawn bands leave apart. For the slice it keeps the wide-line spacings M1.e and Mn.e, because its wires are wider than those rules take a line to be.
 
@@ -91,7 +91,7 @@ The dantenna pair lies at the bottom edge, with its substrate ties joined and ta
 Extraction
 ----------
 
-The build writes a klayout-pex netlist of each slice (``ufpadskew/kpex.py``, ``kpex --2.5D --blackbox true``), in the schematic's port order. Its devices in parallel are written as one line with their m summed, which is exact for a 2.5D extraction that gives wires no resistance and makes a run of the prbs bench about a third shorter. The sign-off takes it as the slice's netlist (``extracted``), and the prbs and cascode benches run on it. The benches add 1 Tohm from every node to ground, because rail pieces that join their supply only through the ring's other cells float in the extracted cell.
+The build writes a klayout-pex netlist of each slice (``ufpadskew/kpex.py``, ``kpex --2.5D --blackbox true``), in the schematic's port order. Its devices in parallel are written as one line with their m summed, which is exact for a 2.5D extraction that gives wires no resistance and makes a run of the prbs bench about a third shorter. klayout-pex numbers the inner nets differently from one run to the next and orders its capacitors by those numbers, so the same layout gave two texts, and the step study's digest refused the second. The netlist is therefore written with the inner nets renamed in the order of the device lines, and the capacitors in the order of their nets. The sign-off takes it as the slice's netlist (``extracted``), and the prbs and cascode benches run on it. The benches add 1 Tohm from every node to ground, because rail pieces that join their supply only through the ring's other cells float in the extracted cell.
 
 The prbs_magic bench runs the same pattern at the typical corner and the shipped code on Magic's netlist of the slice, and its vce_max_diff_pct holds the two extractions to the extraction_agreement row.
 
@@ -144,7 +144,7 @@ The prbs bench runs the slice's klayout-pex netlist fed by ufp_bias's schematic,
      - 65.84
      - 78.74
 
-The greatest V_CE is Q2's at every corner and code, 1.5186 V raw at the fast corner at code 0, 81 mV under the limit with the step study's difference. vce_max_bvceo_min, a stretch row at 1.4 V, is missed at typ and fast. The least on-state V_CE is Q2's too.
+The greatest V_CE is Q2's at every corner and code, 1.5186 V raw at the fast corner at code 0, 81 mV under the limit with the step study's difference. vce_max_bvceo_min, a stretch row at 1.4 V, is missed at every corner, by 10 mV at slow. The least on-state V_CE is Q2's too.
 
 ufp_cascode, from the same run at code 4, shows its upper HBT taking most of the swing, as it exists to show: top_share_pct is 85.08 at typ, 77.94 at slow and 89.05 at fast against the row's 60, with V_CE up to 1.97 V, which no row limits.
 
@@ -153,7 +153,7 @@ Figures beside the benches
 
 The step study (``make vce-step``) ran on the klayout-pex netlist of the same layout. The greatest V_CE of the nine coarse runs at 1 ps was 1.5186 V at the fast corner at code 0, and the same run at 0.25 ps gave 1.5191 V, so 0.5 mV is added to every vce_max_v. On the schematic the same study had found 1.0 mV.
 
-prbs_magic runs code 4 at the typical corner on both extractions. Magic's netlist gave a greatest V_CE of 1.4589 V and klayout-pex's 1.4617 V, 0.19 % apart against the 15 % of extraction_agreement, with shares, swing and supply current within 0.1 %.
+prbs_magic runs code 4 at the typical corner on both extractions. Magic's netlist gave a greatest V_CE of 1.4589 V and klayout-pex's 1.4617 V, 0.19 % apart against the 15 % of extraction_agreement. The shares agree within 0.1 percentage point, the swing within 0.06 % and the supply current within 0.02 %.
 
 The supply current of each run is compared with the level calculation's currents (the main tail, I_C3, IBIAS, IAUX, the follower and helper loads and ufp_bias's own current, ``supply_level_ma``). The run is 0.02 to 0.05 % over it at typ, 1.5 % at slow and 2.0 % at fast, where the level calculation leaves out the base currents and the extracted slice holds its wiring. Leaving out the main tail, I_C3, the references or ufp_bias's own current, or a factor of 2, lies well past that (tests/test_slice.py). An exchange of the two input states cannot be seen in the supply current, because the slice is differential and its two states draw the same current within 4 uA.
 

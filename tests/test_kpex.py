@@ -91,7 +91,7 @@ def test_extract_writes_the_schematic_order(monkeypatch, out):
 def test_port_found_only_as_a_net(monkeypatch, out):
     text = run(monkeypatch, out, Kpex("kpex_rail_net")).read_text()
     assert f".subckt {CELL} B B2 B1 B0 iovss" in text.splitlines()
-    assert "Cext_2 B iovss 4.8645f" in text.splitlines()
+    assert ["B", "iovss", "4.8645f"] in [line.split()[1:] for line in text.splitlines() if line.startswith("Cext")]
 
 
 # failures, which leave no netlist behind
@@ -181,3 +181,31 @@ def test_kpex_on_the_bank(tmp_path):
     assert sum("cap_cmim" in line for line in lines) == 3
     assert any(line.startswith("Cext_") for line in lines)
     assert "sub!" not in text.lower() and "vsubs" not in text.lower()
+
+
+# kpex numbers inner nets differently from run to run
+
+def test_two_numberings_of_one_circuit_read_alike():
+    first = kpex.canonical((CASES / "kpex_numbered_a.spice").read_text())
+    second = kpex.canonical((CASES / "kpex_numbered_b.spice").read_text())
+    assert [line for line in first.splitlines() if not line.startswith("*")] == \
+        [line for line in second.splitlines() if not line.startswith("*")]
+    assert "\\$" not in first
+
+
+def test_another_circuit_reads_otherwise():
+    first = kpex.canonical((CASES / "kpex_numbered_a.spice").read_text())
+    changed = (CASES / "kpex_numbered_b.spice").read_text().replace("Cext_6 \\$9 iovss 4f", "Cext_6 \\$9 iovss 5f")
+    assert kpex.canonical(changed).splitlines()[2:] != first.splitlines()[2:]
+
+
+@pytest.mark.parametrize("line", ["Cext_7 \\$8 1f", "R1 \\$8 iovss 10"])
+def test_an_element_out_of_form_fails(line):
+    text = (CASES / "kpex_numbered_a.spice").read_text().replace(".ENDS cell", f"{line}\n.ENDS cell")
+    with pytest.raises(kpex.KpexError):
+        kpex.canonical(text)
+
+
+def test_no_subckt_fails():
+    with pytest.raises(kpex.KpexError):
+        kpex.canonical("* nothing here\nX1 a b c rppd w=1e-06 l=1e-06\n")

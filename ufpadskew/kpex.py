@@ -170,6 +170,58 @@ def merge_parallel(text):
     return "\n".join(kept) + "\n"
 
 
+NUMBERED = re.compile(r"^\\?\$\d+$")
+
+
+def canonical(text):
+    """the netlist with klayout-pex's numbered nets renamed in an order of the netlist's own
+
+    kpex numbers the inner nets differently from one run to the next, and orders its capacitors by
+    those numbers, so the same layout gave two texts. Nets that reach a device are named in the order
+    of the device lines, the rest by the capacitors that they carry, and every capacitor is written
+    with its two nets in order and listed in that order."""
+    lines = text.splitlines()
+    found = statements(lines)
+    opening = next((index for index, (_, _, words) in enumerate(found) if words[0].lower() == ".subckt"), None)
+    closing = next((index for index, (_, _, words) in enumerate(found) if words[0].lower() == ".ends"), None)
+    if opening is None or closing is None or closing < opening:
+        raise KpexError("the kpex netlist has no .subckt with its .ends")
+    body = [words for _, _, words in found[opening + 1:closing]]
+    devices = [words for words in body if words[0][0] in "Xx"]
+    capacitors = [words for words in body if words[0][0] in "Cc"]
+    others = [words for words in body if words[0][0] not in "XxCc"]
+    if others:
+        raise KpexError(f"the kpex netlist holds an element this reader does not order: {' '.join(others[0])}")
+
+    names = {}
+    for words in devices:
+        for word in words[1:]:
+            if "=" not in word and NUMBERED.match(word) and word not in names:
+                names[word] = f"n{len(names) + 1}"
+    for words in capacitors:
+        if len(words) != 4:
+            raise KpexError(f"a capacitor of the kpex netlist is not NAME A B VALUE: {' '.join(words)}")
+    alone = sorted({word for words in capacitors for word in words[1:3] if NUMBERED.match(word)} - set(names))
+
+    def signature(net):
+        return sorted((names.get(words[2] if words[1] == net else words[1], "?"), words[3])
+                      for words in capacitors if net in words[1:3])
+
+    for net in sorted(alone, key=signature):
+        names[net] = f"n{len(names) + 1}"
+
+    def renamed(word):
+        return names.get(word, word)
+
+    written = [" ".join([words[0], *(renamed(word) if "=" not in word else word for word in words[1:])])
+               for words in devices]
+    pairs = sorted((*sorted((renamed(words[1]), renamed(words[2]))), words[3]) for words in capacitors)
+    written += [f"Cext_{index + 1} {first} {second} {value}" for index, (first, second, value) in enumerate(pairs)]
+    head = [line for _, _, words in found[:opening + 1] for line in [" ".join(words)]]
+    comments = [line for line in lines[:found[opening][0]] if line.startswith("*")]
+    return "\n".join(comments + head[-1:] + written + [" ".join(found[closing][2])]) + "\n"
+
+
 def extract(cell, out=Path("build"), schematic=None, kpex=None):
     """run klayout-pex on build/gds/CELL.gds and write build/kpex/CELL.spice in the schematic's port order"""
     out = Path(out)
@@ -204,7 +256,7 @@ def extract(cell, out=Path("build"), schematic=None, kpex=None):
         raise KpexError(f"kpex wrote no netlist of {cell} at {raw}, see {log}") from None
     except (OSError, UnicodeDecodeError) as error:
         raise KpexError(f"{raw}: cannot read the kpex netlist ({error})") from None
-    text = merge_parallel(reorder(text, cell, ports, raw))
+    text = canonical(merge_parallel(reorder(text, cell, ports, raw)))
 
     # write whole or not at all
     handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{cell}.", suffix=".spice")
