@@ -98,7 +98,7 @@ The prbs_magic bench runs the same pattern at the typical corner and the shipped
 Acceptance figures
 ------------------
 
-The prbs bench runs the slice's klayout-pex netlist fed by ufp_bias's schematic, with 127 bits of PRBS7 at 10 Gb/s at codes 0, 4 (the shipped code) and 7 at each locked corner, as doc/levels.rst describes for the schematic. vce_max_v includes the step study's 0.5 mV (below). The figures are from ``signoff run signoff/pad.toml`` in the ``.ci/run`` of commit 9e85c96 on a clean clone, each the worst over the three codes.
+The prbs bench runs the slice's klayout-pex netlist fed by ufp_bias's schematic, with 127 bits of PRBS7 at 10 Gb/s at codes 0, 4 (the shipped code) and 7 at each locked corner, as doc/levels.rst describes for the schematic. vce_max_v includes the step study's 0.5 mV (below). The figures are from ``signoff run signoff/pad.toml`` in the ``.ci/run`` of commit 9e85c96 on a clean clone, each the worst over the three codes. The run of commit 020e0a0, whose netlist differs only in the names of its inner nets, printed the same vce_max_v, seam and extraction figures.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +189,8 @@ The command fails outside 0.8 to 1.25, which catches a factor of 2 of C_B and an
    :alt: PRBS7 eye at OUT at the typical corner, code 4
 
 The eye is made by ``python -m ufpadskew.views.pictures eye`` from the raw file of the prbs bench's typical run at code 4 in the same sign-off, and the layout picture by ``python -m ufpadskew.views.pictures layout ufp_doubler`` from the built GDS of the same commit.
+
+Faults
+------
+
+Two fault patches leave out the bleeds at M and M_N. ``bleed_drawn_removed`` leaves them out of the drawn slice only, and LVS must fail, as it did in the ``.ci/run`` of commit 9e85c96. ``bleed_removed`` leaves them out of the drawn slice and of its schematic, so the sign-off's copy draws and extracts the slice again, makes the step study again on its klayout-pex netlist, and the vce_max row must fail. That takes about 25 minutes on six cores, so it carries ``release = true`` and runs with ``signoff run --release`` only. In the release run on the tree of commit 2a30cf5 it was caught: vce_max reached 1.7338 V at the fast corner, with four of the nine runs over 1.6 V.
