@@ -272,7 +272,7 @@ The first run of the check, on the tree of commit 88c227c, found the follower lo
 
 The wider resistors moved the prbs bench's schematic items by little. In the ``.ci/run`` of commit 44f2659 on a clean clone they gave a greatest V_CE of 1.5481 V with the step study's 1.4 mV, shares of 47.06 % and 52.36 % at their extremes, a least swing of 1.302 V, a least on-state V_CE of 0.461 V and a greatest thermal rise of 19.04 K, and the cascode's least top share was 78.54 %.
 
-To fit the drawn slice into its 80 by 180 um frame, the schematic was changed again. The termination went from 100 by 19 um to 40 by 7.44 um, the dummy load from 100 by 4.54 um to 70 by 3.095 um, and R_h and its copy from 30 by 13.59 um to 10 by 4.355 um, each with its resistance at the typical corner kept within 0.07 %. Every rsil unit went from 13.24 to 3.31 um long, which quarters the tail degeneration. XQ1, XQ1N, XQ2, XQ2N and XQT1 went from Nx=10 m=5 to Nx=5 m=10, the same fifty emitters in rows of five, and XD2 and XD2N from Nx=10 to Nx=5. After the change the level calculation took 13 passes to settle at the fast corner, so its limit is now 20 passes of the same 50 uV test. The new degeneration and devices moved the IBIAS target by +0.72 % at typ, +1.16 % at slow and -0.37 % at fast, and ufp_bias's IBIAS mirror was widened by 0.56 % to follow it (doc/ufp_bias.rst).
+To fit the drawn slice into its 80 by 180 um frame, the schematic was changed again. The termination went from 100 by 19 um to 40 by 7.44 um, the dummy load from 100 by 4.54 um to 70 by 3.095 um, and R_h and its copy from 30 by 13.59 um to 10 by 4.355 um, each with its resistance at the typical corner kept within 0.07 %. Every rsil unit went from 13.24 to 3.31 um long, which quarters the tail degeneration. XQ1, XQ1N, XQ2, XQ2N and XQT1 went from Nx=10 m=5 to Nx=5 m=10, the same fifty emitters in rows of five, and XD2 and XD2N from Nx=10 to Nx=5. After the change the level calculation did not settle within 12 passes at the fast corner, where the change of ER1 from one pass to the next shrank by a factor of about 0.7, so its limit is now 20 passes of the same 50 uV test. The new degeneration and devices moved the IBIAS target by +0.72 % at typ, +1.16 % at slow and -0.37 % at fast, and ufp_bias's IBIAS mirror was widened by 0.56 % to follow it (doc/ufp_bias.rst).
 
 From ``make currents`` on the tree committed as 9e85c96. The current is that of the whole instance, and the density is that of one unit.
 

@@ -81,7 +81,7 @@ Output path currents
 
 The output path is drawn from the current densities of the process specification's section 2.15, at the figures it states for 105 C, since it gives no derating (``case:em_derating``). Each device's collector and emitter carry one tenth of a tail of about 52 mA, and leave it across the whole device in bands of 9.25 um, 9.25 mA on Metal1 and 18.5 mA on Metal2. An E1 join takes half of the tail, about 26 mA, through five islands of 36 cuts on each via layer and nine TopVia1, which carry 72 mA at 0.4 mA a cut and 63 mA at 1.4 mA a TopVia1. An ON join takes the same current through seven islands of 16 cuts and four TopVia1, 45 and 39 mA. The trunks are 3.28 um of TopMetal1, 49 mA at 15 mA/um. These figures are worked from the drawn geometry, not measured.
 
-The upper part is joined by the router's 0.39 um wires, which the process specification allows 0.39 mA on Metal1 and 0.78 mA on Metal2. Several nets there carry more (``case:wire_currents``).
+The upper part is joined by the router's 0.38 um wires, which the process specification allows 0.38 mA on Metal1 and 0.76 mA on Metal2. Several nets there carry more (``case:wire_currents``).
 
 ESD pair
 --------
