@@ -68,18 +68,25 @@ def rppd(canvas, x, y, width, length):
     body = draw(canvas, "PolyRes", kdb.Box(x, y, x + width, y + length))
     draw(canvas, "SalBlock", kdb.Box(x - margins.block_over_poly, y, x + width + margins.block_over_poly, y + length))
 
-    heads = []
-    for start, direction in ((y, -1), (y + length, 1)):
-        far = start + direction * margins.head
-        draw(canvas, "GatPoly", kdb.Box(x, min(start, far), x + width, max(start, far)))
-        cy = start + direction * margins.block_to_contact - (margins.contact if direction < 0 else 0)
-        for cx in cut_positions(x, x + width, margins.contact, margins.contact_space, margins.poly_over_contact,
-                                margins.grid):
-            draw(canvas, "Cont", kdb.Box(cx, cy, cx + margins.contact, cy + margins.contact))
-        heads.append(draw(canvas, "Metal1", kdb.Box(x, cy - margins.metal_endcap, x + width,
-                                                    cy + margins.contact + margins.metal_endcap)))
+    heads = resistor_heads(canvas, x, y, width, length, margins, margins.block_to_contact)
 
     poly = kdb.Box(x, y - margins.head, x + width, y + length + margins.head)
     implant = draw(canvas, "pSD", poly.enlarged(margins.implant_over_poly, margins.implant_over_poly))
     draw(canvas, "EXTBlock", poly.enlarged(margins.extension_block_over_poly, margins.extension_block_over_poly))
     return Rppd(body, heads[0], heads[1], implant)
+
+
+def resistor_heads(canvas, x, y, width, length, margins, to_contact):
+    """a GatPoly head at each end of a poly resistor's body, each with a row of square contacts
+    to_contact past the body's end under a Metal1 pad; returns the low and the high pad"""
+    heads = []
+    for start, direction in ((y, -1), (y + length, 1)):
+        far = start + direction * margins.head
+        draw(canvas, "GatPoly", kdb.Box(x, min(start, far), x + width, max(start, far)))
+        cy = start + direction * to_contact - (margins.contact if direction < 0 else 0)
+        for cx in cut_positions(x, x + width, margins.contact, margins.contact_space, margins.poly_over_contact,
+                                margins.grid):
+            draw(canvas, "Cont", kdb.Box(cx, cy, cx + margins.contact, cy + margins.contact))
+        heads.append(draw(canvas, "Metal1", kdb.Box(x, cy - margins.metal_endcap, x + width,
+                                                    cy + margins.contact + margins.metal_endcap)))
+    return heads

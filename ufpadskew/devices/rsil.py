@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from .grid import check_units, cut_positions, draw, rule
+from .grid import check_units, draw, rule
+from .rppd import resistor_heads
 
 
 @dataclass(frozen=True)
@@ -69,16 +70,7 @@ def rsil(canvas, x, y, width, length):
     body = draw(canvas, "PolyRes", kdb.Box(x, y, x + width, y + length))
     draw(canvas, "RES", kdb.Box(x - margins.marker_over_poly, y, x + width + margins.marker_over_poly, y + length))
 
-    heads = []
-    for start, direction in ((y, -1), (y + length, 1)):
-        far = start + direction * margins.head
-        draw(canvas, "GatPoly", kdb.Box(x, min(start, far), x + width, max(start, far)))
-        cy = start + direction * margins.marker_to_contact - (margins.contact if direction < 0 else 0)
-        for cx in cut_positions(x, x + width, margins.contact, margins.contact_space, margins.poly_over_contact,
-                                margins.grid):
-            draw(canvas, "Cont", kdb.Box(cx, cy, cx + margins.contact, cy + margins.contact))
-        heads.append(draw(canvas, "Metal1", kdb.Box(x, cy - margins.metal_endcap, x + width,
-                                                    cy + margins.contact + margins.metal_endcap)))
+    heads = resistor_heads(canvas, x, y, width, length, margins, margins.marker_to_contact)
 
     poly = kdb.Box(x, y - margins.head, x + width, y + length + margins.head)
     block = draw(canvas, "EXTBlock", poly.enlarged(margins.block_over_poly, margins.block_over_poly))

@@ -168,17 +168,28 @@ def deck(resistors_, entry, corner, path):
     lines = ["* resistor currents at the level targets"]
     prints = []
     for resistor in resistors_:
-        size = " ".join(f"{key}={text}" for key, text in sorted(resistor.params.items()))
-        for state in STATES:
-            tag = f"{resistor.name}_{state}".lower()
-            ends = []
-            for index, net in enumerate(resistor.nets):
-                lines.append(f"v{index}_{tag} n{index}_{tag} 0 dc {level(entry, corner, state, net, path)!r}")
-                ends.append(f"n{index}_{tag}")
-            lines.append(f"x_{tag} {' '.join(ends)} {resistor.model} {size}")
-            for index in (0, 1):
-                prints += [f"let i{index}_{tag} = i(v{index}_{tag})", f"print i{index}_{tag}"]
+        found = held(resistor.name, resistor.model, resistor.nets, resistor.params,
+                     lambda state, net: level(entry, corner, state, net, path))
+        lines += found[0]
+        prints += found[1]
     return "\n".join([*lines, ".control", "set num_threads=1", "op", *prints, ".endc", ".end"])
+
+
+def held(name, model, nets, params, level_of):
+    """a copy of one resistor for each static state with its nets held at level_of(state, net), and the
+    prints of the current into its two ends, named i0_NAME_STATE and i1_NAME_STATE"""
+    lines, prints = [], []
+    size = " ".join(f"{key}={text}" for key, text in sorted(params.items()))
+    for state in STATES:
+        tag = f"{name}_{state}".lower()
+        ends = []
+        for index, net in enumerate(nets):
+            lines.append(f"v{index}_{tag} n{index}_{tag} 0 dc {level_of(state, net)!r}")
+            ends.append(f"n{index}_{tag}")
+        lines.append(f"x_{tag} {' '.join(ends)} {model} {size}")
+        for index in (0, 1):
+            prints += [f"let i{index}_{tag} = i(v{index}_{tag})", f"print i{index}_{tag}"]
+    return lines, prints
 
 
 def simulate(resistors_, path=levels.TARGETS, limits=ngspice.LIMITS, folder=FOLDER):

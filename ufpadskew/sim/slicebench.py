@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import files
-from . import levels, netlist, ngspice, prbs, raw, vce
+from . import currents, levels, netlist, ngspice, prbs, raw, vce
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "benches" / "vce_step.toml"
@@ -369,16 +369,10 @@ def supply_deck(target, header, schematic=levels.SCHEMATIC):
     prints = ["let bias_own = -i(vio) - i(vib) - i(via) - " + repr(i_c3), "print bias_own"]
     for name in SUPPLY_LOADS:
         instance = cell.instance(name)
-        size = " ".join(f"{key}={text}" for key, text in sorted(instance.params.items()))
-        for state in STATES:
-            tag = f"{name}_{state}".lower()
-            ends = []
-            for index, net in enumerate(instance.nets):
-                lines.append(f"v{index}_{tag} n{index}_{tag} 0 dc {_level(target, state, net)!r}")
-                ends.append(f"n{index}_{tag}")
-            lines.append(f"x_{tag} {' '.join(ends)} {instance.model} {size}")
-            for index in (0, 1):
-                prints += [f"let i{index}_{tag} = i(v{index}_{tag})", f"print i{index}_{tag}"]
+        found = currents.held(name, instance.model, instance.nets, instance.params,
+                              lambda state, net: _level(target, state, net))
+        lines += found[0]
+        prints += found[1]
     return "\n".join([*lines, ".control", "set num_threads=1", "op", *prints, ".endc", ".end"]) + "\n"
 
 
