@@ -43,11 +43,11 @@ class BenchError(Exception):
 FAILURES = (BenchError, levels.LevelsError, netlist.NetlistError, ngspice.SpiceError, raw.RawError, vce.VceError)
 
 
-def command(name, body):
+def command(name, body, more=()):
     """exit status of a bench command: an error of a run or of its inputs is printed and fails it"""
     try:
         return body()
-    except FAILURES as error:
+    except (*FAILURES, *more) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
 
@@ -71,6 +71,8 @@ class Run:
     supply_ma: float
     dip_e1_v: float
     log: str = ""
+    waves: object = None
+    pattern: tuple = ()
 
 
 BIAS_PORTS = ("vcc2", "ibias_b", "iaux_b", "rref", "iovdd", "0", "vdd", "0")
@@ -123,16 +125,23 @@ def circuit(cell, code, target, cells, inputs):
     return lines, devices, bias_devices
 
 
-def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), start=()):
-    """a PRBS7 run of one slice at one bank code, and the circuit without its control lines"""
-    pattern = prbs.bits(count)
+def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), start=(), pattern=None):
+    """a PRBS7 run of one slice at one bank code, or a run of the given pattern, and the circuit
+    without its control lines"""
+    if pattern is None:
+        pattern = prbs.bits(count)
+        named = "PRBS7"
+    else:
+        pattern = list(pattern)
+        count = len(pattern)
+        named = f"{count} bits"
     high, low = target["off"]["A"], target["on"]["A"]
     stop = LEAD + count / RATE
     inputs = prbs.differential("in", "a", "a_n", pattern, RATE, high, low, EDGE, LEAD)
     body, devices, _ = circuit(cell, code, target, cells, inputs)
     saved = list(dict.fromkeys(vce.vectors(devices) + ["out", "a", "a_n", "i(vio)"]))
     lines = [
-        f"* {cell} PRBS7 at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps",
+        f"* {cell} {named} at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps",
         f".include {header}",
         *body,
         *start,
@@ -207,8 +216,8 @@ def slice_stack(cell, cells, devices):
     return vce.stack(devices, out)
 
 
-def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=BITS, extra=()):
-    text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra)
+def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=BITS, extra=(), pattern=None):
+    text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra, pattern=pattern)
     stack = slice_stack(cell, cells, devices)
     try:
         log = ngspice.run(text, folder)
@@ -216,7 +225,7 @@ def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=B
         if not no_operating_point(folder):
             raise
         start = warm_start(body, header, Path(folder) / "start")
-        text, devices, pattern, _ = deck(cell, code, target, header, cells, step, count, extra, start)
+        text, devices, pattern, _ = deck(cell, code, target, header, cells, step, count, extra, start, pattern)
         log = ngspice.run(text, folder)
     waves = raw.read(Path(folder) / "prbs.raw")
     found = vce.peaks(waves, devices)
@@ -225,7 +234,7 @@ def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=B
     supply = float(-np.mean(waves.vector("i(vio)")))
     e1_low, e1_high = vce.settled_levels(waves, stack.emitter, settled)
     dip = min(e1_low, e1_high) - vce.least_after(waves, stack.emitter, LEAD)
-    return Run(cell, code, step, found, figures, supply * 1e3, dip, log)
+    return Run(cell, code, step, found, figures, supply * 1e3, dip, log, waves, tuple(pattern))
 
 
 def header_file(corner, folder):
@@ -436,18 +445,19 @@ def fresh(path, layout):
     return Path(path)
 
 
-def magic_netlist(cell, folder, root=ROOT, config=CONFIG):
+def magic_netlist(cell, folder, root=ROOT, config=CONFIG, pex=True):
     """Magic's netlist of the drawn cell, extracted by the sign-off into the bench's own folder, so that
     it is always that of the layout the run sees
 
     Where a cell's extracted netlist is set, signoff extract writes that one, so the cell's extracted
-    must be the entry CELL_pex of [vars], which the bench empties to get Magic's.
+    must be the entry CELL_pex of [vars], which the bench empties to get Magic's; a cell without one
+    is extracted with pex false.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.spice").unlink(missing_ok=True)
-    command = ["signoff", "extract", str(config), cell, "-D", f"{cell}{PEX_VAR}=", "--out", str(folder / "log"),
-               "--to", str(folder)]
+    emptied = ["-D", f"{cell}{PEX_VAR}="] if pex else []
+    command = ["signoff", "extract", str(config), cell, *emptied, "--out", str(folder / "log"), "--to", str(folder)]
     try:
         done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=EXTRACT_SECONDS)
     except FileNotFoundError:

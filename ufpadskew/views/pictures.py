@@ -230,6 +230,57 @@ def eye(path, out, title, node="out", rate=slicebench.RATE, lead=slicebench.LEAD
     return _written(data.getvalue(), out, f"eye of {node}")
 
 
+def bench_figures(path):
+    """the 'name = number' lines of a bench's output"""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PictureError(f"{path}: cannot read the bench's output ({error})") from None
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                found[words[0]] = math.nan
+            if not math.isfinite(found[words[0]]):
+                raise PictureError(f"{path}: {words[0]} is {words[2]!r}, not a number")
+    return found
+
+
+def skew(path, out, title, codes=range(8)):
+    """skew against code from the codes bench's output, beside the change of R_h C_h that the pole model
+    predicts from code 0; its size in bytes"""
+    figures = bench_figures(path)
+    names = [f"skew_code{code}_ps" for code in codes] + [f"rh_ch_code{code}_ps" for code in codes]
+    missing = [name for name in names + ["kink_free_code", "predicted_code"] if name not in figures]
+    if missing:
+        raise PictureError(f"{path}: the bench printed no {', '.join(missing)}")
+    codes = list(codes)
+    skews = [figures[f"skew_code{code}_ps"] for code in codes]
+    model = [figures[f"rh_ch_code{code}_ps"] - figures[f"rh_ch_code{codes[0]}_ps"] + skews[0] for code in codes]
+    pyplot, _ = _pyplot()
+
+    figure, axes = pyplot.subplots(figsize=EYE_SIZE, dpi=EYE_DPI)
+    axes.plot(codes, skews, "o-", color="tab:blue", label="skew M to B, mean of 13 edges (codes bench)")
+    axes.plot(codes, model, "s--", color="tab:orange", label="code 0's skew plus the change of R_h C_h (pole model)")
+    found = int(figures["kink_free_code"])
+    axes.axvline(found, color="tab:green", alpha=0.5, label=f"kink-free code {found}")
+    axes.set_xlabel("bank code")
+    axes.set_ylabel("time (ps)")
+    axes.set_title(title)
+    axes.text(0.99, 0.02, f"the model asks for code {int(figures['predicted_code'])} before clamping",
+              transform=axes.transAxes, ha="right", va="bottom", fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    figure.tight_layout()
+    data = io.BytesIO()
+    figure.savefig(data, format="png")
+    pyplot.close(figure)
+    return _written(data.getvalue(), out, "skew plot")
+
+
 # command line
 
 def main(argv=None):
@@ -247,10 +298,16 @@ def main(argv=None):
     folded.add_argument("--rate", default=slicebench.RATE, type=float)
     folded.add_argument("--lead", default=slicebench.LEAD, type=float)
     folded.add_argument("--bits", default=slicebench.BITS, type=int)
+    swept = commands.add_parser("skew", help="skew against code from the codes bench's output")
+    swept.add_argument("log", type=Path)
+    swept.add_argument("out", type=Path)
+    swept.add_argument("--title", required=True, help="names the corner and run")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "layout":
             size = layout(arguments.build / "gds" / f"{arguments.cell}.gds", arguments.out)
+        elif arguments.command == "skew":
+            size = skew(arguments.log, arguments.out, arguments.title)
         else:
             size = eye(arguments.raw, arguments.out, arguments.title, arguments.node, arguments.rate,
                        arguments.lead, arguments.bits)
