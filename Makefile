@@ -23,7 +23,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step bias-study op-grid nodeb pictures pytest signoff test tools clean
+.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step code-study bias-study op-grid nodeb pictures pytest signoff test tools clean
 
 all: gds lef
 
@@ -84,6 +84,10 @@ levels-check: $(STAMP) tools
 # the 0.25 ps step study on the slice's netlist, which the prbs bench adds to vce_max_v
 vce-step: views tools
 	$(PYTHON) -m ufpadskew.sim.vcestep
+
+# the code sweep again beside the bank left out and capacitors added at node B, written to benches/code_study.toml
+code-study: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.sim.codestudy
 
 # loop gains of ufp_bias and its cold starts with the slice, written to benches/bias_study.toml
 bias-study: $(STAMP) tools

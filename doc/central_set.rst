@@ -136,13 +136,13 @@ Each rule stands as a row of the pending list of the ``pad`` configuration until
      - none; built in ufp_bias (doc/ufp_bias.rst)
      - 2
    * - V_CE and the time step
-     - ``case:vce_step_margin``, ``study:vce_step``
-     - 3, and 4 for codes.vce_max_v
+     - none; built in the prbs and codes benches
+     - 3 and 4
    * - Code error
-     - ``case:code_error_magnitude``
+     - none; built in ``ufpadskew/sim/edges.py``, and the row's miss is ``pad:spec:code_match``
      - 4
    * - Kink-free code
-     - ``case:kink_ties``
+     - none; built in ``ufpadskew/sim/edges.py``, and the row's miss is ``pad:spec:code_interior``
      - 4
    * - IBIAS spread over mismatch
      - none; the row ``ibias_signed_spread`` of ``signoff/pad.toml``

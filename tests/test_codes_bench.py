@@ -189,3 +189,29 @@ def test_a_changed_prediction_leaves_the_choice_unchanged():
     second = figures(codes.verdict_lines(sweep(3.0), other, 0.0))
     assert first["predicted_code"] != second["predicted_code"]
     assert first["kink_free_code"] == second["kink_free_code"] == 7
+
+
+BANKED = """.subckt ufp_doubler b iovss
+X1 b x1 cap_cmim l=4.6u w=9.615u
+X2 b x2 cap_cmim l=4.6u w=19.285u
+X3 b iovss iovss rppd l=4u w=10u
+.ends ufp_doubler
+"""
+
+
+def test_study_leaves_out_the_bank_or_adds_a_capacitor():
+    from ufpadskew.sim import codestudy
+    unbanked = netlist.parse(codestudy.variant(BANKED, "b", bank=False))["ufp_doubler"]
+    assert [item.name for item in unbanked.instances] == ["X3"]
+    added = netlist.parse(codestudy.variant(BANKED, "b", 300))["ufp_doubler"]
+    assert added.instance("cstudy").nets == ("b", "0") and added.instance("cstudy").params["value"] == "300f"
+
+
+@pytest.mark.parametrize("text, bank, message", [
+    (BANKED.replace("cap_cmim", "rppd"), False, "no cap_cmim"),
+    (BANKED + BANKED, True, "2 .ends"),
+])
+def test_study_refuses_a_netlist_it_cannot_change(text, bank, message):
+    from ufpadskew.sim import codestudy
+    with pytest.raises(codestudy.StudyError, match=message):
+        codestudy.variant(text, "b", 150, bank=bank)
