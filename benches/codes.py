@@ -47,7 +47,8 @@ def main():
     print(f"edge_kpex_code{codes.SECOND_CODE}_ps = {second.time_2080 * 1e12:.4f}")
     print(f"edge_extraction_diff_pct = {codes.edge_difference_pct(first, second):.4f}")
 
-    # R_h C_h of one code by hand: the drawn R_h and the bank bench's capacitance with the MOS fringe
+    # R_h C_h of one code by hand: the drawn R_h, the bank bench's capacitance with the MOS fringe and the
+    # devices' capacitance at node B
     bank = slicebench.magic_netlist(nodeb.BANK, folder / "bank", pex=False)
     corners = {item.name: item for item in ngspice.corners()}
     printed = nodeb.bank_figures(bank, corners[corner], folder / "bank_bench")
@@ -56,9 +57,11 @@ def main():
         raise codes.CodesError(f"the bank bench printed no {key}")
     subckt = netlist.read(magic)[CELL]
     r_hand = codes.hand_r_h(subckt, values["node_b"])
-    ratio, hand = codes.hand_ratio(made, r_hand, printed[key])
+    devices = values["c_b_devices"]
+    ratio, hand = codes.hand_ratio(made, r_hand, printed[key], devices)
     print(f"code {codes.SECOND_CODE}: R_h C_h {made.tau(codes.SECOND_CODE) * 1e12:.3f} ps in the model, "
-          f"{hand * 1e12:.3f} ps from the drawn R_h ({r_hand:.3f} ohm) and the bank bench's {printed[key]:.2f} fF")
+          f"{hand * 1e12:.3f} ps from the drawn R_h ({r_hand:.3f} ohm), the bank bench's {printed[key]:.2f} fF "
+          f"and the devices' {devices * 1e15:.2f} fF at node B")
     print(f"pole_hand_ratio = {ratio:.4f}")
     return 0
 

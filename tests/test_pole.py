@@ -106,11 +106,14 @@ def test_target_is_where_the_second_zero_goes_to_infinity():
 def test_step_is_a_seventh_of_the_range():
     found = model()
     assert found.step() == pytest.approx(22.0 * 0.7 * PS / 7, rel=1e-12)
-    c_h = dict(found.c_h)
-    c_h[1] = c_h[0]
+    # a dead LSB makes every odd code equal the even one below it, so code 7 loses one LSB
+    c_h = {code: found.c_h[code & ~1] for code in pole.CODES}
     dead = model(c_h=c_h)
-    assert dead.step() == pytest.approx(found.step(), rel=1e-12)
     assert dead.steps()[0] == 0.0
+    assert dead.step() == pytest.approx(found.step() * 6 / 7, rel=1e-12)
+    # b0 and b2 swapped keeps the range, and the step with it
+    swapped = model(c_h={code: found.c_h[(code & 2) | (code >> 2 & 1) | (code & 1) << 2] for code in pole.CODES})
+    assert swapped.step() == pytest.approx(found.step(), rel=1e-12)
 
 
 def test_falling_range_refused():
@@ -344,3 +347,13 @@ def test_resistor_deck_refuses_a_slice_without_r_h():
     stripped = dataclasses.replace(found, instances=tuple(item for item in found.instances if item.name != "X2"))
     with pytest.raises(PoleError, match="no resistor joins B and VCC2"):
         pole.resistor_deck(stripped, "B", "VCC2", 3.3, 3.2, "* R_h of the slice")
+
+
+def test_passive_deck_holds_a_cut_gate_at_ground():
+    text = (CASES / "codes_small_slice.spice").read_text()
+    line = next(line for line in text.splitlines() if "sg13_hv_nmos" in line and " B0 " in line)
+    cut = netlist.parse(text.replace(line, line.replace(" B0 ", " b0cut ")))["ufp_doubler"]
+    nets = held(pole.passive_deck(cut, "B", 7, 5e9, 2.3, "* node B of the slice"))
+    # the gate floats to ground in the benches, so the cut switch is off at every code, not on at B's level
+    assert nets["b0cut"] == "0"
+    assert nets["B2"] == nets["B1"] == "{vcc}"

@@ -1,5 +1,5 @@
 """The code sweep of the slice: a 32-bit pattern at every bank code, the skew between nodes M and B,
-the kink figure of every output edge, and the kink-free code (doc/ufp_doubler.rst, Code sweep)"""
+the kink figure of every output edge, and the kink-free code (ufp_doubler, Code sweep)"""
 
 import math
 from dataclasses import dataclass
@@ -89,7 +89,7 @@ def transitions(pattern, rate=slicebench.RATE, lead=slicebench.LEAD):
 
 def measure(waves, pattern, out, middle, base, node_a="a", rate=slicebench.RATE, lead=slicebench.LEAD):
     """the edges of one run: for every input edge, the skew from M's 50 % crossing to B's, and the kink
-    figure and 20-80 % time of OUT; and the largest kink figure of the input at node A"""
+    figure and 20-80 % time of OUT; and the largest kink figure of the input's edge at node_a"""
     time = waves.vector("time")
     end = lead + len(pattern) / rate
     if time.size == 0 or time[-1] < end - RUN_END:
@@ -117,10 +117,13 @@ def run_code(code, target, header, cells, folder, temp, step=slicebench.STEP, pa
     run = slicebench.simulate(CELL, code, target, header, cells, Path(folder), temp, step=step, pattern=pattern)
     devices = vce.hbts(netlist.read(cells), CELL, "x1", slicebench.PORTS[CELL])
     stack = slicebench.slice_stack(CELL, cells, devices)
-    found, input_kink = measure(run.waves, list(pattern), "out", stack.middle, stack.upper.base)
+    # the input's edge through the follower F1, a simulated edge with no dip: the source at A itself is an
+    # ideal ramp, which scores zero whatever the measurement's noise
+    follower = pole.roles(devices, stack).q3[0].base
+    found, input_kink = measure(run.waves, list(pattern), "out", stack.middle, stack.upper.base, follower)
     if input_kink > edges.KINK_ZERO:
-        raise CodesError(f"code {code}: the input edge at node A scores a kink figure of {input_kink:.4f}, over "
-                         f"{edges.KINK_ZERO}, so the measurement cannot tell a dip from noise")
+        raise CodesError(f"code {code}: the input's edge at {follower} scores a kink figure of {input_kink:.4f}, "
+                         f"over {edges.KINK_ZERO}, so the measurement cannot tell a dip from noise")
     worst = vce.greatest(run.peaks)
     return Code(code, found, input_kink, worst.vce, worst.device.name)
 
@@ -136,7 +139,7 @@ def lines(found):
         item = found[code]
         text += [f"code {code}: skew {item.skew * 1e12:.3f} ps (rising {item.skew_of(True) * 1e12:.3f}, falling "
                  f"{item.skew_of(False) * 1e12:.3f}), kink {item.kink:.4f}, 20-80 % {item.time_2080 * 1e12:.3f} ps "
-                 f"over {len(item.edges)} edges, input kink {item.input_kink:.4f}, greatest V_CE {item.vce_max:.4f} V "
+                 f"over {len(item.edges)} edges, input kink {item.input_kink:.4f} at Q3's base, greatest V_CE {item.vce_max:.4f} V "
                  f"on {item.vce_device}",
                  f"skew_code{code}_ps = {item.skew * 1e12:.4f}",
                  f"kink_code{code} = {item.kink:.5f}",
@@ -199,19 +202,22 @@ def model(target, header, cells, folder):
     text = pole.passive_deck(subckt, middle, 0, pole.FIRST_FREQUENCY, m_level, "* node M of the slice")
     wiring = _printed(ngspice.run(_with_header(text, header), folder / "m"), "c_node_ff") * 1e-15
 
+    # the devices' capacitance at node B (Q2's base to its collector, Q3's collector) joins the AC figure
     c_h = {}
+    passive = {}
     frequencies = {}
     for code in edges.CODES:
         frequency = pole.FIRST_FREQUENCY
         for attempt in range(2):
             text = pole.passive_deck(subckt, node_b, code, frequency, b_level, f"* node B of the slice at code {code}")
-            found_c = _printed(ngspice.run(_with_header(text, header),
-                                           folder / f"b_code{code}_{attempt}"), "c_node_ff") * 1e-15
-            frequency = 1 / (2 * math.pi * r_h * found_c)
-        c_h[code] = found_c
+            passive[code] = _printed(ngspice.run(_with_header(text, header),
+                                                 folder / f"b_code{code}_{attempt}"), "c_node_ff") * 1e-15
+            c_h[code] = passive[code] + values["c_b_devices"]
+            frequency = 1 / (2 * math.pi * r_h * c_h[code])
         frequencies[code] = frequency
     made = pole.Model(r_h, c_h, values["g_m1"], values["g_m3"], values["tau_pi1"], values["tau_pi3"],
                       values["c_x_devices"] + wiring)
+    values["c_h_passive"] = passive
     return made, {"c_x_wiring": wiring, **values, "frequencies": frequencies, "node_b": node_b}
 
 
@@ -235,9 +241,10 @@ def hand_r_h(subckt, node_b, supply="VCC2"):
     return (RPPD_SHEET * length / width + 2 * RPPD_HEAD / width) / item.number("m", 1.0)
 
 
-def hand_ratio(made, r_hand, bank_ff, code=SECOND_CODE):
-    """the model's R_h C_h over the drawn R_h times the bank bench's capacitance, at one code"""
-    hand = r_hand * bank_ff * 1e-15
+def hand_ratio(made, r_hand, bank_ff, devices=0.0, code=SECOND_CODE):
+    """the model's R_h C_h over the drawn R_h times the bank bench's capacitance and the devices' at node B,
+    at one code"""
+    hand = r_hand * (bank_ff * 1e-15 + devices)
     if not (math.isfinite(hand) and hand > 0):
         raise CodesError(f"no hand figure from R_h {r_hand} ohm and {bank_ff} fF")
     return made.tau(code) / hand, hand

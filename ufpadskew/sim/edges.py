@@ -1,4 +1,4 @@
-"""Edge measurements of the code sweep (doc/central_set.rst, Kink-free code)"""
+"""Edge measurements of the code sweep (Central set design rules, Kink-free code)"""
 
 import math
 import numbers
@@ -166,7 +166,7 @@ def _codes(table, what):
 
 
 def kink_free_code(kinks, edge_times, zero=KINK_ZERO, tie=EDGE_TIE):
-    """the kink-free code of a sweep (doc/central_set.rst, Kink-free code)
+    """the kink-free code of a sweep (Central set design rules, Kink-free code)
 
     1. A figure of zero or less counts as zero, and figures within zero of the least count as equal.
     2. Of the codes that tie, the one with the shortest 20-80 % edge.

@@ -1,4 +1,4 @@
-"""Section V of the breakdown voltage multiplier paper with SG13G2 values (doc/ufp_doubler.rst, Pole model)"""
+"""Section V of the breakdown voltage multiplier paper with SG13G2 values (ufp_doubler, Pole model)"""
 
 import math
 import numbers
@@ -61,8 +61,8 @@ class Model:
         return self.g_m3 * self.r_h * self.c_x * self.tau_pi1 / (self.g_m1 * self.tau_pi3)
 
     def step(self):
-        """the predicted step of R_h C_h for one code, a seventh of the predicted range, so that a
-        dead or misplaced LSB cannot lower it (doc/ufp_capbank3.rst, Bench)"""
+        """the predicted step of R_h C_h for one code, a seventh of the predicted range, as in the bank
+        bench: a dead or misplaced LSB lowers it by a seventh at most and never to zero"""
         step = (self.tau(CODES[-1]) - self.tau(CODES[0])) / (len(CODES) - 1)
         if step <= 0:
             raise PoleError(f"R_h C_h does not rise from code 0 ({self.tau(0) * 1e12:.3f} ps) to code 7 "
@@ -121,6 +121,7 @@ GROUND = "iovss"
 # the capacitances of an npn13G2 at each of its nodes, from ngspice's VBIC operating point
 BASE_EMITTER = ("cbe", "cbex")
 COLLECTOR = ("cbc", "cbcx", "cbep", "cbcp")
+BASE_COLLECTOR = ("cbc", "cbcx", "cbep")
 OP_VALUES = ("gm", "gpi", "gx", *BASE_EMITTER, *COLLECTOR)
 FIRST_FREQUENCY = 5e9
 
@@ -223,7 +224,8 @@ def path_values(sums):
     """g_m1, g_m3, tau_pi1, tau_pi3 and the devices' part of C_x from the sums of device_values
 
     Q1's source is the output resistance 1/g_m of its follower F2, Q3's that of F1. C_x at node M is
-    Q1's collector capacitances and Q2's base-emitter capacitance.
+    Q1's collector capacitances and Q2's base-emitter capacitance. At node B the devices add Q2's base to
+    collector capacitances and Q3's collector capacitances.
     """
     tau = {}
     for switch, follower in (("q1", "f2"), ("q3", "f1")):
@@ -232,8 +234,9 @@ def path_values(sums):
         r_source = 1 / _positive(sums[follower]["gm"], f"g_m of {follower}")
         tau[switch] = pole_time(c_pi, r_source, values["rb"], 1 / _positive(values["gpi"], f"g_pi of {switch}"))
     c_x = sum(sums["q1"][name] for name in COLLECTOR) + sum(sums["q2"][name] for name in BASE_EMITTER)
+    c_b = sum(sums["q2"][name] for name in BASE_COLLECTOR) + sum(sums["q3"][name] for name in COLLECTOR)
     return {"g_m1": sums["q1"]["gm"], "g_m3": sums["q3"]["gm"], "tau_pi1": tau["q1"], "tau_pi3": tau["q3"],
-            "c_x_devices": c_x}
+            "c_x_devices": c_x, "c_b_devices": c_b}
 
 
 def _line(item, pre_layout=True):
@@ -241,7 +244,7 @@ def _line(item, pre_layout=True):
         return f"{item.name} {' '.join(item.nets)} {item.params['value']}"
     params = dict(item.params)
     if item.model.lower() in MOS_MODELS and pre_layout:
-        # the model's outer fringe, which doc/ufp_capbank3.rst (The model's fringe) takes as physical
+        # the model's outer fringe, which ufp_capbank3 (The model's fringe) takes as physical
         params["pre_layout"] = "1"
     words = [item.name, *item.nets, item.model, *(f"{key}={value}" for key, value in params.items())]
     return " ".join(words)
@@ -264,9 +267,12 @@ def passive_deck(subckt, node, code, frequency, bias, title):
             if lowered in ends:
                 free.update(net for net in ends if net != lowered)
     nets = {}
+    uses = {}
     for item in kept:
-        for net in item.nets:
+        for index, net in enumerate(item.nets):
             nets.setdefault(net.lower(), net)
+            gate = item.model.lower() in MOS_MODELS and index == 1
+            uses.setdefault(net.lower(), set()).add(gate)
     if lowered not in nets:
         raise PoleError(f"no element but an HBT touches {node}")
     lines = [title, *(_line(item) for item in kept), f"vdrive {node} 0 dc {bias:.6g} ac 1"]
@@ -276,7 +282,8 @@ def passive_deck(subckt, node, code, frequency, bias, title):
             continue
         if key in GATES:
             level = "{vcc}" if code >> GATES[key] & 1 else "0"
-        elif key == GROUND:
+        elif key == GROUND or uses[key] == {True}:
+            # a net of MOS gates alone floats to ground in the benches, whose rshunt holds it there
             level = "0"
         else:
             level = f"{bias:.6g}"

@@ -65,7 +65,11 @@ The netlist that the sign-off simulates gives every MOS `pre_layout=0`, which dr
 
 `make nodeb` compares the capacitance at node B of the extracted slice with the bank bench's figure and a hand estimate of the slice's own wiring (doc/ufp_doubler.rst). `make test` runs it.
 
-`python -m ufpadskew.views.pictures layout ufp_doubler doc/ufp_doubler.png` and `... eye RAW doc/ufp_doubler_eye.png --title TEXT` make the two pictures of doc/ufp_doubler.rst from the built layout and from a raw file that the prbs bench wrote in a sign-off run.
+### The code sweep
+
+The sign-off's codes bench (`benches/codes.py`) runs the slice's Magic netlist, which it has `signoff extract` write, at the typical corner with a 32-bit pattern at every bank code. It prints the skew from node M to node B, the kink figure and the 20-80 % time of the output edges for each code, the kink-free code, the code that the pole model of `ufpadskew/sim/pole.py` predicts, and the rows' figures. Beside them it runs one code on the klayout-pex netlist and gives R_h C_h of that code from the drawn R_h and the bank bench. It takes 5 to 8 minutes. `make code-study` runs the same sweep again with the bank's units left out and with capacitors added at node B, and writes `benches/code_study.toml` (doc/ufp_doubler.rst, Code sweep). It is not part of `make test`.
+
+`python -m ufpadskew.views.pictures layout ufp_doubler doc/ufp_doubler.png` and `... eye RAW doc/ufp_doubler_eye.png --title TEXT` make the layout and eye pictures of doc/ufp_doubler.rst from the built layout and from a raw file that the prbs bench wrote in a sign-off run. `... skew LOG doc/ufp_doubler_skew.png --title TEXT` plots skew against code from the output of the codes bench in a sign-off run (`build/signoff/pad/spec/codes/typ_1p20V_3p30V_25C/command.log`).
 
 `make currents` holds the greatest static current of every resistor of the slice's schematic at the three corners to the current limits of the kit's process specification, which the rule table holds, and fails naming any resistor past its limit. `make test` runs it. doc/levels.rst gives the margins.
 
@@ -83,7 +87,7 @@ Built files are written under `build/`, which is never committed.
 | `ufpadskew/` | the generator: kit reader, rule table, devices, the router and drawing parts that cells share, cells, the LEF writer, the klayout-pex runner, and the pictures in `ufpadskew/views/` |
 | `ufpadskew/sim/` | the simulation side: netlist and raw readers, ngspice decks, benches, studies and the level calculation |
 | `schematics/` | SPICE subcircuits, written apart from the layout |
-| `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets, step study and bias study |
+| `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets, step study, code study and bias study |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `lef/` | committed LEF abstracts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
