@@ -35,6 +35,9 @@ def main():
     print("\n".join(codes.lines(found)))
     made, values = codes.model(target, header, magic, folder / "model")
     print("\n".join(codes.verdict_lines(found, made, added)))
+    print(f"C_x: Q2's base-emitter {values['c_pi2'] * 1e15:.1f} fF, Q1's collector {values['c_q1_collector'] * 1e15:.1f} "
+          f"fF, the other elements at node M {values['c_x_wiring'] * 1e15:.1f} fF; node B: the devices' "
+          f"{values['c_b_devices'] * 1e15:.1f} fF")
 
     # the skew of one code on the klayout-pex netlist
     second = codes.run_code(codes.SECOND_CODE, target, header, kpex, folder / "kpex", temp)
@@ -47,8 +50,8 @@ def main():
     print(f"edge_kpex_code{codes.SECOND_CODE}_ps = {second.time_2080 * 1e12:.4f}")
     print(f"edge_extraction_diff_pct = {codes.edge_difference_pct(first, second):.4f}")
 
-    # R_h C_h of one code by hand: the drawn R_h, the bank bench's capacitance with the MOS fringe and the
-    # devices' capacitance at node B
+    # R_h C_h of one code from the drawn R_h by the kit's rppd figures, the bank bench's capacitance with the
+    # MOS fringe and the devices' capacitance at node B
     bank = slicebench.magic_netlist(nodeb.BANK, folder / "bank", pex=False)
     corners = {item.name: item for item in ngspice.corners()}
     printed = nodeb.bank_figures(bank, corners[corner], folder / "bank_bench")

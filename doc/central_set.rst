@@ -93,7 +93,7 @@ A small timing error between the main and auxiliary paths stretches the output e
 2. Among the codes that tie, the kink-free code is the one with the shortest 20-80 % output edge at the typical corner.
 3. Edge times within 0.12 ps, the resolution of a crossing at a 1 ps step, count as equal. A tie that remains goes to the middle code of those tied, and to the lower of the two middle codes for an even count.
 
-The predicted code never enters this choice. The bench prints the kink figure and the 20-80 % time of every code, and the kink figure of the input edge at node A from the same run. That edge has no dip, so a figure above 0.02 there means that the measurement cannot tell a dip from noise, and the bench stops with an error. The threshold of 0.02 lies above the largest figure (0.017) that a clean 20 ps edge scores when it is sampled at 0.3 to 1 ps with point errors of 1e-4 of the swing.
+The predicted code never enters this choice. The bench prints the kink figure and the 20-80 % time of every code, and the kink figure of the input's edge at Q3's base, after the follower F1, from the same run. That edge has no dip, so a figure above 0.02 there means that the measurement cannot tell a dip from noise, and the bench stops with an error. The source at node A is not used for this, because an ideal ramp scores zero whatever the noise. The threshold of 0.02 lies above the largest figure (0.017) that a clean 20 ps edge scores when it is sampled at 0.3 to 1 ps with point errors of 1e-4 of the swing.
 
 The tests of the choice hold a tie of zero figures with the shortest edge first at a low code and then at a high code, figures that differ by less than 0.02 with the least figure away from the shortest edge, a figure just over the threshold, equal edge times over an odd and an even number of codes, a changed prediction that leaves the choice unchanged, and a missing code, which is an error.
 

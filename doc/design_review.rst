@@ -318,3 +318,63 @@ These were found while ufp_doubler and ufp_cascode were drawn and extracted, not
      - The router's wires are wider than the 0.195 um at which the kit's wide-line spacing rules M2.e and M1.e start, and the kit's DRC found five places where a routed wire ran more than 1 um beside a wide shape at Mn.b.
      - The slice's router keeps M1.e and Mn.e, which leaves the routing of ufp_bias as it was.
      - The sign-off's drc items of the slices.
+
+Review of the code sweep
+------------------------
+
+Findings 35 and 41 were found while the codes bench was first run. The others were found by two helpers that had no part in writing the sweep and the pole model: one wrote the tests of the measurements from synthetic waveforms, and one worked the cases of a dead LSB, swapped bits, a stretched edge against a dipped one and a prediction outside the range through the code of commit e8fc0ec, with ngspice runs on Magic's netlist of the slice. The second reviewer found the stretched and dipped edges and the predictions outside the range handled as the central set design rules state. A stretched edge scores zero up to an offset of about 24 ps between its halves, and a dipped edge over 0.02 never wins against one that scores zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 35
+     - high
+     - The section V model drives node B through R_h alone. In the drawn slice Q2's base-emitter capacitance, 304 fF and half of C_x, ties B to M, so B's crossing moves 0.56 ps a code, about an eighth of R_h times the bank's step, and the skew from M to B rises by 0.27 to 0.38 ps a code against the model's step of 4.58 ps. The model's delay of 23.2 ps lies below the bank (code -5), and no C_h from the bank left out to 600 fF added makes a dip in the output edge, whose 20-80 % time shortens with every step of C_h, so the kink-free choice goes to code 7.
+     - None to the rows, the bank or the slice. ``make code-study`` records the runs, and the document of ufp_doubler (Code sweep) gives what they show.
+     - The codes bench's rows code_match, code_interior and skew_monotonic, missed and listed (``pad:spec:code_match``, ``pad:spec:code_interior``, ``pad:spec:skew_monotonic``).
+   * - 36
+     - medium
+     - With b0's gates cut the sweep gives code 1 equal to code 0, 3 to 2, 5 to 4 and 7 to 6, and with b0 and b2 swapped the skew falls at codes 2 and 4. skew_monotonic reads 0 in both, as it does on the good slice, so neither fault can turn the row. The sign-off also hands the codes bench no netlist of a layout that fails lvs.
+     - None possible while the row is missed. The two fault entries stay in the configuration.
+     - ``pad:faults:b0_gate_cut_codes`` and ``pad:faults:b0_b2_swapped_codes``. lvs and bank_monotonic catch both faults in every run, and tests/test_edges.py holds skew_monotonic to a dead LSB and to swapped bits.
+   * - 37
+     - medium
+     - The predicted step, a seventh of the range, was said to be out of a dead LSB's reach. A dead LSB makes code 7 equal code 6, so the step falls by a seventh (half of it from 2.292 to 1.974 ps). The same holds for bank_monotonic's LSB.
+     - The model's and the bank row's texts say that the step falls by a seventh at most and never to zero.
+     - tests/test_pole.py holds the step of a dead LSB at six sevenths and that of swapped bits unchanged.
+   * - 38
+     - medium
+     - The model's AC run held a net that it did not know at node B's level, so a cut b0 gate put its switch on at every code, while the sweep's rshunt leaves the same gate at 0 V and the switch off.
+     - A net of MOS gates alone is held at ground in the model's runs.
+     - tests/test_pole.py, a cut gate held at ground.
+   * - 39
+     - medium
+     - C_h left out the devices' capacitance at node B, Q2's base to collector and Q3's collector, about 72 fF. The model's R_h C_h was 21 to 45 % under that of node B driven in the whole slice at its operating point (466 fF at code 0).
+     - The model adds the devices' capacitance at node B from the operating point, which moves the prediction from code -3 to code -5. What remains is Q2's base-emitter capacitance, which the model counts in C_x.
+     - pole_hand_match, whose hand figure holds the same devices' capacitance.
+   * - 40
+     - low
+     - The check that the measurement tells a dip from noise read the input at node A, an ideal ramp that scores zero whatever the noise. With 1.3 mV of noise added to OUT the check passed while OUT scored 0.082.
+     - The check reads Q3's base, the input's edge through the follower F1, a simulated edge with no dip (at most 0.0006 in the runs of ``make code-study``).
+     - The codes bench stops with an error above 0.02.
+   * - 41
+     - low
+     - The sweep runs the sign-off's netlist, which leaves out the MOS fringe, and the model takes the bank with it (ufp_capbank3, The model's fringe), 177 against 208 fF at code 0, or 0.8 of a code step.
+     - None. The document of ufp_doubler states it.
+     - ``netlist:mos_fringe``.
+   * - 42
+     - low
+     - The 20 % and 80 % crossings of a node that falls while the state rises were looked for in the wrong order. Limits were compared without room, so 0.07 - 0.05 did not tie at 0.02. The skew of a code weighed the pattern's seven rising edges over its six falling ones. A run cut short after its last edge was measured. A prediction half a step above code 7 went up while every other tie went down.
+     - Each is mended. Limits are compared with a relative room of 1e-9, the skew is the mean of the rising and the falling means, a run must reach its pattern's end, and every tie goes to the lower code.
+     - tests/test_edges.py, tests/test_codes_measure.py and tests/test_pole.py.
+   * - 43
+     - low
+     - The threshold of 0.02 lies above a clean edge's figure only for bounded point errors. With Gaussian errors of 1e-4 of the swing a clean tanh edge scores over 0.02 in 16 % of seeds (at most 0.040).
+     - None. Every output edge of the sweep scored 0.0000, so ngspice's own noise lies far under it.
+     - The check of finding 40.

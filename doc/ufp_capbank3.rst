@@ -67,7 +67,7 @@ At that width an off unit keeps about 0.39 of its drawn value with the model's o
 Bench
 -----
 
-The bank bench (benches/bank.sp) runs on the netlist that the sign-off extracts. It holds B at 2.4 V, makes one AC run at 5 GHz, and prints the capacitance at node B for every code, the time constant R_on C with every switch on, the LSB's on-off difference and the least code step. The LSB's on-off difference is taken as a seventh of the bank's range, so that a dead or misplaced LSB cannot lower its own bar. bank_monotonic is 1 when every code step is at least half of it.
+The bank bench (benches/bank.sp) runs on the netlist that the sign-off extracts. It holds B at 2.4 V, makes one AC run at 5 GHz, and prints the capacitance at node B for every code, the time constant R_on C with every switch on, the LSB's on-off difference and the least code step. The LSB's on-off difference is taken as a seventh of the bank's range, so that a dead or misplaced LSB lowers its own bar by a seventh at most and never to zero. bank_monotonic is 1 when every code step is at least half of it.
 
 The figures below are from ``signoff run signoff/pad.toml`` in the run of ``.ci/run`` on a clean clone of commit a370e40 (verdict SIGNOFF OPEN, every failing item on the pending list). They are taken on the sign-off's netlist, which leaves out the model's outer fringe, so code 0 and the steps are not the physical figures. Those are given in the next section. The ring figures further down are from the same run.
 

@@ -190,7 +190,221 @@ The command fails outside 0.8 to 1.25, which catches a factor of 2 of C_B and an
 
 The eye is made by ``python -m ufpadskew.views.pictures eye`` from the raw file of the prbs bench's typical run at code 4 in the same sign-off, and the layout picture by ``python -m ufpadskew.views.pictures layout ufp_doubler`` from the built GDS of the same commit.
 
+Code sweep
+----------
+
+The codes bench (``benches/codes.py``) runs the slice's Magic netlist, which ``signoff extract`` writes for it, at the typical corner, fed by ufp_bias's schematic as in the prbs bench. Each bank code gets one run of the 32-bit pattern 01011111110000000101001100011101 at 10 Gb/s with 20 ps input edges, a 200 ps lead-in and a 1 ps step. The pattern holds single bits of both states, runs of seven of both and runs of two and three, and it has 13 edges, seven rising and six falling.
+
+For every input edge the bench takes the 50 % crossings of nodes M and B, each against its own settled swing, within the bit that follows the edge. The skew of the edge is B's crossing less M's, so a positive skew means that B lags M. The skew of a code is the mean of its rising edges' mean skew and its falling edges' mean skew, so that both senses weigh the same. The kink figure of a code is the largest over its output edges, and its 20-80 % time the mean. The kink-free code is chosen by the rules of the central set design rules (Kink-free code), and the input's edge at Q3's base, after the follower F1, must score 0.02 or less. vce_max_v is the greatest V_CE of any npn13G2 over the eight runs with the step study's 0.5 mV added.
+
+Pole model
+~~~~~~~~~~
+
+``ufpadskew/sim/pole.py`` holds section V of the breakdown voltage multiplier paper. The main path is Q1's input pole, H1 = A1 / (1 + s tau_pi1) with A1 = -g_m1 R_L. The auxiliary path is H2 = A2 (1 + s tau_x) / ((1 + s tau_pi3)(1 + s tau_h)) with A2 = g_m3 R_h R_L / r_o1, tau_x = r_o1 C_x and tau_h = R_h C_h. The s^2 coefficient of the numerator of H1 + H2 is A1 tau_pi3 tau_h + A2 tau_x tau_pi1. For a small C_h the second zero z_2 lies in the right half plane. As C_h grows the coefficient passes through zero, and z_2 leaves through infinity to come back as a non-dominant zero in the left half plane, as the paper's figure 11 shows. The model asks for the delay at which that happens,
+
+    tau_h = g_m3 R_h C_x tau_pi1 / (g_m1 tau_pi3),
+
+in which R_L and r_o1 cancel. With the paper's own gains (A1 = -80, A2 = 2.5) and poles this gives 34.9 ps, against the paper's optimum of 1.6 pF on 22 ohm (35.2 ps), and with p_h at 4.5 GHz and the paper's parts (3.0 pF on 7 ohm, 1.5 pF on 11 ohm, 350 ohm and 2.5 pF) the zeros come out near 6.6 GHz and 0.40 THz, the 6.7 GHz and 0.4 THz that the paper states (tests/test_pole.py). Note that the paper's equation 3 with its listed g_m3, R_h, R_L and r_o1 gives A2 near 5 rather than 2.5.
+
+The bench takes every value from the same Magic netlist.
+
+- R_h is the rppd between node B and VCC2 alone, from a DC run at node B's on level.
+- C_h of each code is the capacitance at node B of an AC run of the slice's elements with every npn13G2 taken out, the bank's gates at the code, the bottom plates free and every other net held. The run is made at the code's pole frequency 1/(2 pi R_h C_h), found in two passes from 5 GHz. Every MOS is given ``pre_layout=1``, the model's own fringe, which the ufp_capbank3 document (The model's fringe) takes as the physical figure. A net of MOS gates alone is held at ground, where the benches' rshunt leaves it. To this the devices' capacitance at node B from the operating point below is added: Q2's base to its collector (cbc, cbcx and cbep) and Q3's collector (the same and cbcp). C_h therefore holds the off-state residual of each switched-off unit, the switches' resistance, R_h's own capacitance, the wiring and the devices at node B. Q2's base-emitter capacitance, from B to M, is counted in C_x.
+- g_m1, g_m3, C_pi (cbe and cbex), r_pi and the base resistance (rbx and 1/gx of each unit) come from ngspice's VBIC operating point of the slice with both inputs at the middle of their swing, where both switches steer half their tails. tau_pi1 = C_pi1 ((R_S1 + r_b1) || r_pi1), where R_S1 is 1/g_m of the follower F2 that drives Q1, and likewise for Q3 with F1.
+- C_x is Q1's collector capacitances (cbc, cbcx, cbep, cbcp) and Q2's base-emitter capacitance at the same point, plus the capacitance at node M of the elements other than npn13G2 from an AC run as for node B.
+
+The predicted code is the code whose R_h C_h lies nearest the model's delay. Outside the bank's range it is the end code plus or less whole mean steps, so it can lie below 0 or above 7. The predicted step of R_h C_h is a seventh of the range from code 0 to code 7, as in the bank bench, so that a dead or misplaced LSB lowers the bar of skew_monotonic by a seventh at most and never to zero.
+
+Figures
+~~~~~~~
+
+The figures are from ``signoff sim signoff/pad.toml codes --corner typ_1p20V_3p30V_25C`` on the tree of commit 13f5d59. The codes bench in the ``.ci/run`` of commit e8fc0ec on a clean clone printed the same skews, kink figures, edge times and V_CE, with R_h C_h without the devices' capacitance at node B, which that commit left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - R_h C_h (ps)
+     - Skew (ps)
+     - Rising (ps)
+     - Falling (ps)
+     - Kink
+     - 20-80 % (ps)
+     - Greatest V_CE (V)
+   * - 0
+     - 47.17
+     - 0.327
+     - -1.143
+     - 1.797
+     - 0
+     - 25.81
+     - 1.4893
+   * - 1
+     - 51.63
+     - 0.600
+     - -0.939
+     - 2.138
+     - 0
+     - 25.07
+     - 1.4780
+   * - 2
+     - 56.31
+     - 0.905
+     - -0.699
+     - 2.508
+     - 0
+     - 24.53
+     - 1.4682
+   * - 3
+     - 60.72
+     - 1.202
+     - -0.444
+     - 2.848
+     - 0
+     - 24.01
+     - 1.4626
+   * - 4
+     - 65.75
+     - 1.572
+     - -0.119
+     - 3.262
+     - 0
+     - 23.59
+     - 1.4568
+   * - 5
+     - 70.22
+     - 1.918
+     - 0.207
+     - 3.630
+     - 0
+     - 23.21
+     - 1.4529
+   * - 6
+     - 74.85
+     - 2.299
+     - 0.580
+     - 4.017
+     - 0
+     - 22.93
+     - 1.4578
+   * - 7
+     - 79.27
+     - 2.681
+     - 0.975
+     - 4.387
+     - 0
+     - 22.65
+     - 1.4628
+
+R_h is 120.07 ohm, and C_h runs from 392.9 fF at code 0 to 660.2 fF at code 7, of which 72.0 fF is the devices'. At the middle of the input swing g_m1 is 0.802 S, g_m3 0.0624 S, tau_pi1 3.66 ps, tau_pi3 0.89 ps and C_x 602 fF (404 fF of devices and 199 fF of the other elements at node M). The model asks for 23.2 ps, so the predicted code is -5, below the bank's range. Every output edge of every code scores a kink figure of 0, so all eight codes tie, and the shortest 20-80 % edge makes code 7 the kink-free code. The rows read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+   * - code_match
+     - code_error 12
+     - at most 0
+     - missed, ``pad:spec:code_match``
+   * - code_interior
+     - interior 0
+     - at least 1
+     - missed, ``pad:spec:code_interior``
+   * - skew_monotonic
+     - 0, steps of 0.27 to 0.38 ps against 2.29 ps
+     - at least 1
+     - missed, ``pad:spec:skew_monotonic``
+   * - codes_vce_max
+     - 1.4897 V
+     - at most 1.6 V
+     - met
+
+.. image:: ufp_doubler_skew.png
+   :alt: skew from M to B against the bank code at the typical corner, beside the change of R_h C_h
+
+The plot is made by ``python -m ufpadskew.views.pictures skew`` from the codes bench's output of the same run.
+
+Which is wrong
+~~~~~~~~~~~~~~
+
+The kink-free code and the predicted code lie twelve codes apart, and both are at or past the ends of the bank. ``make code-study`` ran the sweep again on the same Magic netlist with the bank's MIM units left out (116 fF of other elements and 72 fF of devices at node B, R_h C_h 22.6 ps, just under the model's 23.2 ps) and with 150, 300 and 600 fF added from node B to ground at code 7. Its figures, from the run on the tree of commit 5f2ee83 in ``benches/code_study.toml``, are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - M (ps)
+     - B (ps)
+     - OUT (ps)
+     - Kink
+     - 20-80 % (ps)
+     - Greatest V_CE (V)
+   * - bank left out, code 0
+     - 22.53
+     - 21.41
+     - 36.59
+     - 0
+     - 29.17
+     - 1.6397
+   * - bank, code 0
+     - 24.42
+     - 24.63
+     - 32.52
+     - 0
+     - 25.81
+     - 1.4893
+   * - bank, code 7
+     - 26.02
+     - 28.57
+     - 30.54
+     - 0
+     - 22.65
+     - 1.4628
+   * - code 7 and 150 fF
+     - 26.88
+     - 31.18
+     - 30.06
+     - 0
+     - 21.95
+     - 1.4823
+   * - code 7 and 300 fF
+     - 27.68
+     - 33.98
+     - 29.74
+     - 0
+     - 21.47
+     - 1.5030
+   * - code 7 and 600 fF
+     - 29.21
+     - 40.50
+     - 29.36
+     - 0
+     - 20.84
+     - 1.5435
+
+M, B and OUT are the mean 50 % crossings after the input edge. Three things follow from them.
+
+- No C_h from the bank left out to 600 fF added makes a dip in the output edge. The edge shortens with every step of C_h, and OUT's crossing comes earlier (32.52 ps at code 0, 30.54 ps at code 7), which fits Q2's base being held steadier while M moves, though the runs do not separate that. The tie-break of the kink-free choice therefore goes to the largest C_h on offer. No bank range therefore puts the sweep's choice inside it, and ``pad:spec:code_interior`` cannot be met by resizing the bank.
+- The model's criterion is met over the whole range. With the bank left out R_h C_h lies just under the model's delay, where z_2 has only just come back into the right half plane far out in frequency, and a C_h small enough to bring it into the band cannot be had at node B, whose own elements and devices give 188 fF. A right-half-plane zero would show as OUT moving the wrong way at the start of an edge. That move is at most 1.16 % of the swing with the bank left out and 0.96 % at code 0, with no step between them. The model marks the onset of a fault that this slice does not show, and it cannot predict a choice made by edge speed, which the paper's model leaves to the output pole that it ignores.
+- Node B follows M. Its crossing moves 0.56 ps a code, about an eighth of R_h times the bank's step. Q2's base-emitter capacitance, 304 fF at the switching point and half of C_x, ties B to M, while the model drives B through R_h alone. The skew from M to B therefore rises by 0.27 to 0.38 ps a code, which is what fails skew_monotonic against the model's step of 4.58 ps.
+
+So the prediction is wrong as a predictor of the kink-free code, and the kink-free rule picks an end code in this slice. Neither was changed. The greatest V_CE is least at code 5 (1.4529 V), and the bank's role in this slice is the division of the swing more than the timing. The shipped code stays 4.
+
+Figures beside the sweep
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench runs code 4 once more on the klayout-pex netlist. Its rising and falling skews are -0.131 and 3.360 ps against -0.119 and 3.262 ps on Magic's, so the row codes_skew_extractions reads 0.097 ps against its 0.5 ps. An exchange of the rising and falling edges would read 3.4 ps, and a factor of 2 on the mean skew 1.6 ps. Its mean 20-80 % edge is 22.42 ps against 23.59 ps, 4.96 % apart, against the 15 % of codes_edge_extractions.
+
+R_h C_h at code 4 is also computed from the drawn R_h (the kit's 260 ohm a square over the 0.4355 squares of the 10 by 4.355 um body and 35 ohm um at each head, 120.23 ohm), the bank bench's 365.98 fF with the MOS fringe and the devices' 72.0 fF. That gives 52.7 ps against the model's 65.8 ps, a ratio of 1.25, held by pole_hand_match to 0.75 to 1.5. The rest is the wiring and R_h's own capacitance at node B, which the hand figure leaves out.
+
+The sweep runs the sign-off's netlist, which leaves out the MOS fringe, while the model takes the bank with it. At code 0 that is 177 fF against 208 fF of the bank (ufp_capbank3, The model's fringe), about 3.7 ps of R_h C_h or 0.8 of a code step.
+
 Faults
 ------
 
 Two fault patches leave out the bleeds at M and M_N. ``bleed_drawn_removed`` leaves them out of the drawn slice only, and LVS must fail, as it did in the ``.ci/run`` of commit 9e85c96. ``bleed_removed`` leaves them out of the drawn slice and of its schematic, so the sign-off's copy draws and extracts the slice again, makes the step study again on its klayout-pex netlist, and the vce_max row must fail. That takes about 25 minutes on six cores, so it carries ``release = true`` and runs with ``signoff run --release`` only. In the release run on the tree of commit 2a30cf5 it was caught: vce_max reached 1.7338 V at the fast corner, with four of the nine runs over 1.6 V.
+
+The bank's two faults, the gate of b0 cut and bits b0 and b2 swapped, are caught by lvs and by the bank bench's bank_monotonic in every run. Each also has an entry that must fail skew_monotonic in the codes bench, which cannot be met: the row is missed on the good slice too (finding 36 of the design review), and the sign-off hands the bench no netlist of a layout that fails lvs. Both stand as listed misses.

@@ -233,10 +233,11 @@ def path_values(sums):
         c_pi = sum(values[name] for name in BASE_EMITTER)
         r_source = 1 / _positive(sums[follower]["gm"], f"g_m of {follower}")
         tau[switch] = pole_time(c_pi, r_source, values["rb"], 1 / _positive(values["gpi"], f"g_pi of {switch}"))
-    c_x = sum(sums["q1"][name] for name in COLLECTOR) + sum(sums["q2"][name] for name in BASE_EMITTER)
+    c_q1 = sum(sums["q1"][name] for name in COLLECTOR)
+    c_pi2 = sum(sums["q2"][name] for name in BASE_EMITTER)
     c_b = sum(sums["q2"][name] for name in BASE_COLLECTOR) + sum(sums["q3"][name] for name in COLLECTOR)
     return {"g_m1": sums["q1"]["gm"], "g_m3": sums["q3"]["gm"], "tau_pi1": tau["q1"], "tau_pi3": tau["q3"],
-            "c_x_devices": c_x, "c_b_devices": c_b}
+            "c_x_devices": c_q1 + c_pi2, "c_q1_collector": c_q1, "c_pi2": c_pi2, "c_b_devices": c_b}
 
 
 def _line(item, pre_layout=True):

@@ -263,7 +263,7 @@ def skew(path, out, title, codes=range(8)):
     pyplot, _ = _pyplot()
 
     figure, axes = pyplot.subplots(figsize=EYE_SIZE, dpi=EYE_DPI)
-    axes.plot(codes, skews, "o-", color="tab:blue", label="skew M to B, mean of 13 edges (codes bench)")
+    axes.plot(codes, skews, "o-", color="tab:blue", label="skew M to B, mean of the rising and the falling edges (codes bench)")
     axes.plot(codes, model, "s--", color="tab:orange", label="code 0's skew plus the change of R_h C_h (pole model)")
     found = int(figures["kink_free_code"])
     axes.axvline(found, color="tab:green", alpha=0.5, label=f"kink-free code {found}")
