@@ -18,7 +18,7 @@ def main():
     kpex = os.environ["SIGNOFF_NETLIST"]
     slicebench.holds(kpex, CELL)
 
-    swept = codes.swept_corners(ROWS)
+    swept = slicebench.row_corners(ROWS)
     if corner not in swept:
         print(f"the code rows read {', '.join(swept)} only, so nothing is measured at {corner}")
         return 0

@@ -1,6 +1,6 @@
 import pytest
 
-from ufpadskew.sim import codes, netlist, pole
+from ufpadskew.sim import codes, netlist, pole, slicebench
 from ufpadskew.views import pictures
 
 PS = 1e-12
@@ -23,25 +23,25 @@ def row(name, corners=None):
     return f'[[spec]]\nname = "{name}"\nfigure = "codes.x"\nmax = 1\n{named}'
 
 
-def test_swept_corners_gathers_the_rows_corners(tmp_path):
+def test_row_corners_gathers_the_rows_corners(tmp_path):
     path = limits(tmp_path, row("a", ["typ"]) + row("b", ["typ", "slow"]))
-    assert codes.swept_corners(("a", "b"), path) == ["typ", "slow"]
+    assert slicebench.row_corners(("a", "b"), path) == ["typ", "slow"]
 
 
-def test_swept_corners_every_corner_where_a_row_names_none(tmp_path):
+def test_row_corners_every_corner_where_a_row_names_none(tmp_path):
     path = limits(tmp_path, row("a", ["typ"]) + row("b"))
-    assert codes.swept_corners(("a", "b"), path) == ["typ", "slow"]
+    assert slicebench.row_corners(("a", "b"), path) == ["typ", "slow"]
 
 
 @pytest.mark.parametrize("rows, message", [
-    (row("a", ["typ"]), "not one each"),
-    (row("a", ["typ"]) + row("b", ["typ"]) + row("b", ["typ"]), "not one each"),
+    (row("a", ["typ"]), "0 spec rows b, not one"),
+    (row("a", ["typ"]) + row("b", ["typ"]) + row("b", ["typ"]), "2 spec rows b, not one"),
     (row("a", ["typ"]) + row("b", "typ"), "not a list"),
     (row("a", ["typ"]) + row("b", []), "not a list"),
 ])
-def test_swept_corners_refuses_missing_or_garbled_rows(tmp_path, rows, message):
-    with pytest.raises(codes.CodesError, match=message):
-        codes.swept_corners(("a", "b"), limits(tmp_path, rows))
+def test_row_corners_refuses_missing_or_garbled_rows(tmp_path, rows, message):
+    with pytest.raises(slicebench.BenchError, match=message):
+        slicebench.row_corners(("a", "b"), limits(tmp_path, rows))
 
 
 def test_hand_r_h_is_the_sheet_over_the_squares_and_two_heads():

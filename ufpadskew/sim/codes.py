@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import files
 from . import edges, netlist, ngspice, pole, prbs, slicebench, vce
 
 CELL = "ufp_doubler"
@@ -25,24 +24,6 @@ class CodesError(Exception):
 
 
 FAILURES = (CodesError, edges.EdgeError, pole.PoleError)
-
-
-def swept_corners(rows, path=ngspice.LIMITS):
-    """the corners at which the code rows are read, every corner where a row names none"""
-    table = files.toml(path, "limits", CodesError)
-    named = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") in rows]
-    missing = sorted(set(rows) - {row.get("name") for row in named})
-    if missing or len(named) != len(rows):
-        raise CodesError(f"{path}: the code rows {', '.join(missing) or 'are named twice'} are not one each")
-    found = []
-    for row in named:
-        if "corners" not in row:
-            return [corner.name for corner in ngspice.corners(path)]
-        names = row["corners"]
-        if not isinstance(names, list) or not names or not all(isinstance(name, str) and name for name in names):
-            raise CodesError(f"{path}: the corners of spec row {row.get('name')} are not a list of names")
-        found += [name for name in names if name not in found]
-    return found
 
 
 @dataclass(frozen=True)

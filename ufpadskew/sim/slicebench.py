@@ -416,18 +416,26 @@ EXTRACT_SECONDS = 600
 PEX_VAR = "_pex"
 
 
-def compared_corners(path=ngspice.LIMITS):
-    """the corners at which the row of the extractions' agreement is read, every corner where it names none"""
+def row_corners(names, path=ngspice.LIMITS):
+    """the corners at which the named spec rows are read, each row once, every corner where one names none"""
     table = files.toml(path, "limits", BenchError)
-    rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == AGREEMENT]
-    if len(rows) != 1:
-        raise BenchError(f"{path}: {len(rows)} spec rows {AGREEMENT}, not one")
-    if "corners" not in rows[0]:
-        return [corner.name for corner in ngspice.corners(path)]
-    names = rows[0]["corners"]
-    if not isinstance(names, list) or not names or not all(isinstance(name, str) and name for name in names):
-        raise BenchError(f"{path}: the corners of spec row {AGREEMENT} are not a list of names")
-    return names
+    found = []
+    for name in names:
+        rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == name]
+        if len(rows) != 1:
+            raise BenchError(f"{path}: {len(rows)} spec rows {name}, not one")
+        if "corners" not in rows[0]:
+            return [corner.name for corner in ngspice.corners(path)]
+        corners = rows[0]["corners"]
+        if not isinstance(corners, list) or not corners or not all(isinstance(item, str) and item for item in corners):
+            raise BenchError(f"{path}: the corners of spec row {name} are not a list of names")
+        found += [item for item in corners if item not in found]
+    return found
+
+
+def compared_corners(path=ngspice.LIMITS):
+    """the corners at which the row of the extractions' agreement is read"""
+    return row_corners((AGREEMENT,), path)
 
 
 def fresh(path, layout):

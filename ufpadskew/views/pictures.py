@@ -10,7 +10,7 @@ import klayout.lay as lay
 import numpy as np
 
 from .. import kit
-from ..sim import raw, slicebench
+from ..sim import ngspice, raw, slicebench
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMIT = 200_000
@@ -233,20 +233,11 @@ def eye(path, out, title, node="out", rate=slicebench.RATE, lead=slicebench.LEAD
 def bench_figures(path):
     """the 'name = number' lines of a bench's output"""
     try:
-        text = Path(path).read_text()
+        return ngspice.printed(Path(path).read_text())
     except (OSError, UnicodeDecodeError) as error:
         raise PictureError(f"{path}: cannot read the bench's output ({error})") from None
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                found[words[0]] = math.nan
-            if not math.isfinite(found[words[0]]):
-                raise PictureError(f"{path}: {words[0]} is {words[2]!r}, not a number")
-    return found
+    except ngspice.SpiceError as error:
+        raise PictureError(f"{path}: {error}") from None
 
 
 def skew(path, out, title, codes=range(8)):
