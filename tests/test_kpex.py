@@ -209,3 +209,30 @@ def test_an_element_out_of_form_fails(line):
 def test_no_subckt_fails():
     with pytest.raises(kpex.KpexError):
         kpex.canonical("* nothing here\nX1 a b c rppd w=1e-06 l=1e-06\n")
+
+
+def test_parallel_devices_merge_but_the_hbts():
+    text = "\n".join([".subckt cell A B iovss",
+                      "X$1 A B iovss rppd w=2e-06 l=1e-06 m=1",
+                      "X$2 A B iovss rppd w=2e-06 l=1e-06 m=1",
+                      "X$3 A B iovss iovss npn13G2 le=9e-07 we=7e-08 Nx=5 m=1",
+                      "X$4 A B iovss iovss npn13G2 le=9e-07 we=7e-08 Nx=5 m=1",
+                      "X$5 A B iovss rppd w=4e-06 l=1e-06 m=1",
+                      ".ends cell"])
+    lines = kpex.merge_parallel(text).splitlines()
+    assert "X$1 A B iovss rppd w=2e-06 l=1e-06 m=2" in lines
+    assert not any(line.startswith("X$2 ") for line in lines)
+    # the kit draws each npn13G2's mismatch once an instance, so ten devices on one line would share a sample
+    assert "X$3 A B iovss iovss npn13G2 le=9e-07 we=7e-08 Nx=5 m=1" in lines
+    assert "X$4 A B iovss iovss npn13G2 le=9e-07 we=7e-08 Nx=5 m=1" in lines
+    assert "X$5 A B iovss rppd w=4e-06 l=1e-06 m=1" in lines
+
+
+def test_built_slice_keeps_every_drawn_hbt():
+    path = ROOT / "build" / "kpex" / "ufp_doubler.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is not built; run make")
+    devices = [line for line in path.read_text().splitlines() if " npn13G2 " in line]
+    assert all(line.endswith(" m=1") for line in devices)
+    # five devices of ten drawn HBTs each in the stack, and the fourteen single ones above it
+    assert len(devices) == 5 * 10 + 14

@@ -13,6 +13,8 @@ SCHEMATICS = ROOT / "schematics"
 # names that klayout-pex gives a substrate net of its own (its internal one, and the kit's LVS global)
 SUBSTRATE = {"vsubs", "sub!"}
 TOKEN = re.compile(r"\S+")
+# models whose mismatch the kit draws once an instance, whatever its size
+APART = ("npn13g2",)
 
 
 class KpexError(Exception):
@@ -135,11 +137,15 @@ def reorder(text, cell, ports, source="kpex netlist"):
     return "\n".join(lines[:first] + header + renamed + lines[ends:]) + "\n"
 
 
+
 def merge_parallel(text):
-    """devices of one kind and size on the same nets written as one line with their m summed
+    """devices of one kind and size on the same nets written as one line with their m summed, but
+    for the npn13G2
 
     The 2.5D extraction gives wires no resistance, so devices in parallel are exactly in parallel;
-    one line each makes the bench's runs several times slower for the same result."""
+    one line each makes the bench's runs several times slower for the same result. The kit's npn13G2
+    draws one mismatch sample of its area for each instance, whatever its Nx and m, so each drawn HBT
+    keeps a line of its own, where a merged line would give ten devices one sample."""
     lines = text.splitlines()
     kept, merged = [], {}
     for index, line in enumerate(lines):
@@ -150,7 +156,7 @@ def merge_parallel(text):
             continue
         head = [word for word in words[1:] if "=" not in word]
         params = [word for word in words[1:] if "=" in word]
-        if len(head) < 2 or words[1:len(head) + 1] != head:
+        if len(head) < 2 or words[1:len(head) + 1] != head or head[-1].lower() in APART:
             kept.append(line)
             continue
         counts = [word for word in params if word.lower().startswith("m=")]
