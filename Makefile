@@ -23,7 +23,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step code-study bias-study op-grid nodeb pictures pytest signoff test tools clean
+.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step code-study bias-study op-grid spread-study statics-check nodeb pictures pytest signoff test tools clean
 
 all: gds lef
 
@@ -97,6 +97,14 @@ bias-study: $(STAMP) tools
 op-grid: $(STAMP) tools
 	$(PYTHON) -m ufpadskew.sim.opgrid
 
+# the spread of the tails' currents over mismatch, a group of devices at a time, written to benches/spread_study.toml
+spread-study: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.sim.spread
+
+# the statics bench's operating points against a switched run of the same mismatch sample
+statics-check: $(STAMP) tools
+	$(PYTHON) -m ufpadskew.sim.statics
+
 # greatest static current of each of the slice's resistors against the process specification's limits
 currents: $(STAMP) tools
 	$(PYTHON) -m ufpadskew.sim.currents
@@ -116,6 +124,7 @@ test: tools
 	@$(STAGE) nodeb $(MAKE) --no-print-directory nodeb
 	@$(STAGE) levels $(MAKE) --no-print-directory levels-check
 	@$(STAGE) currents $(MAKE) --no-print-directory currents
+	@$(STAGE) statics $(MAKE) --no-print-directory statics-check
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
 tools:

@@ -378,3 +378,38 @@ Findings 35 and 41 were found while the codes bench was first run. The others we
      - The threshold of 0.02 lies above a clean edge's figure only for bounded point errors. With Gaussian errors of 1e-4 of the swing a clean tanh edge scores over 0.02 in 16 % of seeds (at most 0.040).
      - None. Every output edge of the sweep scored 0.0000, so ngspice's own noise lies far under it.
      - The check of finding 40.
+
+The slice over mismatch and off the locked corners
+--------------------------------------------------
+
+Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slice as a user would (``signoff sim`` of the prbs bench with 15 and 10 samples at the fast and typical corners on the tree of commit 4090652) and by PRBS7 runs at 125 C with iovdd at 3.6 V. The others were found while their cause was looked for, with ``make spread-study``, the statics bench and the floor that the operating point grid now reports (doc/levels.rst, Mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 44
+     - high
+     - Over mismatch the swing fell under 1.2 V in 4 of 15 samples at fast (down to 1.066 V) and in 5 of 10 at typ, a share reached 69.9 / 30.2 %, and the floor fell to 0.28 V. The main tail's current spreads by 11.4 % (one sigma) and I_C3's by 11.0 % on the schematic, while IBIAS spreads by 1 %. The kit's npn13G2 draws 10 % of its emitter area for each instance, and each tail's reference is a single device (QR1, Nx=1, and QR3) over 17 and 12 mV of degeneration.
+     - Not fixed. The extraction writes each drawn HBT apart (finding 46). No degeneration of the present tails meets both this case and finding 47: rppd tails of 1 um take the main tail to 3.2 % and put the tails at 0.165 to 0.168 V at -40 C and 3.0 V. The tails' references must leave the single npn13G2.
+     - The statics rows at 30 samples, ``pad:spec:statics_swing``, ``pad:spec:statics_share_q1`` and ``pad:spec:statics_share_q2``; statics_floor and statics_vce_max pass. ``make spread-study`` gives each device's part. ``make statics-check`` holds the statics bench to a switched run of the same sample.
+   * - 45
+     - high
+     - At 125 C with iovdd at 3.6 V Q2's on-state V_CE fell to 0.338 to 0.344 V (typical process) and 0.283 to 0.287 V (fast process) in PRBS7 on the klayout-pex netlist. The grid reported only the greatest static V_CE, so it passed these points. The main tail rises by 11 to 16 % from 3.0 to 3.6 V and with temperature, and the wider swing takes OUT_low down towards M_on.
+     - Not fixed. The grid gives the least V_CE of a conducting HBT at every point, and every point under 0.4 V is listed. A larger degeneration lessens the rise (Q2 at 0.368 V at the fast process, 125 C and 3.6 V with rppd tails of 1 um) but takes the room of finding 47.
+     - ``case:op_grid``, which tests/test_opgrid.py holds to name every miss of ``benches/op_grid.toml``.
+   * - 46
+     - medium
+     - The klayout-pex netlist merged the ten drawn devices of each stack HBT into one line of m=10, and the kit's model gave the ten one sample, so the sign-off's mismatch runs overstated QT1's part of the main tail's spread by about three times.
+     - Each npn13G2 keeps a line of its own, and other devices in parallel are still merged. A run of the prbs bench takes about a quarter longer.
+     - tests/test_kpex.py: a merge of parallel resistors beside two HBTs that stay apart, and the built netlist's 64 HBTs of one device each.
+   * - 47
+     - high
+     - At -40 C and 0 C with iovdd at 3.0 V the auxiliary tail QT3 sits at 0.269 to 0.388 V and QT1 at about 0.32 V, under the 0.4 V floor, because E1 and E3 lie three V_BE under the input's high level. The locked corners pair 3.0 V with 125 C only.
+     - Not fixed. Any degeneration added to the tails comes off this room.
+     - ``case:op_grid``.

@@ -308,17 +308,158 @@ With self-heating on, ngspice found no operating point at the typical process at
 
 The sweep was added when the resized slice left the fast process at 125 C, 3.3 V and the off state without an operating point from either start. Turning self-heating off did not help. A single npn13G2 of one emitter with every terminal on a source fails plain Newton at 120 C and over at the fast HBT corner, while Nx=5 and Nx=10 converge at the same bias, and a scratch copy of the model card with its avalanche term (avc1) at zero, or with a nonzero ikp (the kit gives ikp = 0), converges. The sweep's end point agrees with a plain ``op`` within 6 uV and 1 mK where both converge.
 
-From ``make op-grid`` on the tree committed as 9e85c96, 2 min 24 s on eight cores. Every point converged, 105 with the thermal nodesets alone, the slow process at 125 C and 3.3 V in both states from the start at 25 C, and the fast process at 125 C, 3.3 V, off, by the sweep.
+Each point also gives the least V_CE of a conducting npn13G2 with its device. A device conducts in a state where its V_BE lies within three thermal voltages of its greatest V_BE over both states of the same process, temperature and supply, which is the prbs bench's rule for its settled instants. A point under the 0.4 V floor of the vce_on_min row is a miss, as is one over 1.6 V, and ``signoff/pending`` lists every miss in the row ``case:op_grid`` (tests/test_opgrid.py).
 
-=======  =========  ======================  ===========  ===========  ==============================
-Process  Converged  VCC2 at 3.0/3.3/3.6 V   IBIAS (mA)   IAUX (mA)    Greatest static V_CE
-=======  =========  ======================  ===========  ===========  ==============================
-tt       36 of 36   2.445/2.742/3.039 V     1.050-1.093  0.616-0.830  Q2N 1.359 V, -40 C, 3.6 V, on
-ss       36 of 36   2.441/2.738/3.035 V     1.007-1.052  0.566-0.759  Q2N 1.367 V, -40 C, 3.6 V, on
-ff       36 of 36   2.448/2.745/3.042 V     1.105-1.147  0.679-0.919  Q2N 1.355 V, -40 C, 3.6 V, on
-=======  =========  ======================  ===========  ===========  ==============================
+From ``make op-grid`` with six jobs on the working tree that became commit WORKTREE, 2 min 59 s on eight cores shared with other runs. Every point converged, 105 with the thermal nodesets alone, the slow process at 125 C and 3.3 V in both states from the start at 25 C, and the fast process at 125 C, 3.3 V, off, by the sweep. Every figure but the floor is that of the run on the tree of commit 9e85c96.
+
+=======  =========  ======================  ===========  ===========  ==============================  ==============================
+Process  Converged  VCC2 at 3.0/3.3/3.6 V   IBIAS (mA)   IAUX (mA)    Greatest static V_CE            Least V_CE of a conducting HBT
+=======  =========  ======================  ===========  ===========  ==============================  ==============================
+tt       36 of 36   2.445/2.742/3.039 V     1.050-1.093  0.616-0.830  Q2N 1.359 V, -40 C, 3.6 V, on   QT3 0.291 V, -40 C, 3.0 V
+ss       36 of 36   2.441/2.738/3.035 V     1.007-1.052  0.566-0.759  Q2N 1.367 V, -40 C, 3.6 V, on   QT3 0.269 V, -40 C, 3.0 V
+ff       36 of 36   2.448/2.745/3.042 V     1.105-1.147  0.679-0.919  Q2N 1.355 V, -40 C, 3.6 V, on   Q2 0.290 V, 125 C, 3.6 V, on
+=======  =========  ======================  ===========  ===========  ==============================  ==============================
 
 VCC2 moves by at most 2.7 mV over temperature at any process and supply. The iovdd current runs from 60.4 mA (ss, 3.0 V) to 85.1 mA (ff, 3.6 V). The locked rows bind at the locked corners only, and no point of the grid holds a static V_CE over 1.6 V.
+
+The floor is missed at 19 points, at two ends of the grid. At -40 C and 0 C with iovdd at 3.0 V the tails run short of room: E1 and E3 sit three V_BE under the input's high level, so QT3's V_CE falls to 0.269 to 0.388 V and QT1's to about 0.32 V beside it. At 85 to 125 C with iovdd at 3.3 or 3.6 V, Q2's on-state V_CE falls to 0.290 to 0.390 V. The main tail rises with iovdd and with temperature, because its 17 mV of degeneration lets the heating of QT1 against its reference QR1 and the tails' output conductance move it, and the wider swing takes OUT_low down towards M_on. The iovdd current of the grid rises by 11 to 16 % from 3.0 to 3.6 V at every process, temperature and state. Both ends and their figures are the row ``case:op_grid``, and the section below weighs a larger degeneration against them.
+
+Mismatch
+--------
+
+The kit's npn13G2 draws one sample of its emitter area for each instance, a Gaussian of 10 % one sigma, whatever its Nx and its m. Its MOS and resistors draw their samples with a spread that falls with their area. A single Nx=1 device is therefore as uncertain as ten emitters, and the ten drawn devices of QT1 average their samples only where each is an instance of its own. The slice's klayout-pex netlist writes every drawn HBT as its own line for that reason (doc/ufp_doubler.rst, Extraction), while the schematic keeps Nx=5 m=10, on which a mismatch run gives the ten devices one sample.
+
+``make spread-study`` (``ufpadskew/sim/spread.py``) finds the cause. It runs the slice's schematic with every npn13G2 of m devices written apart, as drawn, fed by ufp_bias's schematic, at the typical corner in the on state, with 30 seeds from 2100. In each group only the named devices draw their samples and every other device of the kit has mm_ok=0. Ammeters in the emitter legs of the two tails give the main tail and I_C3. It writes ``benches/spread_study.toml``. The table is from its run on the working tree that became commit WORKTREE, 6 min 7 s with five jobs on eight cores shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices that draw their samples
+     - Main tail, one sigma
+     - I_C3, one sigma
+     - IBIAS, one sigma
+   * - every device
+     - 9.41 %
+     - 8.19 %
+     - 1.03 %
+   * - XQR1, the main tail's reference
+     - 7.89 %
+     - 0
+     - 0.01 %
+   * - XQT1, ten devices
+     - 2.35 %
+     - 0
+     - 0
+   * - XRR1, XRE1, XDR1, XMH1, XRL1, XRK1, each
+     - 0.10 % at most
+     - 0
+     - 0
+   * - XQR3, the auxiliary tail's reference
+     - 0.01 %
+     - 7.88 %
+     - 0
+   * - XQT3
+     - 0.01 %
+     - 7.90 %
+     - 0
+   * - XRR3, XRE3, XDR3, XD3, XRK3, XMH3, XRL3, each
+     - 0
+     - 0.11 % at most
+     - 0
+   * - ufp_bias, every device
+     - 1.01 %
+     - 0.75 %
+     - 1.04 %
+   * - ufp_bias XMA and XMB, XA1, XQ1_0 to XQ1_15
+     - 0.52, 0.45 and 0.36 %
+     - 0.12 % at most
+     - 0.53, 0.46 and 0.37 %
+   * - ufp_bias XRA, XRB and XR1, XA2, XQN_0 to XQN_31, XRON
+     - 0.27 % at most
+     - 0.03 % at most
+     - 0.28 % at most
+
+The means are 52.5 to 54.0 mA for the main tail, 3.6 to 3.7 mA for I_C3 and 1.068 mA for IBIAS. With 30 samples a sigma is known to about 13 %, so the groups' parts add up to the whole only within that.
+
+The main tail's spread comes from its two HBTs, the reference QR1 and the ten devices of QT1, and I_C3's from QR3 and QT3. Every resistor, the helpers and the diodes add less than 0.2 %, and ufp_bias adds its IBIAS spread of about 1 %, mostly from the core amplifier XA1 and the mirror XMA and XMB. A 10 % area step moves a V_BE by 2.5 mV at 25 C, which is not small against the 17 mV that one rsil unit of 3.31 um drops at the reference's current, and the reference is one Nx=1 device against a tail of fifty emitters. The same degeneration of 12 mV at the auxiliary tail gives I_C3 its spread, and node B's step of I_C3 R_h moves M_on and the shares with it.
+
+The statics bench (``benches/statics.py`` with ``ufpadskew/sim/statics.py``) holds the slice over mismatch. It finds the operating point of the slice's klayout-pex netlist, fed by ufp_bias's schematic as the prbs bench feeds it, in the on state, alters the inputs to the off state and finds it again in the same ngspice run, so that both states hold one sample. It prints the swing, both shares, the least V_CE of a conducting HBT by the rule above, the greatest static V_CE and the iovdd current of each state. The project rows statics_swing, statics_share_q1, statics_share_q2, statics_floor and statics_vce_max hold it at 30 samples with the 3sigma statistic to the bounds of the swing, share, vce_on_min and vce_max rows. It takes under a minute for 30 samples on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Samples
+     - Sigma
+     - Mean less or plus 3 sigma
+   * - swing_v
+     - at least 1.2 V
+     - 1.086 to 1.436 V
+     - 85.7 mV
+     - 1.037 V, missed
+   * - share_q1_pct
+     - 40 to 60 %
+     - 42.16 to 58.26 %
+     - 4.25
+     - 35.66 %, missed
+   * - share_q2_pct
+     - 40 to 60 %
+     - 41.84 to 57.59 %
+     - 4.17
+     - 63.75 %, missed
+   * - vce_on_min_v
+     - at least 0.4 V
+     - 0.458 to 0.640 V
+     - 47.6 mV
+     - 0.425 V, met
+   * - vce_max_v
+     - at most 1.6 V
+     - 1.272 to 1.290 V
+     - 5.3 mV
+     - 1.295 V, met
+   * - supply_ma
+     -
+     - 62.1 to 76.5 mA
+     - 3.47 mA
+     -
+
+The figures are from ``signoff sim signoff/pad.toml statics --samples 30``, the sign-off's own draw, on the working tree that became commit WORKTREE. The same bench with the seed 2112 (``--seed 2112``) missed the same three rows and the floor as well (0.357 V), with a swing of 1.205 to 1.503 V and shares of 38.4 to 63.9 %.
+
+``make statics-check``, a stage of ``make test``, runs one sample (seed 2112 at the typical corner) on the klayout-pex netlist both ways: the statics bench's operating points, and the prbs bench's circuit at the shipped code with the codes bench's 32-bit pattern, whose runs of seven settle both states. It holds the swing within 2 % and both shares and the floor within 1.5 points and 20 mV of the switched run's settled figures, which a factor of two in the swing and swapped shares both break, and a swapped state fails as a negative swing. In its run on the working tree that became commit WORKTREE the two gave a swing of 1.1899 and 1.1850 V, Q1's share 54.68 and 55.09 %, Q2's 45.30 and 45.57 % and a floor of 0.5840 and 0.5889 V, each within its bound.
+
+The variants of the study weigh the fixes that change the degeneration alone. Each is run as the groups are, with every device drawing its samples, and also without mismatch at the grid's coldest low-supply point (typical process, -40 C, 3.0 V) and its hottest high-supply point (fast process, 125 C, 3.6 V), both in the on state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic
+     - Main tail, one sigma
+     - I_C3, one sigma
+     - QT1, QT3 at tt, -40 C, 3.0 V
+     - Q2 at ff, 125 C, 3.6 V
+   * - as written, m=10 one sample
+     - 11.41 %
+     - 10.99 %
+     - 0.320, 0.291 V
+     - 0.290 V
+   * - as drawn, each HBT apart
+     - 9.41 %
+     - 8.19 %
+     - 0.320, 0.291 V
+     - 0.290 V
+   * - as drawn, rppd tails of 0.5 um
+     - 4.42 %
+     - 4.05 %
+     - 0.228, 0.217 V
+     - 0.351 V
+   * - as drawn, rppd tails of 1 um
+     - 3.20 %
+     - 2.95 %
+     - 0.168, 0.165 V
+     - 0.368 V
+
+Writing QT1's ten devices apart takes its part of the main tail's spread from about 8 % to 2.35 %, which leaves QR1's. The rppd tails replace the four degeneration resistors by rppd units of 2 um with the counts kept, whose heads and 260 ohm a square drop 0.1 to 0.17 V. They take the main tail's spread to 3.20 % and I_C3's to 2.95 %, still short of the 2.5 % at which the swing row's 1.2 V lies three sigma under its 1.30 V target. The level calculation, run on a copy of the schematic with the same rppd tails drawn as wider units (RE1 two of 50 um, RE3 one of 10 um), moves the IBIAS target at the fast corner to 1.115 mA, within 0.4 % of the 1.111 mA that ufp_bias delivers there (``case:ibias_tc``). They also take the room that the cold, low-supply end does not have. QT1 and QT3 fall to 0.168 and 0.165 V there, where they saturate. The hot end improves, with Q2 at 0.368 V, and is still under the floor. The circuit is therefore left as it is, and the statics rows and ``case:op_grid`` are pending rows with their figures. A fix must take the tails' references off a single npn13G2 (for example a servo of each tail's emitter voltage to IBIAS or IAUX across a resistor of the same type, through a MOS pair whose offset falls with its area) and must find room under the tails at -40 C and 3.0 V.
 
 The schematic in the benches
 ----------------------------

@@ -12,14 +12,16 @@ from ufpadskew.sim.opgrid import GridError, Point
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 LIMIT = 1.6
-FIGURES = {"vcc2_v": 2.74, "ibias_ma": 1.06, "iaux_ma": 0.75, "supply_ma": 70.7, "vce_max_v": 1.28}
+FLOOR = 0.4
+FIGURES = {"vcc2_v": 2.74, "ibias_ma": 1.06, "iaux_ma": 0.75, "supply_ma": 70.7, "vce_max_v": 1.28,
+           "vce_on_min_v": 0.61}
 
 
-def point(vce=1.28, temp=25.0, state="on", converged=True, device="x1.xq2n"):
-    figures = dict(FIGURES, vce_max_v=vce) if converged else {}
+def point(vce=1.28, temp=25.0, state="on", converged=True, device="x1.xq2n", floor=0.61):
+    figures = dict(FIGURES, vce_max_v=vce, vce_on_min_v=floor) if converged else {}
     return Point("tt", temp, 3.3, state, converged, figures, device if converged else "",
                  error="" if converged else "doAnalyses: OP:  Timestep too small",
-                 method=opgrid.METHODS[0] if converged else "")
+                 method=opgrid.METHODS[0] if converged else "", floor_device="x1.xq2" if converged else "")
 
 
 @pytest.fixture(scope="module")
@@ -35,12 +37,24 @@ def typical_corner():
 # judging
 
 def test_just_past_the_limit_is_a_miss():
-    found = opgrid.misses([point(LIMIT + 1e-4), point(LIMIT, temp=85.0), point(LIMIT - 1e-4, temp=105.0)], LIMIT)
+    found = opgrid.misses([point(LIMIT + 1e-4), point(LIMIT, temp=85.0), point(LIMIT - 1e-4, temp=105.0)], LIMIT,
+                          FLOOR)
     assert found == ["tt 25 C 3.3 V on: x1.xq2n at 1.600 V"]
 
 
+def test_just_under_the_floor_is_a_miss():
+    found = opgrid.misses([point(floor=FLOOR - 1e-4), point(floor=FLOOR, temp=85.0),
+                           point(floor=FLOOR + 1e-4, temp=105.0)], LIMIT, FLOOR)
+    assert found == ["tt 25 C 3.3 V on: x1.xq2 on at 0.400 V"]
+
+
+def test_a_point_past_both_bounds_gives_both_misses():
+    found = opgrid.misses([point(LIMIT + 0.01, floor=FLOOR - 0.01)], LIMIT, FLOOR)
+    assert found == ["tt 25 C 3.3 V on: x1.xq2n at 1.610 V", "tt 25 C 3.3 V on: x1.xq2 on at 0.390 V"]
+
+
 def test_a_point_with_no_operating_point_is_a_miss():
-    found = opgrid.misses([point(converged=False), point(1.2, temp=85.0)], LIMIT)
+    found = opgrid.misses([point(converged=False), point(1.2, temp=85.0)], LIMIT, FLOOR)
     assert found == ["tt 25 C 3.3 V on: no operating point (doAnalyses: OP:  Timestep too small)"]
 
 
@@ -64,6 +78,48 @@ def test_greatest_device_in_either_order(order):
     figures, device = opgrid.measure(_operating_point([1.3, 1.3]), devices[::order])
     assert (figures["vce_max_v"], device) == (1.3, "x1.xq1")
     assert (figures["ibias_ma"], figures["supply_ma"]) == (pytest.approx(1.06), pytest.approx(70.7))
+
+
+def _pair(on, off, temp=25.0):
+    """both states of one point, each device given as (V_BE, V_CE)"""
+    return [replace(point(temp=temp, state=state), static=tuple((name, *values) for name, values in devices.items()))
+            for state, devices in (("on", on), ("off", off))]
+
+
+def test_floor_takes_conducting_devices_alone():
+    # xq1 is off in the off state, 0.2 V under its on-state V_BE, so its low V_CE there does not count
+    on, off = opgrid.floors(_pair({"x1.xq1": (0.90, 0.55), "x1.xqt1": (0.80, 0.70)},
+                                  {"x1.xq1": (0.70, 0.30), "x1.xqt1": (0.80, 0.69)}))
+    assert (on.figures["vce_on_min_v"], on.floor_device) == (0.55, "x1.xq1")
+    assert (off.figures["vce_on_min_v"], off.floor_device) == (0.69, "x1.xqt1")
+
+
+def test_floor_counts_a_device_within_three_thermal_voltages():
+    thermal = vce.BOLTZMANN_OVER_Q * (125.0 + vce.KELVIN)
+    inside, outside = 0.90 - 2.9 * thermal, 0.90 - 3.1 * thermal
+    for base_emitter, expected in ((inside, 0.30), (outside, 0.70)):
+        _, off = opgrid.floors(_pair({"x1.xq1": (0.90, 0.55), "x1.xqt1": (0.80, 0.70)},
+                                     {"x1.xq1": (base_emitter, 0.30), "x1.xqt1": (0.80, 0.70)}, temp=125.0))
+        assert off.figures["vce_on_min_v"] == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_floor_takes_the_least_in_either_order(order):
+    devices = [("x1.xq1", (0.9, 0.52)), ("x1.xq2", (0.9, 0.47))][::order]
+    on, _ = opgrid.floors(_pair(dict(devices), dict(devices)))
+    assert (on.figures["vce_on_min_v"], on.floor_device) == (0.47, "x1.xq2")
+
+
+def test_floor_with_the_other_state_missing_takes_its_own_state():
+    on = replace(point(), static=(("x1.xq1", 0.7, 0.30), ("x1.xqt1", 0.8, 0.70)))
+    found = opgrid.floors([on, point(state="off", converged=False)])
+    assert found[0].figures["vce_on_min_v"] == 0.30
+    assert not found[1].converged
+
+
+def test_floor_without_device_figures_fails():
+    with pytest.raises(GridError, match="no V_BE and V_CE"):
+        opgrid.floors([point(), point(state="off")])
 
 
 def test_worst_of_no_converged_point_fails():
@@ -167,7 +223,8 @@ def test_sweep_ends_on_the_operating_point(tmp_path):
 # the grid file
 
 def test_committed_grid_holds_every_point(committed):
-    points, limit, _ = committed
+    points, limit, floor, _ = committed
+    assert floor == levels.limits().floor_row
     assert len(points) == 3 * len(opgrid.TEMPS) * len(opgrid.SUPPLIES) * len(opgrid.STATES)
     assert limit == levels.limits().vce_max
 
@@ -175,15 +232,16 @@ def test_committed_grid_holds_every_point(committed):
 def test_written_grid_reads_back(tmp_path, typical_corner):
     points = [Point("tt", temp, vcc, state, True, dict(FIGURES), "x1.xq2n", method=opgrid.METHODS[0])
               for temp in opgrid.TEMPS for vcc in opgrid.SUPPLIES for state in opgrid.STATES]
+    points = [replace(item, floor_device="x1.xq2") for item in points]
     points[5] = Point("tt", points[5].temp, points[5].vcc, points[5].state, False, {},
                       error='no "operating" point')
     points[6] = replace(points[6], method=opgrid.METHODS[2])
-    opgrid.write(points, LIMIT, "0123", tmp_path / "grid.toml")
-    assert opgrid.read(tmp_path / "grid.toml", [typical_corner]) == (points, LIMIT, "0123")
+    opgrid.write(points, LIMIT, FLOOR, "0123", tmp_path / "grid.toml")
+    assert opgrid.read(tmp_path / "grid.toml", [typical_corner]) == (points, LIMIT, FLOOR, "0123")
 
 
 def test_committed_grid_ran_on_the_committed_schematics(committed, tmp_path):
-    assert committed[2] == slicebench.digest(slicebench.schematic_cells(tmp_path)), "run make op-grid"
+    assert committed[3] == slicebench.digest(slicebench.schematic_cells(tmp_path)), "run make op-grid"
 
 
 def _without_first_point(text):
@@ -198,6 +256,9 @@ def _without_first_point(text):
     (lambda text: text.replace('method = "thermal nodesets"', 'method = "guess"', 1), "method 'guess'"),
     (lambda text: text.replace("converged = true", "converged = 1", 1), "converged is not true or false"),
     (lambda text: text.replace("limit_v = 1.6", ""), "limit_v is not a number"),
+    (lambda text: text.replace("floor_v = 0.4", ""), "floor_v is not a number"),
+    (lambda text: re.sub(r'floor_device = ".*"', "", text, count=1), "no device named"),
+    (lambda text: re.sub(r"vce_on_min_v = [\d.]+", "", text, count=1), "vce_on_min_v is not a number"),
     (lambda text: re.sub(r'digest = ".*"', "", text), "no digest of the netlists"),
     (lambda text: text + text[text.index("[[point]]"):text.index("[[point]]", text.index("[[point]]") + 1)],
      "a point is given twice"),
@@ -265,8 +326,8 @@ def test_supply_current_against_the_level_calculation(committed, typical_corner,
 # the pending list
 
 def test_pending_names_every_miss(committed):
-    points, limit, _ = committed
-    found = opgrid.misses(points, limit)
+    points, limit, floor, _ = committed
+    found = opgrid.misses(points, limit, floor)
     rows = [line for line in PENDING.read_text().splitlines() if line.startswith("case:op_grid ")]
     if not found:
         assert not rows, "case:op_grid is listed but the grid has no miss"

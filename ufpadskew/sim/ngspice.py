@@ -68,16 +68,19 @@ def corners(path=LIMITS):
     return found
 
 
-def header(corner, kit=KIT):
+def header(corner, kit=KIT, seed=None):
+    """the corner's models, temperature and parameters; with a seed, the kit's mismatch forms of the MOS,
+    resistor, capacitor and HBT models draw one sample from it"""
     models = kit_root(kit) / MODELS / "models"
+    drawn = "" if seed is None else "_mismatch"
     return [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
-        f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}{drawn}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}{drawn}",
+        f".lib {models / 'cornerRES.lib'} res_{corner.res}{drawn}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}{drawn}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{corner.hbt}{drawn}",
         f".lib {models / 'cornerDIO.lib'} dio_{corner.process}",
-        ".option seed=1",
+        f".option seed={1 if seed is None else seed}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         *(f".param {name}={value:g}" for name, value in corner.params),

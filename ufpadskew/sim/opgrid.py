@@ -3,7 +3,7 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import files
@@ -16,7 +16,7 @@ TEMPS = (-40.0, 0.0, 25.0, 85.0, 105.0, 125.0)
 SUPPLIES = (3.0, 3.3, 3.6)
 STATES = ("on", "off")
 CODE = 0
-FIGURES = ("vcc2_v", "ibias_ma", "iaux_ma", "supply_ma", "vce_max_v")
+FIGURES = ("vcc2_v", "ibias_ma", "iaux_ma", "supply_ma", "vce_max_v", "vce_on_min_v")
 METHODS = ("thermal nodesets", f"nodesets from {slicebench.START_TEMP:g} C",
            f"temperature sweep from {slicebench.START_TEMP:g} C")
 SWEEP_STEP = 5.0
@@ -38,6 +38,9 @@ class Point:
     vce_device: str = ""
     error: str = ""
     method: str = ""
+    floor_device: str = ""
+    # (device, V_BE, V_CE) of every HBT, kept only until the floors are taken
+    static: tuple = field(default=(), compare=False, repr=False)
 
     @property
     def label(self):
@@ -81,6 +84,48 @@ def measure(waves, devices):
     figures = {"vcc2_v": value("vcc2"), "ibias_ma": 1e3 * value("i(vmib)"), "iaux_ma": 1e3 * value("i(vmia)"),
                "supply_ma": -1e3 * value("i(vio)"), "vce_max_v": worst.vce}
     return figures, worst.device.name
+
+
+def static(waves, devices):
+    """(device, V_BE, V_CE) of every HBT at one operating point"""
+    found = []
+    for device in devices:
+        base_emitter = float(vce.voltage(waves, device.base)[0] - vce.voltage(waves, device.emitter)[0])
+        if not math.isfinite(base_emitter):
+            raise GridError(f"V_BE of {device.name} is not a number in the operating point")
+        found.append((device.name, base_emitter, float(vce.vce(waves, device)[0])))
+    return tuple(found)
+
+
+def floors(points):
+    """each converged point with the least V_CE of a conducting HBT and its device
+
+    A device conducts in a state where its V_BE is within three thermal voltages of its greatest V_BE
+    over both states of the same process, temperature and supply, as the prbs bench's settled figure
+    takes it. Where the other state found no operating point, the point's own state alone is taken,
+    which counts every device as conducting and can only lower the figure.
+    """
+    pairs = {}
+    for point in points:
+        if point.converged:
+            pairs.setdefault(point.key[:3], []).append(point)
+    found = []
+    for point in points:
+        if not point.converged:
+            found.append(point)
+            continue
+        greatest = {}
+        for other in pairs[point.key[:3]]:
+            if not other.static:
+                raise GridError(f"{other.label}: no V_BE and V_CE of its devices")
+            for name, base_emitter, _ in other.static:
+                greatest[name] = max(greatest.get(name, -math.inf), base_emitter)
+        thermal = vce.BOLTZMANN_OVER_Q * (point.temp + vce.KELVIN)
+        conducting = [(collector_emitter, name) for name, base_emitter, collector_emitter in point.static
+                      if base_emitter >= greatest[name] - vce.ON_THERMAL_VOLTAGES * thermal]
+        least, name = min(conducting)
+        found.append(replace(point, figures={**point.figures, "vce_on_min_v": least}, floor_device=name, static=()))
+    return found
 
 
 def solve(text, folder):
@@ -168,9 +213,10 @@ def run_point(job):
         return Point(corner.process, corner.temp, vcc, state, False, {}, error="; ".join(errors))
     try:
         figures, vce_device = measure(waves, devices)
+        found = static(waves, devices)
     except (raw.RawError, vce.VceError, GridError) as error:
         return Point(corner.process, corner.temp, vcc, state, False, {}, error=str(error), method=method)
-    return Point(corner.process, corner.temp, vcc, state, True, figures, vce_device, method=method)
+    return Point(corner.process, corner.temp, vcc, state, True, figures, vce_device, method=method, static=found)
 
 
 def jobs(corners, targets, cells, folder):
@@ -189,14 +235,18 @@ def jobs(corners, targets, cells, folder):
     return found
 
 
-def misses(points, limit):
-    """points that found no operating point or hold a static V_CE over the limit, as text"""
+def misses(points, limit, floor):
+    """points that found no operating point, hold a static V_CE over the limit or a conducting one under
+    the floor, as text"""
     found = []
     for point in points:
         if not point.converged:
             found.append(f"{point.label}: no operating point ({point.error})")
-        elif point.figures["vce_max_v"] > limit:
+            continue
+        if point.figures["vce_max_v"] > limit:
             found.append(f"{point.label}: {point.vce_device} at {point.figures['vce_max_v']:.3f} V")
+        if point.figures["vce_on_min_v"] < floor:
+            found.append(f"{point.label}: {point.floor_device} on at {point.figures['vce_on_min_v']:.3f} V")
     return found
 
 
@@ -208,13 +258,14 @@ def worst(points):
     return min(converged, key=lambda point: (-point.figures["vce_max_v"], point.label))
 
 
-def write(points, limit, digest, path=GRID):
+def write(points, limit, floor, digest, path=GRID):
     lines = ["# generated by python -m ufpadskew.sim.opgrid (make op-grid): the operating point of",
              "# schematics/ufp_doubler.spice fed by schematics/ufp_bias.spice at every point, self-heating on",
              "",
              f'digest = "{digest}"',
              f"code = {CODE}",
              f"limit_v = {limit:g}",
+             f"floor_v = {floor:g}",
              ""]
     for point in points:
         lines += ["[[point]]",
@@ -228,6 +279,7 @@ def write(points, limit, digest, path=GRID):
         if point.converged:
             lines += [f"{name} = {point.figures[name]:.6g}" for name in FIGURES]
             lines.append(f'vce_device = "{point.vce_device}"')
+            lines.append(f'floor_device = "{point.floor_device}"')
         else:
             lines.append(f"error = {quoted(point.error)}")
         lines.append("")
@@ -255,6 +307,7 @@ def read(path=GRID, corners=None):
     if not isinstance(entries, list) or not entries:
         raise GridError(f"{path}: no [[point]]")
     limit = _number(found, "limit_v", str(path))
+    floor = _number(found, "floor_v", str(path))
     points = []
     for index, entry in enumerate(entries):
         where = f"{path}: point {index + 1}"
@@ -266,13 +319,13 @@ def read(path=GRID, corners=None):
         temp, vcc = _number(entry, "temp", where), _number(entry, "vcc", where)
         if converged:
             figures = {name: _number(entry, name, where) for name in FIGURES}
-            device = entry.get("vce_device")
-            if not isinstance(device, str) or not device:
+            device, floor_device = entry.get("vce_device"), entry.get("floor_device")
+            if not all(isinstance(name, str) and name for name in (device, floor_device)):
                 raise GridError(f"{where}: no device named")
             if entry.get("method") not in METHODS:
                 raise GridError(f"{where}: method {entry.get('method')!r} is not one of {', '.join(METHODS)}")
             points.append(Point(entry["process"], temp, vcc, entry["state"], True, figures, device,
-                                method=entry["method"]))
+                                method=entry["method"], floor_device=floor_device))
         else:
             if not isinstance(entry.get("error"), str):
                 raise GridError(f"{where}: a point that did not converge gives no error")
@@ -284,7 +337,7 @@ def read(path=GRID, corners=None):
     if missing:
         process, temp, vcc, state = missing[0]
         raise GridError(f"{path}: {len(missing)} points missing, the first {process} {temp:g} C {vcc:g} V {state}")
-    return points, limit, digest
+    return points, limit, floor, digest
 
 
 def point_at(points, process, temp, vcc, state):
@@ -295,14 +348,16 @@ def point_at(points, process, temp, vcc, state):
 
 
 def table(points):
-    lines = [f"{'point':<22} {'VCC2 V':>7} {'IBIAS mA':>9} {'IAUX mA':>8} {'iovdd mA':>9} {'V_CE max':>9}  {'device':<10} method"]
+    lines = [f"{'point':<22} {'VCC2 V':>7} {'IBIAS mA':>9} {'IAUX mA':>8} {'iovdd mA':>9} {'V_CE max':>9}  {'device':<10} "
+             f"{'V_CE on':>8}  {'device':<10} method"]
     for point in points:
         if not point.converged:
             lines.append(f"{point.label:<22} no operating point: {point.error}")
             continue
         f = point.figures
         lines.append(f"{point.label:<22} {f['vcc2_v']:7.4f} {f['ibias_ma']:9.4f} {f['iaux_ma']:8.4f} "
-                     f"{f['supply_ma']:9.3f} {f['vce_max_v']:9.4f}  {point.vce_device:<10} {point.method}")
+                     f"{f['supply_ma']:9.3f} {f['vce_max_v']:9.4f}  {point.vce_device:<10} "
+                     f"{f['vce_on_min_v']:8.4f}  {point.floor_device:<10} {point.method}")
     return lines
 
 
@@ -314,18 +369,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corners = ngspice.corners()
-        limit = levels.limits().vce_max
+        limits = levels.limits()
         cells = slicebench.schematic_cells(Path(arguments.folder))
         work = jobs(corners, levels.read(), cells, arguments.folder)
         with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
-            points = list(pool.map(run_point, work))
+            points = floors(list(pool.map(run_point, work)))
     except (GridError, levels.LevelsError, ngspice.SpiceError, netlist.NetlistError, slicebench.BenchError,
             vce.VceError) as error:
         print(f"op-grid: {error}", file=sys.stderr)
         return 1
     print("\n".join(table(points)))
-    write(points, limit, slicebench.digest(cells), arguments.out)
-    found = misses(points, limit)
+    write(points, limits.vce_max, limits.floor_row, slicebench.digest(cells), arguments.out)
+    found = misses(points, limits.vce_max, limits.floor_row)
     for miss in found:
         print(f"op-grid: miss: {miss}")
     print(f"op-grid: {len(points)} points, {sum(point.converged for point in points)} converged, {len(found)} misses")

@@ -84,7 +84,8 @@ def vectors(devices):
     return sorted(names)
 
 
-def _series(waves, name):
+def voltage(waves, name):
+    """a node's voltage over the run, ground as zeros"""
     if name == "0":
         return np.zeros(waves.data.shape[0])
     return waves.vector(name)
@@ -97,7 +98,7 @@ def _finite(array, what):
 
 
 def vce(waves, device):
-    return _finite(_series(waves, device.collector) - _series(waves, device.emitter), f"V_CE of {device.name}")
+    return _finite(voltage(waves, device.collector) - voltage(waves, device.emitter), f"V_CE of {device.name}")
 
 
 def peaks(waves, devices):
@@ -175,7 +176,7 @@ def stack(devices, out):
 
 
 def _sampled(waves, name, times):
-    return np.interp(times, _finite(waves.vector("time"), "time"), _series(waves, name))
+    return np.interp(times, _finite(waves.vector("time"), "time"), voltage(waves, name))
 
 
 def figures(waves, devices, settled, out, lower, upper, temp):
@@ -213,7 +214,7 @@ def figures(waves, devices, settled, out, lower, upper, temp):
         if least is None or candidate < least[1]:
             least = (item, candidate)
 
-    rise = max((float(_finite(_series(waves, item.thermal), f"thermal node of {item.name}").max()), item.name)
+    rise = max((float(_finite(voltage(waves, item.thermal), f"thermal node of {item.name}").max()), item.name)
                for item in devices)
     return {"swing_v": swing, "share_lower_pct": shares["lower"], "share_upper_pct": shares["upper"],
             "vce_on_min_v": least[1], "vce_on_min_device": least[0].name,
@@ -230,7 +231,7 @@ def settled_levels(waves, name, settled):
 
 def least_after(waves, name, start):
     time = waves.vector("time")
-    values = _series(waves, name)[time >= start]
+    values = voltage(waves, name)[time >= start]
     if values.size == 0:
         raise VceError(f"no point of {name} after {start * 1e12:.1f} ps")
     return float(values.min())

@@ -40,7 +40,7 @@ On a fresh machine, two commands are needed:
     make          # installs what it needs and builds every cell with its views
     make test     # installs what it needs and passes the tests
 
-`make test` builds every cell with the klayout-pex netlists of the two slices, runs pytest, runs the fringe bench and the node B comparison (below), checks the slice's level targets and the current in each of its resistors (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
+`make test` builds every cell with the klayout-pex netlists of the two slices, runs pytest, runs the fringe bench and the node B comparison (below), checks the slice's level targets and the current in each of its resistors (below), holds the statics bench to a switched run of one mismatch sample (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
 
 The verdict of the sign-off is the last line that `signoff run` prints, which starts with SIGNOFF. In the output of `make test` it is followed by the line `stage signoff: N s`, and it is also the last line of `build/logs/signoff-pad.log`. Only SIGNOFF PASS is signed off. While `signoff/pending` holds rows, as it does today, the best verdict is SIGNOFF OPEN: every check that failed is a row of that list with its reason, `make test` exits 0, and the library is not signed off. SIGNOFF FAIL or SIGNOFF ERROR makes `make test` fail.
 
@@ -73,9 +73,13 @@ The sign-off's codes bench (`benches/codes.py`) runs the slice's Magic netlist, 
 
 `make currents` holds the greatest static current of every resistor of the slice's schematic at the three corners to the current limits of the kit's process specification, which the rule table holds, and fails naming any resistor past its limit. `make test` runs it. doc/levels.rst gives the margins.
 
-`make op-grid` finds the operating point of the slice with ufp_bias at every process, at -40 to 125 C, at iovdd of 3.0 to 3.6 V and in both input states, with self-heating on, and writes `benches/op_grid.toml`. It took 2 min 24 s with one job for each of eight cores on the tree committed as 9e85c96; `--jobs N` sets the count. It is not part of `make test`. The file holds the digest of the netlists it ran on, so `tests/test_opgrid.py` fails until `make op-grid` is run again after a change of either schematic.
+`make op-grid` finds the operating point of the slice with ufp_bias at every process, at -40 to 125 C, at iovdd of 3.0 to 3.6 V and in both input states, with self-heating on, and writes `benches/op_grid.toml` with the greatest static V_CE and the least V_CE of a conducting HBT at each point. Every point under the 0.4 V floor or over 1.6 V must be named in the row `case:op_grid` of `signoff/pending` (tests/test_opgrid.py). It took 2 min 24 s with one job for each of eight cores on the tree committed as 9e85c96; `--jobs N` sets the count. It is not part of `make test`. The file holds the digest of the netlists it ran on, so `tests/test_opgrid.py` fails until `make op-grid` is run again after a change of either schematic.
 
 `make bias-study` measures the phase margin of each of ufp_bias's four loops at every corner, and runs cold starts of ufp_bias with the slice's schematic attached after iovdd ramps of 1, 3 and 10 us at the typical and fast corners. It writes `benches/bias_study.toml` and takes about a minute on four cores. It is not part of `make test`; doc/ufp_bias.rst quotes it.
+
+### Mismatch
+
+The sign-off's statics bench (`benches/statics.py`) finds the operating point of the slice's klayout-pex netlist with ufp_bias in both input states in one ngspice run, so that both hold the same mismatch sample, and prints the swing, both shares, the least V_CE of a conducting HBT, the greatest V_CE and the iovdd current. Its project rows hold it at 30 samples of the sign-off's draw. `make statics-check` runs one sample (seed 2112) both by operating point and as a 32-bit switched run at the shipped code, and fails when the swing, a share or the floor disagree past their bounds; `make test` runs it. `make spread-study` draws the samples of one group of the slice's and ufp_bias's devices at a time on the schematics and writes `benches/spread_study.toml`, with the schematic variants that doc/levels.rst (Mismatch) weighs. It took 6 min with five jobs and is not part of `make test`.
 
 Built files are written under `build/`, which is never committed.
 
