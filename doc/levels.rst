@@ -310,7 +310,7 @@ The sweep was added when the resized slice left the fast process at 125 C, 3.3 V
 
 Each point also gives the least V_CE of a conducting npn13G2 with its device. A device conducts in a state where its V_BE lies within three thermal voltages of its greatest V_BE over both states of the same process, temperature and supply, which is the prbs bench's rule for its settled instants. A point under the 0.4 V floor of the vce_on_min row is a miss, as is one over 1.6 V, and ``signoff/pending`` lists every miss in the row ``case:op_grid`` (tests/test_opgrid.py).
 
-From ``make op-grid`` with six jobs on the working tree that became commit WORKTREE, 2 min 59 s on eight cores shared with other runs. Every point converged, 105 with the thermal nodesets alone, the slow process at 125 C and 3.3 V in both states from the start at 25 C, and the fast process at 125 C, 3.3 V, off, by the sweep. Every figure but the floor is that of the run on the tree of commit 9e85c96.
+From ``make op-grid`` with six jobs on the working tree that became commit 161efca, 2 min 59 s on eight cores shared with other runs. Every point converged, 105 with the thermal nodesets alone, the slow process at 125 C and 3.3 V in both states from the start at 25 C, and the fast process at 125 C, 3.3 V, off, by the sweep. Every figure but the floor is that of the run on the tree of commit 9e85c96.
 
 =======  =========  ======================  ===========  ===========  ==============================  ==============================
 Process  Converged  VCC2 at 3.0/3.3/3.6 V   IBIAS (mA)   IAUX (mA)    Greatest static V_CE            Least V_CE of a conducting HBT
@@ -329,7 +329,7 @@ Mismatch
 
 The kit's npn13G2 draws one sample of its emitter area for each instance, a Gaussian of 10 % one sigma, whatever its Nx and its m. Its MOS and resistors draw their samples with a spread that falls with their area. A single Nx=1 device is therefore as uncertain as ten emitters, and the ten drawn devices of QT1 average their samples only where each is an instance of its own. The slice's klayout-pex netlist writes every drawn HBT as its own line for that reason (doc/ufp_doubler.rst, Extraction), while the schematic keeps Nx=5 m=10, on which a mismatch run gives the ten devices one sample.
 
-``make spread-study`` (``ufpadskew/sim/spread.py``) finds the cause. It runs the slice's schematic with every npn13G2 of m devices written apart, as drawn, fed by ufp_bias's schematic, at the typical corner in the on state, with 30 seeds from 2100. In each group only the named devices draw their samples and every other device of the kit has mm_ok=0. Ammeters in the emitter legs of the two tails give the main tail and I_C3. It writes ``benches/spread_study.toml``. The table is from its run on the working tree that became commit WORKTREE, 6 min 7 s with five jobs on eight cores shared with other runs.
+``make spread-study`` (``ufpadskew/sim/spread.py``) finds the cause. It runs the slice's schematic with every npn13G2 of m devices written apart, as drawn, fed by ufp_bias's schematic, at the typical corner in the on state, with 30 seeds from 2100. In each group only the named devices draw their samples and every other device of the kit has mm_ok=0. Ammeters in the emitter legs of the two tails give the main tail and I_C3. It writes ``benches/spread_study.toml``. The table is from its run on the working tree that became commit 161efca, 6 min 7 s with five jobs on eight cores shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -424,9 +424,9 @@ The statics bench (``benches/statics.py`` with ``ufpadskew/sim/statics.py``) hol
      - 3.47 mA
      -
 
-The figures are from ``signoff sim signoff/pad.toml statics --samples 30``, the sign-off's own draw, on the working tree that became commit WORKTREE. The same bench with the seed 2112 (``--seed 2112``) missed the same three rows and the floor as well (0.357 V), with a swing of 1.205 to 1.503 V and shares of 38.4 to 63.9 %.
+The figures are from ``signoff sim signoff/pad.toml statics --samples 30``, the sign-off's own draw, on the working tree that became commit 161efca. The same bench with the seed 2112 (``--seed 2112``) missed the same three rows and the floor as well (0.357 V), with a swing of 1.205 to 1.503 V and shares of 38.4 to 63.9 %.
 
-``make statics-check``, a stage of ``make test``, runs one sample (seed 2112 at the typical corner) on the klayout-pex netlist both ways: the statics bench's operating points, and the prbs bench's circuit at the shipped code with the codes bench's 32-bit pattern, whose runs of seven settle both states. It holds the swing within 2 % and both shares and the floor within 1.5 points and 20 mV of the switched run's settled figures, which a factor of two in the swing and swapped shares both break, and a swapped state fails as a negative swing. In its run on the working tree that became commit WORKTREE the two gave a swing of 1.1899 and 1.1850 V, Q1's share 54.68 and 55.09 %, Q2's 45.30 and 45.57 % and a floor of 0.5840 and 0.5889 V, each within its bound.
+``make statics-check``, a stage of ``make test``, runs one sample (seed 2112 at the typical corner) on the klayout-pex netlist both ways: the statics bench's operating points, and the prbs bench's circuit at the shipped code with the codes bench's 32-bit pattern, whose runs of seven settle both states. It holds the swing within 2 % and both shares and the floor within 1.5 points and 20 mV of the switched run's settled figures, which a factor of two in the swing and swapped shares both break, and a swapped state fails as a negative swing. In its run on the working tree that became commit 161efca the two gave a swing of 1.1899 and 1.1850 V, Q1's share 54.68 and 55.09 %, Q2's 45.30 and 45.57 % and a floor of 0.5840 and 0.5889 V, each within its bound.
 
 The variants of the study weigh the fixes that change the degeneration alone. Each is run as the groups are, with every device drawing its samples, and also without mismatch at the grid's coldest low-supply point (typical process, -40 C, 3.0 V) and its hottest high-supply point (fast process, 125 C, 3.6 V), both in the on state.
 
