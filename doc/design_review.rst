@@ -382,7 +382,7 @@ Findings 35 and 41 were found while the codes bench was first run. The others we
 The slice over mismatch and off the locked corners
 --------------------------------------------------
 
-Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slice as a user would (``signoff sim`` of the prbs bench with 15 and 10 samples at the fast and typical corners on the tree of commit 4090652) and by PRBS7 runs at 125 C with iovdd at 3.6 V. The others were found while their cause was looked for, with ``make spread-study``, the statics bench and the floor that the operating point grid now reports (doc/levels.rst, Mismatch).
+Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slice as a user would (``signoff sim`` of the prbs bench with 15 and 10 samples at the fast and typical corners on the tree of commit 4090652) and by PRBS7 runs at 125 C with iovdd at 3.6 V. Findings 46 and 47 were found while their cause was looked for, with ``make spread-study``, the statics bench and the floor that the operating point grid now reports, and finding 48 by the prbs bench's own run over mismatch with the seed 2112 (doc/levels.rst, Mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +400,7 @@ Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slic
      - The statics rows at 30 samples, ``pad:spec:statics_swing``, ``pad:spec:statics_share_q1`` and ``pad:spec:statics_share_q2``; statics_floor and statics_vce_max pass. ``make spread-study`` gives each device's part. ``make statics-check`` holds the statics bench to a switched run of the same sample.
    * - 45
      - high
-     - At 125 C with iovdd at 3.6 V Q2's on-state V_CE fell to 0.338 to 0.344 V (typical process) and 0.283 to 0.287 V (fast process) in PRBS7 on the klayout-pex netlist. The grid reported only the greatest static V_CE, so it passed these points. The main tail rises by 11 to 16 % from 3.0 to 3.6 V and with temperature, and the wider swing takes OUT_low down towards M_on.
+     - At 125 C with iovdd at 3.6 V Q2's on-state V_CE fell to 0.338 to 0.344 V (typical process) and 0.283 to 0.287 V (fast process) in PRBS7 on the klayout-pex netlist. The grid reported only the greatest static V_CE, so it passed these points. The iovdd current rises by 11 to 16 % from 3.0 to 3.6 V, mostly because QT1 heats with its V_CE against its reference QR1 over 17 mV of degeneration, and the wider swing takes OUT_low down towards M_on.
      - Not fixed. The grid gives the least V_CE of a conducting HBT at every point, and every point under 0.4 V is listed. A larger degeneration lessens the rise (Q2 at 0.368 V at the fast process, 125 C and 3.6 V with rppd tails of 1 um) but takes the room of finding 47.
      - ``case:op_grid``, which tests/test_opgrid.py holds to name every miss of ``benches/op_grid.toml``.
    * - 46
@@ -413,3 +413,8 @@ Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slic
      - At -40 C and 0 C with iovdd at 3.0 V the auxiliary tail QT3 sits at 0.269 to 0.388 V and QT1 at about 0.32 V, under the 0.4 V floor, because E1 and E3 lie three V_BE under the input's high level. The locked corners pair 3.0 V with 125 C only.
      - Not fixed. Any degeneration added to the tails comes off this room.
      - ``case:op_grid``.
+   * - 48
+     - medium
+     - Over mismatch at the fast corner, sample 21120005 of the prbs bench found no operating point at the start of its transient, from the thermal nodesets or from the operating point at 25 C, where ngspice gave up on ufp_bias's core device XQ1_0, and sample 21120008 did not finish within the bench's 10 minutes. 13 of 15 samples were measured.
+     - Not fixed. The two samples are named with their seeds, so that the cause can be looked for on them.
+     - ``case:prbs_mismatch``.

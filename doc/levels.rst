@@ -322,7 +322,7 @@ ff       36 of 36   2.448/2.745/3.042 V     1.105-1.147  0.679-0.919  Q2N 1.355 
 
 VCC2 moves by at most 2.7 mV over temperature at any process and supply. The iovdd current runs from 60.4 mA (ss, 3.0 V) to 85.1 mA (ff, 3.6 V). The locked rows bind at the locked corners only, and no point of the grid holds a static V_CE over 1.6 V.
 
-The floor is missed at 19 points, at two ends of the grid. At -40 C and 0 C with iovdd at 3.0 V the tails run short of room: E1 and E3 sit three V_BE under the input's high level, so QT3's V_CE falls to 0.269 to 0.388 V and QT1's to about 0.32 V beside it. At 85 to 125 C with iovdd at 3.3 or 3.6 V, Q2's on-state V_CE falls to 0.290 to 0.390 V. The main tail rises with iovdd and with temperature, because its 17 mV of degeneration lets the heating of QT1 against its reference QR1 and the tails' output conductance move it, and the wider swing takes OUT_low down towards M_on. The iovdd current of the grid rises by 11 to 16 % from 3.0 to 3.6 V at every process, temperature and state. Both ends and their figures are the row ``case:op_grid``, and the section below weighs a larger degeneration against them.
+The floor is missed at 19 points, at two ends of the grid. At -40 C and 0 C with iovdd at 3.0 V the tails run short of room: E1 and E3 sit three V_BE under the input's high level, so QT3's V_CE falls to 0.269 to 0.388 V and QT1's to about 0.32 V beside it. At 85 to 125 C with iovdd at 3.3 or 3.6 V, Q2's on-state V_CE falls to 0.290 to 0.390 V. The main tail rises with iovdd and with temperature, and the wider swing takes OUT_low down towards M_on. The iovdd current of the grid rises by 11 to 16 % from 3.0 to 3.6 V at every process, temperature and state. Most of it is self-heating: QT1 heats with its V_CE while its reference QR1 does not follow, and 17 mV of degeneration lets a small difference of their V_BE move the tail. In a scratch copy of the schematic with every npn13G2 at selft=0, the operating point of the grid's deck gave a swing of 1.327 and 1.346 V at 3.0 and 3.6 V (typical process, 25 C, on state), against 1.250 and 1.383 V with self-heating on, and 1.386 against 1.509 V at the fast process, 125 C and 3.6 V. Both ends and their figures are the row ``case:op_grid``, and the section below weighs a larger degeneration against them.
 
 Mismatch
 --------
@@ -426,7 +426,36 @@ The statics bench (``benches/statics.py`` with ``ufpadskew/sim/statics.py``) hol
 
 The figures are from ``signoff sim signoff/pad.toml statics --samples 30``, the sign-off's own draw, on the working tree that became commit 161efca. The same bench with the seed 2112 (``--seed 2112``) missed the same three rows and the floor as well (0.357 V), with a swing of 1.205 to 1.503 V and shares of 38.4 to 63.9 %.
 
-``make statics-check``, a stage of ``make test``, runs one sample (seed 2112 at the typical corner) on the klayout-pex netlist both ways: the statics bench's operating points, and the prbs bench's circuit at the shipped code with the codes bench's 32-bit pattern, whose runs of seven settle both states. It holds the swing within 2 % and both shares and the floor within 1.5 points and 20 mV of the switched run's settled figures, which a factor of two in the swing and swapped shares both break, and a swapped state fails as a negative swing. In its run on the working tree that became commit 161efca the two gave a swing of 1.1899 and 1.1850 V, Q1's share 54.68 and 55.09 %, Q2's 45.30 and 45.57 % and a floor of 0.5840 and 0.5889 V, each within its bound.
+The prbs bench itself was run over mismatch with its own draw, ``signoff sim signoff/pad.toml prbs --samples 15 --seed 2112 --corner typ_1p20V_3p30V_25C,fast_1p32V_3p60V_m40C -j 6`` on the working tree of commit 90a8c58, 38 min on six cores. Each sample runs codes 0, 4 and 7, and the figures below are the extremes over the samples and codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples measured
+     - swing_v
+     - share_q1_pct
+     - share_q2_pct
+     - vce_on_min_v
+     - vce_max_v
+   * - typ
+     - 15 of 15
+     - 1.2108 to 1.4962 V
+     - 39.20 to 64.23 %
+     - 35.35 to 59.67 %
+     - 0.4204 to 0.6365 V
+     - 1.4346 to 1.5235 V
+   * - fast
+     - 13 of 15
+     - 1.2443 to 1.5441 V
+     - 39.10 to 65.57 %
+     - 33.87 to 59.83 %
+     - 0.4664 to 0.6880 V
+     - 1.4779 to 1.5611 V
+
+The swing and the floor hold in every measured sample, and V_CE stays under 1.6 V. The shares leave their band in two samples at both corners, 21120006 (Q1 at 62.5 to 64.2 % at typ) and 21120007 (Q1 at 39.2 %). At the fast corner sample 21120005 found no operating point at the start of its transient, even from the operating point at 25 C, where ngspice gave up on ufp_bias's core device XQ1_0, and sample 21120008 did not finish within the bench's 10 minutes. All four are the row ``case:prbs_mismatch``.
+
+``make statics-check``, a stage of ``make test``, runs one sample (seed 2112 at the typical corner) on the klayout-pex netlist both ways: the statics bench's operating points, and the prbs bench's circuit at the shipped code with the codes bench's 32-bit pattern, whose runs of seven settle both states. It holds the swing within 2 % and both shares and the floor within 1.5 points and 20 mV of the switched run's settled figures, which a factor of two in the swing and swapped shares both break, and a swapped state fails as a negative swing. In its run on the working tree that became commit 161efca, and again in the .ci/run of commit 90a8c58, the two gave a swing of 1.1899 and 1.1850 V, Q1's share 54.68 and 55.09 %, Q2's 45.30 and 45.57 % and a floor of 0.5840 and 0.5889 V, each within its bound.
 
 The variants of the study weigh the fixes that change the degeneration alone. Each is run as the groups are, with every device drawing its samples, and also without mismatch at the grid's coldest low-supply point (typical process, -40 C, 3.0 V) and its hottest high-supply point (fast process, 125 C, 3.6 V), both in the on state.
 
@@ -459,7 +488,7 @@ The variants of the study weigh the fixes that change the degeneration alone. Ea
      - 0.168, 0.165 V
      - 0.368 V
 
-Writing QT1's ten devices apart takes its part of the main tail's spread from about 8 % to 2.35 %, which leaves QR1's. The rppd tails replace the four degeneration resistors by rppd units of 2 um with the counts kept, whose heads and 260 ohm a square drop 0.1 to 0.17 V. They take the main tail's spread to 3.20 % and I_C3's to 2.95 %, still short of the 2.5 % at which the swing row's 1.2 V lies three sigma under its 1.30 V target. The level calculation, run on a copy of the schematic with the same rppd tails drawn as wider units (RE1 two of 50 um, RE3 one of 10 um), moves the IBIAS target at the fast corner to 1.115 mA, within 0.4 % of the 1.111 mA that ufp_bias delivers there (``case:ibias_tc``). They also take the room that the cold, low-supply end does not have. QT1 and QT3 fall to 0.168 and 0.165 V there, where they saturate. The hot end improves, with Q2 at 0.368 V, and is still under the floor. The circuit is therefore left as it is, and the statics rows and ``case:op_grid`` are pending rows with their figures. A fix must take the tails' references off a single npn13G2 (for example a servo of each tail's emitter voltage to IBIAS or IAUX across a resistor of the same type, through a MOS pair whose offset falls with its area) and must find room under the tails at -40 C and 3.0 V.
+Writing QT1's ten devices apart takes its part of the main tail's spread from about 8 % to 2.35 %, which leaves QR1's. The rppd tails replace the four degeneration resistors by rppd units of 2 um with the counts kept, whose heads and 260 ohm a square drop 0.1 to 0.17 V. They take the main tail's spread to 3.20 % and I_C3's to 2.95 %, still short of the 2.5 % at which the swing row's 1.2 V lies three sigma under its 1.30 V target. The level calculation, run on a copy of the schematic with the same rppd tails drawn as wider units (RE1 two of 50 um, RE3 one of 10 um), moves the IBIAS target at the fast corner to 1.115 mA, within 0.4 % of the 1.111 mA that ufp_bias delivers there (``case:ibias_tc``). They also take the room that the cold, low-supply end does not have. QT1 and QT3 fall to 0.168 and 0.165 V there, where they saturate. The hot end improves, with Q2 at 0.368 V, and is still under the floor. The circuit is therefore left as it is, and the statics rows and ``case:op_grid`` are pending rows with their figures. A fix must take the tails' references off a single npn13G2 (for example a servo of each tail's emitter voltage to IBIAS or IAUX across a resistor of the same type, through a MOS pair whose offset falls with its area), must keep the main tail from following QT1's heating, and must find room under the tails at -40 C and 3.0 V.
 
 The schematic in the benches
 ----------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import files
-from . import netlist, ngspice, raw, slicebench, vce
+from . import levels, netlist, ngspice, raw, slicebench, vce
 from .opgrid import inputs
 
 CELL = "ufp_doubler"
@@ -206,7 +206,9 @@ def check(seed=SEED, cells=CELLS, folder=FOLDER):
     """one mismatch sample at the typical corner, both states by operating point and a 32-bit run at
     the shipped code, on the slice's klayout-pex netlist"""
     corner = next(corner for corner in ngspice.corners() if corner.process == "tt")
-    target = slicebench.corner_target({"SIGNOFF_CORNER": corner.name})
+    target = levels.read().get(corner.name)
+    if target is None:
+        raise StaticsError(f"no levels for corner {corner.name}; run make levels")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
