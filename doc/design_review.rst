@@ -415,6 +415,6 @@ Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slic
      - ``case:op_grid``.
    * - 48
      - medium
-     - Over mismatch at the fast corner, sample 21120005 of the prbs bench found no operating point at the start of its transient, from the thermal nodesets or from the operating point at 25 C, where ngspice gave up on ufp_bias's core device XQ1_0, and sample 21120008 did not finish within the bench's 10 minutes. 13 of 15 samples were measured.
+     - Over mismatch at the fast corner, sample 21120005 of the prbs bench found no operating point at the start of its transient, from the thermal nodesets or from the operating point at 25 C, where ngspice gave up on ufp_bias's core device XQ1_0, and sample 21120008 did not finish within the bench's 10 minutes. Run alone, its code 0 took 20 min with 746 warnings that the voltage across XRZ of ufp_bias's IAUX amplifier XA3 passed the rppd model's vmax. 13 of 15 samples were measured.
      - Not fixed. The two samples are named with their seeds, so that the cause can be looked for on them.
      - ``case:prbs_mismatch``.

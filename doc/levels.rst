@@ -453,7 +453,7 @@ The prbs bench itself was run over mismatch with its own draw, ``signoff sim sig
      - 0.4664 to 0.6880 V
      - 1.4779 to 1.5611 V
 
-The swing and the floor hold in every measured sample, and V_CE stays under 1.6 V. The shares leave their band in two samples at both corners, 21120006 (Q1 at 62.5 to 64.2 % at typ) and 21120007 (Q1 at 39.2 %). At the fast corner sample 21120005 found no operating point at the start of its transient, even from the operating point at 25 C, where ngspice gave up on ufp_bias's core device XQ1_0, and sample 21120008 did not finish within the bench's 10 minutes. All four are the row ``case:prbs_mismatch``.
+The swing and the floor hold in every measured sample, and V_CE stays under 1.6 V. The shares leave their band in two samples at both corners, 21120006 (Q1 at 62.5 to 64.2 % at typ) and 21120007 (Q1 at 39.2 %). At the fast corner sample 21120005 found no operating point at the start of its transient, even from the operating point at 25 C, where ngspice gave up on ufp_bias's core device XQ1_0, and sample 21120008 did not finish within the bench's 10 minutes. Run alone on one core, that sample's code 0 took 20 min against about 2 min for the others, and ngspice warned 746 times that the voltage across the zero resistor XRZ of ufp_bias's IAUX amplifier XA3 passed the rppd model's vmax, so both failures point at ufp_bias over mismatch at the fast corner. All four are the row ``case:prbs_mismatch``.
 
 ``make statics-check``, a stage of ``make test``, runs one sample (seed 2112 at the typical corner) on the klayout-pex netlist both ways: the statics bench's operating points, and the prbs bench's circuit at the shipped code with the codes bench's 32-bit pattern, whose runs of seven settle both states. It holds the swing within 2 % and both shares and the floor within 1.5 points and 20 mV of the switched run's settled figures, which a factor of two in the swing and swapped shares both break, and a swapped state fails as a negative swing. In its run on the working tree that became commit 161efca, and again in the .ci/run of commit 90a8c58, the two gave a swing of 1.1899 and 1.1850 V, Q1's share 54.68 and 55.09 %, Q2's 45.30 and 45.57 % and a floor of 0.5840 and 0.5889 V, each within its bound.
 
