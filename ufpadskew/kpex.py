@@ -137,7 +137,6 @@ def reorder(text, cell, ports, source="kpex netlist"):
     return "\n".join(lines[:first] + header + renamed + lines[ends:]) + "\n"
 
 
-
 def merge_parallel(text):
     """devices of one kind and size on the same nets written as one line with their m summed, but
     for the npn13G2

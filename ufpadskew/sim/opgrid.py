@@ -120,9 +120,8 @@ def floors(points):
                 raise GridError(f"{other.label}: no V_BE and V_CE of its devices")
             for name, base_emitter, _ in other.static:
                 greatest[name] = max(greatest.get(name, -math.inf), base_emitter)
-        thermal = vce.BOLTZMANN_OVER_Q * (point.temp + vce.KELVIN)
         conducting = [(collector_emitter, name) for name, base_emitter, collector_emitter in point.static
-                      if base_emitter >= greatest[name] - vce.ON_THERMAL_VOLTAGES * thermal]
+                      if vce.conducts(base_emitter, greatest[name], point.temp)]
         least, name = min(conducting)
         found.append(replace(point, figures={**point.figures, "vce_on_min_v": least}, floor_device=name, static=()))
     return found

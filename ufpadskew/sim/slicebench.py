@@ -216,17 +216,22 @@ def slice_stack(cell, cells, devices):
     return vce.stack(devices, out)
 
 
-def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=BITS, extra=(), pattern=None):
-    text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra, pattern=pattern)
-    stack = slice_stack(cell, cells, devices)
+def run_started(text, body, header, folder, again):
+    """ngspice's output of a deck; where ngspice finds no operating point, the deck that again gives with
+    nodesets of the circuit's operating point at 25 C is run in its place"""
     try:
-        log = ngspice.run(text, folder)
+        return ngspice.run(text, folder)
     except ngspice.SpiceError:
         if not no_operating_point(folder):
             raise
-        start = warm_start(body, header, Path(folder) / "start")
-        text, devices, pattern, _ = deck(cell, code, target, header, cells, step, count, extra, start, pattern)
-        log = ngspice.run(text, folder)
+        return ngspice.run(again(warm_start(body, header, Path(folder) / "start")), folder)
+
+
+def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=BITS, extra=(), pattern=None):
+    text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra, pattern=pattern)
+    stack = slice_stack(cell, cells, devices)
+    log = run_started(text, body, header, folder,
+                      lambda start: deck(cell, code, target, header, cells, step, count, extra, start, pattern)[0])
     waves = raw.read(Path(folder) / "prbs.raw")
     found = vce.peaks(waves, devices)
     settled = prbs.settled(pattern, RATE, LEAD)

@@ -85,13 +85,7 @@ def simulate(target, vcc, header, cells, folder, temp):
     no operating point, as the prbs bench starts"""
     folder = Path(folder)
     text, devices, body = deck(target, vcc, header, cells)
-    try:
-        ngspice.run(text, folder)
-    except ngspice.SpiceError:
-        if not slicebench.no_operating_point(folder):
-            raise
-        start = slicebench.warm_start(body, header, folder / "start")
-        ngspice.run(deck(target, vcc, header, cells, start)[0], folder)
+    slicebench.run_started(text, body, header, folder, lambda start: deck(target, vcc, header, cells, start)[0])
     stack = slicebench.slice_stack(CELL, cells, devices)
     out = vce.joined(netlist.read(cells), CELL, slicebench.PORTS[CELL], "OUT")
     return measure(both_states(folder), devices, stack, out, temp)

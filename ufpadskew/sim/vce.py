@@ -91,6 +91,11 @@ def voltage(waves, name):
     return waves.vector(name)
 
 
+def conducts(base_emitter, greatest, temp):
+    """a device conducts where its V_BE lies within ON_THERMAL_VOLTAGES of its greatest V_BE"""
+    return base_emitter >= greatest - ON_THERMAL_VOLTAGES * BOLTZMANN_OVER_Q * (temp + KELVIN)
+
+
 def _finite(array, what):
     if array.size == 0 or not np.all(np.isfinite(array)):
         raise VceError(f"{what} holds no usable values")
@@ -204,12 +209,11 @@ def figures(waves, devices, settled, out, lower, upper, temp):
         values = _sampled(waves, chosen.collector, times) - _sampled(waves, chosen.emitter, times)
         shares[key] = float((values[high].mean() - values[~high].mean()) / swing * 100)
 
-    thermal = BOLTZMANN_OVER_Q * (temp + KELVIN)
     least = None
     for item in devices:
         base_emitter = _sampled(waves, item.base, times) - _sampled(waves, item.emitter, times)
         collector_emitter = _sampled(waves, item.collector, times) - _sampled(waves, item.emitter, times)
-        conducting = base_emitter >= base_emitter.max() - ON_THERMAL_VOLTAGES * thermal
+        conducting = conducts(base_emitter, base_emitter.max(), temp)
         candidate = float(collector_emitter[conducting].min())
         if least is None or candidate < least[1]:
             least = (item, candidate)
