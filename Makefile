@@ -23,7 +23,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step code-study bias-study op-grid spread-study statics-check nodeb pictures pytest signoff test tools clean
+.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step code-study bias-study op-grid spread-study rails-study statics-check nodeb pictures pytest signoff test tools clean
 
 all: gds lef
 
@@ -100,6 +100,10 @@ op-grid: $(STAMP) tools
 # the spread of the tails' currents over mismatch, a group of devices at a time, written to benches/spread_study.toml
 spread-study: $(STAMP) tools
 	$(PYTHON) -m ufpadskew.sim.spread
+
+# the slice and ufp_bias as drawn behind supply paths of series inductance and decoupling, written to benches/rails_study.toml
+rails-study: views tools
+	$(PYTHON) -m ufpadskew.sim.rails
 
 # the statics bench's operating points against a switched run of the same mismatch sample
 statics-check: $(STAMP) tools

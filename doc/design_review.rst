@@ -82,7 +82,7 @@ The first review covered ordinary operation at the typical corner, the limits, e
    * - 13
      - high
      - Over the longest PRBS7 run of equal bits (seven, 700 ps at 10 Gb/s) Q3 draws its 14 mA from VCC2, which pulls 20 pF of on-chip decoupling down by about 0.49 V.
-     - The collector of Q3's partner returns to VCC2 through a replica of R_h, so VCC2 carries a constant current and needs only a DC regulator and local decoupling.
+     - The collector of Q3's partner returns to VCC2 through a replica of R_h, so the R_h pair draws a constant current from VCC2, which needs only a DC regulator and local decoupling.
      - ufp_bias and its row vcc2_error (doc/ufp_bias.rst). Prbs with ufp_bias at every corner, step 3, ``pad:spec:vce_max``.
 
 The review found these parts of the plan sound: the 80 by 180 um slot holds about 226 emitters with the back termination and the switches, the output path closes at 2 mA/um on Metal2, a 1 ps step resolves the skew to 0.12 ps, the b0 and b2 swap breaks monotonic skew, the share of Q2 stays near 50 % at every corner, and the pad site matches the kit's LEF.
@@ -418,3 +418,8 @@ Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slic
      - Over mismatch at the fast corner, sample 21120005 of the prbs bench found no operating point at the start of its transient, from the thermal nodesets or from the operating point at 25 C, where ngspice gave up on ufp_bias's core device XQ1_0, and sample 21120008 did not finish within the bench's 10 minutes. Run alone, its code 0 took 20 min with 746 warnings that the voltage across XRZ of ufp_bias's IAUX amplifier XA3 passed the rppd model's vmax. 13 of 15 samples were measured.
      - Not fixed. The two samples are named with their seeds, so that the cause can be looked for on them.
      - ``case:prbs_mismatch``.
+   * - 49
+     - high
+     - No supply path was stated. With 1 nH on each of iovdd and iovss and no decoupling, the rails bounce with the data and Q2 reached 1.612 V at fast.
+     - The slice's document states 0.5 nH and 100 pF.
+     - rails_vce_max.

@@ -12,7 +12,7 @@ IBIAS is BG over two resistors in parallel. An amplifier and an nmos follower ho
 
 IAUX is the V_BE of the core's first diode over an rppd, held by a second amplifier and follower and mirrored out at 2.67. Its temperature coefficient follows the step that the level calculation asks of I_C3.
 
-VCC2 is regulated by an sg13_hv pmos pass device of 600 um, driven by an nmos-input amplifier that compares VCC2 with iovdd less a drop of about 0.558 V. The drop is the sum of a V_BE current and a PTAT current across an rppd, weighted so that it holds at the three corners. The slice returns the collector of Q3's partner to VCC2 through a replica of R_h, so the load on VCC2 is a constant current that only steers between the two R_h. The cell decouples VCC2 with 10.7 pF of thick-oxide nmos.
+VCC2 is regulated by an sg13_hv pmos pass device of 600 um, driven by an nmos-input amplifier that compares VCC2 with iovdd less a drop of about 0.558 V. The drop is the sum of a V_BE current and a PTAT current across an rppd, weighted so that it holds at the three corners. The slice returns the collector of Q3's partner to VCC2 through a replica of R_h, so the current of the R_h pair on VCC2 is constant and only steers between the two R_h. Q2N's base current, which also hangs on VCC2, steps with the data. The cell decouples VCC2 with 10.7 pF of thick-oxide nmos.
 
 The three amplifiers of the references are two-stage, each compensated by cap_cmim with a 2 kohm rppd in series. The core's amplifier takes its tail from a diode chain, and the other three take theirs from a copy of the core's PTAT current. A start-up device pulls the core's pass gate down until BG rises.
 
@@ -52,7 +52,7 @@ Metal5 and TopMetal1 of the iovdd and iovss rails are cut over the four compensa
 Figures
 -------
 
-The figures below come from the sign-off stage of the ``.ci/run`` of commit db3c06a, where the bias bench runs on Magic's extraction of the drawn cell. The run of commit f7d3ece, whose layout is the same to the shape, printed the same figures. The bench loads IBIAS and IAUX with the slice's own reference branches and VCC2 with one R_h pair and its switch, taken from the slice's schematic, and holds RREF at 9.1 kohm with 2 pF of pad. It starts from the operating point and switches the pair with PRBS7 at 10 Gb/s, led in by one opposite bit so that the run of seven equal bits starts on an edge.
+The figures below come from the sign-off stage of the ``.ci/run`` of commit db3c06a, where the bias bench runs on Magic's extraction of the drawn cell. The run of commit f7d3ece, whose layout is the same to the shape, printed the same figures. The bench loads IBIAS and IAUX with the slice's own reference branches and VCC2 with one R_h pair and its switch, taken from the slice's schematic, and holds RREF at 9.1 kohm with 2 pF of pad. In the slice VCC2 also drives Q2N's bases, whose current steps with the data, so its error over the pattern is larger there. The bench starts from the operating point and switches the pair with PRBS7 at 10 Gb/s, led in by one opposite bit so that the run of seven equal bits starts on an edge.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ The figures below come from the sign-off stage of the ``.ci/run`` of commit db3c
      - 0.17
      - 2.81
      -
-   * - vcc2_error_mv, greatest over the pattern
+   * - vcc2_error_mv over the pattern, one R_h pair as load
      - 16.1
      - 14.0
      - 13.7

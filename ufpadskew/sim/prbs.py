@@ -149,12 +149,12 @@ def source(name, plus, minus, bits, rate, high, low, edge=20e-12, delay=0.0):
     return _wrap(f"V{name} {plus} {minus} PWL(", pairs)
 
 
-def differential(name, plus_node, minus_node, bits, rate, high, low, edge=20e-12, delay=0.0):
-    """true and complement sources to ground, named V<name>_p and V<name>_n"""
+def differential(name, plus_node, minus_node, bits, rate, high, low, edge=20e-12, delay=0.0, reference="0"):
+    """true and complement sources to the reference node, ground unless given, named V<name>_p and V<name>_n"""
     pattern = _pattern(bits)
     return [
-        source(f"{name}_p", plus_node, "0", pattern, rate, high, low, edge, delay),
-        source(f"{name}_n", minus_node, "0", [1 - bit for bit in pattern], rate, high, low, edge, delay),
+        source(f"{name}_p", plus_node, reference, pattern, rate, high, low, edge, delay),
+        source(f"{name}_n", minus_node, reference, [1 - bit for bit in pattern], rate, high, low, edge, delay),
     ]
 
 

@@ -73,9 +73,53 @@ class Run:
     log: str = ""
     waves: object = None
     pattern: tuple = ()
+    bounce_v: float = None
 
 
 BIAS_PORTS = ("vcc2", "ibias_b", "iaux_b", "rref", "iovdd", "0", "vdd", "0")
+
+
+@dataclass(frozen=True)
+class Rails:
+    """the supply path off chip: a series inductance on each of iovdd and iovss with a resistor across
+    it, and decoupling between the two rails on chip; the load off chip returns to a supply of its own
+
+    The chip's iovss stays node 0 and the board's ground is the node board, so that the emitters and the
+    substrate sit on the reference as in the bench with ideal rails. With iovss behind an inductance as
+    a node of its own and ufp_bias as drawn, ngspice found no operating point at the fast corner at
+    code 0 and at the slow corner at code 4. vdd and vss stay ideal on the board, as in every other
+    bench; held on the chip's iovss instead, they took the greatest V_CE at the fast corner and code 7
+    from 1.536 to 1.518 V.
+    """
+    inductance: float
+    decoupling: float = 0.0
+    across: float = 1e3
+
+    def __post_init__(self):
+        for key in ("inductance", "decoupling", "across"):
+            value = getattr(self, key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BenchError(f"the supply path's {key} {value!r} is not a finite number")
+        if self.inductance <= 0 or self.across <= 0:
+            raise BenchError(f"the supply path needs a positive inductance and resistor across it, "
+                             f"not {self.inductance:g} H and {self.across:g} ohm")
+        if self.decoupling < 0:
+            raise BenchError(f"the supply path's decoupling {self.decoupling:g} F is negative")
+
+    @property
+    def text(self):
+        decoupling = f"{self.decoupling * 1e12:g} pF" if self.decoupling else "no"
+        return (f"{self.inductance * 1e9:g} nH with {self.across:g} ohm across on each of iovdd and iovss, "
+                f"{decoupling} decoupling between them, the load on a supply of its own")
+
+    def lines(self):
+        found = ["vio supply board dc {vcc}",
+                 f"lio supply iovdd {self.inductance:g}", f"rlio supply iovdd {self.across:g}",
+                 f"lis board 0 {self.inductance:g}", f"rlis board 0 {self.across:g}",
+                 "vterm term board dc {vcc}"]
+        if self.decoupling:
+            found.append(f"cdecouple iovdd 0 {self.decoupling:g}")
+        return found
 
 
 def thermal_nodesets(devices):
@@ -88,46 +132,73 @@ def thermal_nodesets(devices):
     return [f".nodeset v({device.thermal})=0" for device in devices]
 
 
-def circuit(cell, code, target, cells, inputs):
+def on_board(cells, top, ports, rails):
+    """the bench's nets of top's ports, with its vss port on the board's ground behind a supply path"""
+    if rails is None:
+        return tuple(ports)
+    subckt = cells.get(top.lower())
+    if subckt is None:
+        raise BenchError(f"no subckt {top} in the netlist")
+    names = [port.lower() for port in subckt.ports]
+    if "vss" not in names or len(names) != len(ports):
+        raise BenchError(f"{top} has no vss port among the {len(ports)} that the bench joins")
+    return tuple("board" if name == "vss" else net for name, net in zip(names, ports))
+
+
+def code_sources(code, rails=None):
+    """the bank's code bits at the corner's vcc, or tied to the chip's own rails behind a supply path"""
+    bits = [(name, (code >> shift) & 1) for name, shift in (("b2", 2), ("b1", 1), ("b0", 0))]
+    if rails is None:
+        return [f"v{name} {name} 0 dc {{vcc * {bit}}}" for name, bit in bits]
+    return [f"v{name} {name} {'iovdd' if bit else '0'} dc 0" for name, bit in bits]
+
+
+def circuit(cell, code, target, cells, inputs, rails=None, bias_cells=BIAS):
     """the slice at one bank code with its load, its bias and the given input sources, and every
     HBT's thermal nodeset; the doubler is fed by ufp_bias through ammeters, the cascode by an ideal
-    VB and IBIAS from the level calculation"""
+    VB and IBIAS from the level calculation; with a supply path the slice and ufp_bias sit on the
+    chip's own iovdd behind it, and the off-chip resistor at RREF and the load return to the board"""
     if cell not in PORTS:
         raise BenchError(f"no bench for {cell}")
     if not 0 <= code <= 7:
         raise BenchError(f"code {code} is outside 0..7")
-    found = netlist.read(cells, BIAS) if cell == "ufp_doubler" else netlist.read(cells)
-    devices = vce.hbts(found, cell, "x1", PORTS[cell])
+    found = netlist.read(cells, bias_cells) if cell == "ufp_doubler" else netlist.read(cells)
+    board = "0" if rails is None else "board"
+    ports = on_board(found, cell, PORTS[cell], rails)
+    devices = vce.hbts(found, cell, "x1", ports)
     if cell == "ufp_doubler":
-        bias_devices = vce.hbts(found, "ufp_bias", "x2", BIAS_PORTS)
-        bias = [f".include {BIAS}", f"x2 {' '.join(BIAS_PORTS)} ufp_bias",
+        bias_ports = on_board(found, "ufp_bias", BIAS_PORTS, rails)
+        bias_devices = vce.hbts(found, "ufp_bias", "x2", bias_ports)
+        bias = [f".include {bias_cells}", f"x2 {' '.join(bias_ports)} ufp_bias",
                 "vmib ibias_b ibias dc 0", "vmia iaux_b iaux dc 0",
-                f"rref rref 0 {RREF:g}", f"cref rref 0 {RREF_PAD:g}"]
+                f"rref rref {board} {RREF:g}", f"cref rref 0 {RREF_PAD:g}"]
     else:
         bias_devices = []
         bias = [f"vb vb 0 dc {target['vb_cascode_v']:.6g}", f"ibias iovdd ibias dc {target['ibias_a']:.6g}"]
+    supply = ["vio iovdd 0 dc {vcc}"] if rails is None else rails.lines()
     lines = [
         f".include {cells}",
         # an extracted slice holds rail pieces that reach their supply only through the ring's other
         # cells, so they float here; a teraohm from every node to ground gives them a level
         f".options rshunt={RSHUNT:g}",
-        "vio iovdd 0 dc {vcc}",
-        "vdd vdd 0 dc {vdd}",
+        *supply,
+        f"vdd vdd {board} dc {{vdd}}",
         *bias,
-        *(f"v{name} {name} 0 dc {{vcc * {(code >> shift) & 1}}}" for name, shift in (("b2", 2), ("b1", 1), ("b0", 0))),
+        *code_sources(code, rails),
         *inputs,
-        f"rload out iovdd {LOAD:g}",
+        f"rload out {'iovdd' if rails is None else 'term'} {LOAD:g}",
         f"cpad out 0 {PAD:g}",
         f"cdiodes out 0 {DIODES:g}",
-        f"x1 {' '.join(PORTS[cell])} {cell}",
+        f"x1 {' '.join(ports)} {cell}",
         *thermal_nodesets(devices + bias_devices),
     ]
     return lines, devices, bias_devices
 
 
-def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), start=(), pattern=None):
+def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), start=(), pattern=None, rails=None,
+         bias_cells=BIAS):
     """a PRBS7 run of one slice at one bank code, or a run of the given pattern, and the circuit
-    without its control lines"""
+    without its control lines; behind a supply path the inputs follow the chip's own iovdd"""
     if pattern is None:
         pattern = prbs.bits(count)
         named = "PRBS7"
@@ -135,13 +206,13 @@ def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), sta
         pattern = list(pattern)
         count = len(pattern)
         named = f"{count} bits"
-    high, low = target["off"]["A"], target["on"]["A"]
     stop = LEAD + count / RATE
-    inputs = prbs.differential("in", "a", "a_n", pattern, RATE, high, low, EDGE, LEAD)
-    body, devices, _ = circuit(cell, code, target, cells, inputs)
-    saved = list(dict.fromkeys(vce.vectors(devices) + ["out", "a", "a_n", "i(vio)"]))
+    body, devices, _ = circuit(cell, code, target, cells, pattern_sources(pattern, target, rails), rails, bias_cells)
+    rail_nodes = [] if rails is None else ["iovdd", "board"]
+    saved = list(dict.fromkeys(vce.vectors(devices) + ["out", "a", "a_n", "i(vio)"] + rail_nodes))
     lines = [
-        f"* {cell} {named} at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps",
+        f"* {cell} {named} at {RATE / 1e9:g} Gb/s, bank code {code}, step {step * 1e12:g} ps"
+        + ("" if rails is None else f", supply path of {rails.text}"),
         f".include {header}",
         *body,
         *start,
@@ -158,6 +229,16 @@ def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), sta
         ".end",
     ]
     return "\n".join(lines) + "\n", devices, pattern, body
+
+
+def pattern_sources(pattern, target, rails=None):
+    """the differential input playing the pattern at the CML levels, following the chip's own iovdd
+    behind a supply path"""
+    high, low = target["off"]["A"], target["on"]["A"]
+    if rails is None:
+        return prbs.differential("in", "a", "a_n", pattern, RATE, high, low, EDGE, LEAD)
+    return prbs.differential("in", "a", "a_n", pattern, RATE, f"{{{high!r} - vcc}}", f"{{{low!r} - vcc}}",
+                             EDGE, LEAD, reference="iovdd")
 
 
 def op_deck(title, header, body, start=()):
@@ -227,11 +308,31 @@ def run_started(text, body, header, folder, again):
         return ngspice.run(again(warm_start(body, header, Path(folder) / "start")), folder)
 
 
-def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=BITS, extra=(), pattern=None):
-    text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra, pattern=pattern)
+def ideal_start(cell, code, target, header, cells, pattern, bias_cells, folder):
+    """nodesets of every node of the circuit's operating point with ideal rails, which the circuit behind
+    a supply path shares, since the path's inductances are shorts and its decoupling open at DC
+
+    From its own first guess, ngspice found no operating point behind the path at codes 4 and 7 at the
+    fast corner with ufp_bias as drawn, even from the nodesets at 25 C; from these it finds it at once.
+    """
+    body = circuit(cell, code, target, cells, pattern_sources(pattern, target), None, bias_cells)[0]
+    title = f"* {cell} operating point with ideal rails"
+    run_started(op_deck(title, header, body), body, header, folder, lambda start: op_deck(title, header, body, start))
+    return nodesets(raw.read(Path(folder) / "op.raw", "operating point"))
+
+
+def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=BITS, extra=(), pattern=None,
+             rails=None, bias_cells=BIAS):
+    start = ()
+    if rails is not None:
+        played = prbs.bits(count) if pattern is None else list(pattern)
+        start = ideal_start(cell, code, target, header, cells, played, bias_cells, Path(folder) / "ideal")
+    text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra, start, pattern,
+                                        rails=rails, bias_cells=bias_cells)
     stack = slice_stack(cell, cells, devices)
     log = run_started(text, body, header, folder,
-                      lambda start: deck(cell, code, target, header, cells, step, count, extra, start, pattern)[0])
+                      lambda start: deck(cell, code, target, header, cells, step, count, extra, start, pattern,
+                                         rails, bias_cells)[0])
     waves = raw.read(Path(folder) / "prbs.raw")
     found = vce.peaks(waves, devices)
     settled = prbs.settled(pattern, RATE, LEAD)
@@ -239,7 +340,18 @@ def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=B
     supply = float(-np.mean(waves.vector("i(vio)")))
     e1_low, e1_high = vce.settled_levels(waves, stack.emitter, settled)
     dip = min(e1_low, e1_high) - vce.least_after(waves, stack.emitter, LEAD)
-    return Run(cell, code, step, found, figures, supply * 1e3, dip, log, waves, tuple(pattern))
+    bounce = None if rails is None else bounce_v(waves)
+    return Run(cell, code, step, found, figures, supply * 1e3, dip, log, waves, tuple(pattern), bounce)
+
+
+def bounce_v(waves, start=LEAD):
+    """peak to peak of the chip's iovdd over its iovss, node 0, after the lead-in"""
+    time = waves.vector("time")
+    between = vce.voltage(waves, "iovdd")
+    kept = between[time >= start]
+    if kept.size == 0 or not np.all(np.isfinite(kept)):
+        raise BenchError(f"no usable rail voltage after {start * 1e12:.1f} ps")
+    return float(kept.max() - kept.min())
 
 
 def header_file(corner, folder):
@@ -269,9 +381,15 @@ def study(path=STUDY):
     for key in ("vce_coarse_v", "vce_fine_v", "added_v"):
         if isinstance(found[key], bool) or not isinstance(found[key], (int, float)):
             raise BenchError(f"{path}: {key} of the step study is not a number")
+    step_difference(found, path)
+    return found
+
+
+def step_difference(found, path):
+    """a stored study's added_v, refused unless it is its fine less its coarse V_CE, floored at zero"""
     if abs(found["added_v"] - max(0.0, found["vce_fine_v"] - found["vce_coarse_v"])) > 2e-6:
         raise BenchError(f"{path}: added_v is not the fine less the coarse figure, floored at zero")
-    return found
+    return float(found["added_v"])
 
 
 def digest(cells, bias=BIAS):

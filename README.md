@@ -77,6 +77,10 @@ The sign-off's codes bench (`benches/codes.py`) runs the slice's Magic netlist, 
 
 `make bias-study` measures the phase margin of each of ufp_bias's four loops at every corner, and runs cold starts of ufp_bias with the slice's schematic attached after iovdd ramps of 1, 3 and 10 us at the typical and fast corners. It writes `benches/bias_study.toml` and takes about a minute on four cores. It is not part of `make test`; doc/ufp_bias.rst quotes it.
 
+### The supply path
+
+The sign-off's prbs_rails bench (`benches/prbs_rails.py`) runs the slice's klayout-pex netlist with Magic's netlist of ufp_bias, which it has `signoff extract` write and whose parallel fingers it merges, behind the supply path that doc/ufp_doubler.rst (Limits of use) states: a series inductance on each of iovdd and iovss, decoupling between them on chip and the load off chip on a supply of its own. At each corner it runs PRBS7 at the code with the greatest V_CE that `make rails-study` found, and its row rails_vce_max holds that V_CE to 1.6 V. `make rails-study` runs the path at every corner and code, the same code at 0.25 ps, other inductances and decouplings at the worst corner and code and 1 nH without decoupling at every corner and code, and writes `benches/rails_study.toml` with the digest of both netlists. The bench refuses the study when a netlist or the path has changed, so the study must be made again after any change of the slice's layout or ufp_bias's. It is not part of `make test`.
+
 ### Mismatch
 
 The sign-off's statics bench (`benches/statics.py`) finds the operating point of the slice's klayout-pex netlist with ufp_bias in both input states in one ngspice run, so that both hold the same mismatch sample, and prints the swing, both shares, the least V_CE of a conducting HBT, the greatest V_CE and the iovdd current. Its project rows hold it at 30 samples of the sign-off's draw. `make statics-check` runs one sample (seed 2112) both by operating point and as a 32-bit switched run at the shipped code, and fails when the swing, a share or the floor disagree past their bounds; `make test` runs it. `make spread-study` draws the samples of one group of the slice's and ufp_bias's devices at a time on the schematics and writes `benches/spread_study.toml`, with the schematic variants that doc/levels.rst (Mismatch) weighs. It took 6 min with five jobs and is not part of `make test`.
@@ -91,7 +95,7 @@ Built files are written under `build/`, which is never committed.
 | `ufpadskew/` | the generator: kit reader, rule table, devices, the router and drawing parts that cells share, cells, the LEF writer, the klayout-pex runner, and the pictures in `ufpadskew/views/` |
 | `ufpadskew/sim/` | the simulation side: netlist and raw readers, ngspice decks, benches, studies and the level calculation |
 | `schematics/` | SPICE subcircuits, written apart from the layout |
-| `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets, step study, code study and bias study |
+| `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets, step study, code study, bias study and supply path study |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `lef/` | committed LEF abstracts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
