@@ -49,7 +49,7 @@ def bias_netlist(folder):
     fingers written as one line each
 
     Magic's netlist gives wires no resistance, so the fingers of a device are exactly in parallel, and
-    its 286 MOS lines as extracted make a run behind the supply path about twice as long.
+    its 286 MOS lines as extracted make a run behind the supply path longer for the same figures.
     """
     extracted = slicebench.magic_netlist(BIAS_CELL, folder, pex=False)
     merged = Path(folder) / f"{BIAS_CELL}_merged.spice"

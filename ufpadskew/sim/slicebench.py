@@ -88,8 +88,7 @@ class Rails:
     substrate sit on the reference as in the bench with ideal rails. With iovss behind an inductance as
     a node of its own and ufp_bias as drawn, ngspice found no operating point at the fast corner at
     code 0 and at the slow corner at code 4. vdd and vss stay ideal on the board, as in every other
-    bench; held on the chip's iovss instead, they took the greatest V_CE at the fast corner and code 7
-    from 1.536 to 1.518 V.
+    bench; held on the chip's iovss instead, they lowered the greatest V_CE at the fast corner.
     """
     inductance: float
     decoupling: float = 0.0
@@ -199,14 +198,8 @@ def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), sta
          bias_cells=BIAS):
     """a PRBS7 run of one slice at one bank code, or a run of the given pattern, and the circuit
     without its control lines; behind a supply path the inputs follow the chip's own iovdd"""
-    if pattern is None:
-        pattern = prbs.bits(count)
-        named = "PRBS7"
-    else:
-        pattern = list(pattern)
-        count = len(pattern)
-        named = f"{count} bits"
-    stop = LEAD + count / RATE
+    pattern, named = played(pattern, count)
+    stop = LEAD + len(pattern) / RATE
     body, devices, _ = circuit(cell, code, target, cells, pattern_sources(pattern, target, rails), rails, bias_cells)
     rail_nodes = [] if rails is None else ["iovdd", "board"]
     saved = list(dict.fromkeys(vce.vectors(devices) + ["out", "a", "a_n", "i(vio)"] + rail_nodes))
@@ -229,6 +222,14 @@ def deck(cell, code, target, header, cells, step=STEP, count=BITS, extra=(), sta
         ".end",
     ]
     return "\n".join(lines) + "\n", devices, pattern, body
+
+
+def played(pattern, count):
+    """the bits a run plays, count bits of PRBS7 unless a pattern is given, and their name"""
+    if pattern is None:
+        return prbs.bits(count), "PRBS7"
+    bits = list(pattern)
+    return bits, f"{len(bits)} bits"
 
 
 def pattern_sources(pattern, target, rails=None):
@@ -325,8 +326,8 @@ def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=B
              rails=None, bias_cells=BIAS):
     start = ()
     if rails is not None:
-        played = prbs.bits(count) if pattern is None else list(pattern)
-        start = ideal_start(cell, code, target, header, cells, played, bias_cells, Path(folder) / "ideal")
+        start = ideal_start(cell, code, target, header, cells, played(pattern, count)[0], bias_cells,
+                            Path(folder) / "ideal")
     text, devices, pattern, body = deck(cell, code, target, header, cells, step, count, extra, start, pattern,
                                         rails=rails, bias_cells=bias_cells)
     stack = slice_stack(cell, cells, devices)
@@ -347,8 +348,7 @@ def simulate(cell, code, target, header, cells, folder, temp, step=STEP, count=B
 def bounce_v(waves, start=LEAD):
     """peak to peak of the chip's iovdd over its iovss, node 0, after the lead-in"""
     time = waves.vector("time")
-    between = vce.voltage(waves, "iovdd")
-    kept = between[time >= start]
+    kept = vce.voltage(waves, "iovdd")[time >= start]
     if kept.size == 0 or not np.all(np.isfinite(kept)):
         raise BenchError(f"no usable rail voltage after {start * 1e12:.1f} ps")
     return float(kept.max() - kept.min())
