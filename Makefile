@@ -23,7 +23,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all install gds lef views extract fringe levels levels-check currents vce-step code-study bias-study op-grid spread-study rails-study statics-check nodeb pictures pytest signoff test tools clean
+.PHONY: all install gds lef views extract wide-space fringe levels levels-check currents vce-step code-study bias-study op-grid spread-study rails-study statics-check nodeb pictures pytest signoff test tools clean
 
 all: gds lef
 
@@ -63,6 +63,10 @@ views: $(STAMP) $(KPEX_STAMP)
 
 extract: $(STAMP) tools
 	signoff extract $(CONFIG)
+
+# M1.e, M1.f, Mn.e and Mn.f with the gaps between two wide lines, which the kit's deck misses
+wide-space: $(STAMP)
+	$(PYTHON) -m ufpadskew.widespace
 
 # the bank bench with the MOS fringe that the sign-off's netlist drops (signoff/pending, netlist:mos_fringe)
 fringe: $(STAMP) tools
@@ -124,6 +128,7 @@ test: tools
 	@$(STAGE) install $(MAKE) --no-print-directory install
 	@$(STAGE) build $(MAKE) --no-print-directory all
 	@$(STAGE) pytest $(MAKE) --no-print-directory pytest
+	@$(STAGE) widespace $(MAKE) --no-print-directory wide-space
 	@$(STAGE) fringe $(MAKE) --no-print-directory fringe
 	@$(STAGE) nodeb $(MAKE) --no-print-directory nodeb
 	@$(STAGE) levels $(MAKE) --no-print-directory levels-check

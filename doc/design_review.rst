@@ -315,9 +315,9 @@ These were found while ufp_doubler and ufp_cascode were drawn and extracted, not
      - The cascode and prbs benches at every corner in the sign-off, which ran on the klayout-pex netlists at every corner in the ``.ci/run`` of commit 9e85c96.
    * - 34
      - low
-     - The router's wires are wider than the 0.195 um at which the kit's wide-line spacing rules M2.e and M1.e start, and the kit's DRC found five places where a routed wire ran more than 1 um beside a wide shape at Mn.b.
-     - The slice's router keeps M1.e and Mn.e, which leaves the routing of ufp_bias as it was.
-     - The sign-off's drc items of the slices.
+     - The router's 0.38 um wires are wider than the 0.30 um at which M1.e starts, and the kit's DRC found five places where a routed wire ran more than 1 um beside a wide shape at Mn.b.
+     - The slice's router keeps M1.e and Mn.e. The router of every cell keeps M1.e since finding 50.
+     - The sign-off's drc items of the slices, and ``make wide-space`` (finding 50).
 
 Review of the code sweep
 ------------------------
@@ -423,3 +423,23 @@ Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slic
      - No supply path was stated. With 1 nH on each of iovdd and iovss and no decoupling, the rails bounce with the data and Q2 reached 1.612 V at fast.
      - The slice's document states 0.5 nH and 100 pF.
      - rails_vce_max.
+
+Wide-line spaces
+----------------
+
+Finding 50 came from a measurement of M1.e outside the sign-off on commit ece01ff, which reported 51 places in ufp_bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 50
+     - high
+     - ufp_bias kept 0.18 to 0.21 um beside Metal1 lines wider than 0.30 um over runs of 1.17 to 2.74 um, where M1.e asks 0.22 um. The 48 collector-base straps of its npn13G2 stood at M1.b from the emitters' Metal1, and three routed wires stood beside XMO's Metal1 or beside each other on neighbouring tracks. The kit's deck misses a gap between two lines that are both wide, so the sign-off's drc passed the cell.
+     - The straps keep M1.e from the emitters. The router keeps M1.e on Metal1, because its 0.38 um pad is wider than M1.e's 0.30 um, and Mn.b on Metal2 to Metal4, where the pad is narrower than Mn.e's 0.39 um, so its track is 0.60 um. ``make wide-space`` measures M1.e, M1.f, Mn.e and Mn.f on every cell without the shielding.
+     - ``make wide-space`` in ``make test``, the faults strap_at_m1b and router_metal1_narrow, tests/test_widespace.py and tests/test_router.py.

@@ -45,7 +45,7 @@ Where a net meets in more than one place, it is joined through TopMetal1. E1 is 
 
 Above the bank are three rows of npn13G2 (the input followers and their collector diodes, then QT3, D3, Q3 and Q3N), a band of R_h and its partner, the helpers MH1 and MH3, the tail references and their rsil, and a column of resistors at each edge (three follower loads at the left; the fourth, the auxiliary tail's keep resistor and the helpers' loads at the right). Nets cross the bank's ground bus in notches cut into the top of the iovdd rail under the bank, and tongues of the same rail reach up into the gap as iovdd landings for the upper part.
 
-The router (``ufpadskew/router.py``) joins every net that the drawn bands leave apart. For the slice it keeps the wide-line spacings M1.e and Mn.e, because its wires are wider than those rules take a line to be.
+The router (``ufpadskew/router.py``) joins every net that the drawn bands leave apart. For the slice it keeps the wide-line spacings M1.e and Mn.e, because its 0.38 um wires are wider than the 0.30 um at which M1.e starts and run beside wide shapes.
 
 Ports
 -----

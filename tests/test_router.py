@@ -1,6 +1,7 @@
 import klayout.db as kdb
 import pytest
 
+from ufpadskew import widespace
 from ufpadskew.devices import Canvas
 from ufpadskew.devices.grid import draw as paint, rule
 from ufpadskew.router import CROWDED, ROUTED, RouteError, RouteMargins, Router, metal_clusters, route_all
@@ -43,15 +44,53 @@ def test_pad_meets_metal_area_by_one_grid_step():
     assert (MARGINS.pad - rule(RULES, "grid")) ** 2 < area
 
 
-def test_track_keeps_metal_space():
-    def violations(pitch):
-        pads = kdb.Region()
-        pads.insert(kdb.Box(0, 0, MARGINS.pad, MARGINS.pad))
-        pads.insert(kdb.Box(pitch, 0, pitch + MARGINS.pad, MARGINS.pad))
-        return pads.space_check(rule(RULES, "Mn.b")).count()
+def neighbours(pitch):
+    """two wires on tracks pitch apart, running side by side for three tracks"""
+    length = 3 * MARGINS.track
+    return kdb.Region([kdb.Box(0, 0, MARGINS.pad, length), kdb.Box(pitch, 0, pitch + MARGINS.pad, length)])
 
-    assert violations(MARGINS.track) == 0
-    assert violations(MARGINS.track - rule(RULES, "grid")) > 0
+
+def broken(layer, pitch):
+    wires = neighbours(pitch)
+    wide = "M1.e" if layer == "Metal1" else "Mn.e"
+    limit = next(limit for limit in widespace.limits(RULES) if limit.rule == wide)
+    return wires.space_check(rule(RULES, "M1.b" if layer == "Metal1" else "Mn.b")).count() \
+        + len(widespace.gaps(wires, limit))
+
+
+@pytest.mark.parametrize("layer", ROUTED)
+def test_track_keeps_metal_space(layer):
+    assert broken(layer, MARGINS.track) == 0
+
+
+def test_a_track_less_breaks_metal1():
+    assert broken("Metal1", MARGINS.track - rule(RULES, "grid")) > 0
+
+
+def planted_margins(tmp_path, old, new):
+    text = TABLE.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "table.toml"
+    path.write_text(text.replace(old, new))
+    return RouteMargins.of(Rules(path))
+
+
+def test_wide_line_spaces_follow_the_pad():
+    assert MARGINS.pad == 380
+    assert MARGINS.space["Metal1"] == rule(RULES, "M1.e")
+    assert MARGINS.space["Metal2"] == rule(RULES, "Mn.b")
+
+
+def test_pad_just_past_the_metaln_wide_line(tmp_path):
+    # Mn.d of 0.16 um2 makes the pad 0.40 um, past Mn.e.w
+    margins = planted_margins(tmp_path, '"Mn.d" = { value = 0.144,', '"Mn.d" = { value = 0.16,')
+    assert margins.pad == 400
+    assert [margins.space[layer] for layer in ROUTED[1:]] == [rule(RULES, "Mn.e")] * 3
+
+
+def test_pad_as_wide_as_the_metal1_wide_line(tmp_path):
+    margins = planted_margins(tmp_path, '"M1.e.w" = { value = 0.30,', '"M1.e.w" = { value = 0.38,')
+    assert margins.space["Metal1"] == rule(RULES, "M1.b")
 
 
 # routes

@@ -39,8 +39,10 @@ class RouteMargins:
         area_side = math.isqrt(round(rules["Mn.d"] * UNITS_PER_UM ** 2) - 1) + 1
         pad = max(-(-area_side // grid) * grid, rule(rules, "V1.a") + 2 * rule(rules, "V1.c1"),
                   rule(rules, "Vn.a") + 2 * rule(rules, "Vn.c1"))
-        space = {"Metal1": rule(rules, "M1.b"), "Metal2": rule(rules, "Mn.b"),
-                 "Metal3": rule(rules, "Mn.b"), "Metal4": rule(rules, "Mn.b")}
+        # a routed wire is one pad wide, and a wire wider than a layer's wide line keeps its wide-line space
+        metal1 = rule(rules, "M1.e") if pad > rule(rules, "M1.e.w") else rule(rules, "M1.b")
+        metaln = rule(rules, "Mn.e") if pad > rule(rules, "Mn.e.w") else rule(rules, "Mn.b")
+        space = {"Metal1": metal1, "Metal2": metaln, "Metal3": metaln, "Metal4": metaln}
         return cls(
             pad=pad,
             track=pad + max(space.values()),

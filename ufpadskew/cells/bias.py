@@ -200,7 +200,8 @@ def npn_array(top, margins, rails, x_centre, y_start):
              for code, device in devices.items()}
     emitter_metal = next(shape for shape in rules.template("npn13G2").shapes
                          if shape.layer == "Metal1" and shape.place == "emitter")
-    strap_right = emitter_metal.points[0][0] - rule(rules, "M1.b")
+    # the emitter's Metal1 is wider than M1.e.w and runs beside the strap for longer than M1.e.cr
+    strap_right = emitter_metal.points[0][0] - rule(rules, "M1.e")
     tie = TieMargins.of(rules)
     half = margins.pad // 2
     # the tie keeps Act.b from the device's substrate ring, so its pSD overlaps the device's

@@ -166,8 +166,7 @@ class Margins:
 
 
 def routing_margins(rules):
-    """the router's margins with the wide-line spacings, since its pads are wider than M1.e and Mn.e
-    take them to be"""
+    """the router's margins with Mn.e on Metal2 to Metal4 too, since the slice's wires run beside wide metal"""
     base = RouteMargins.of(rules)
     space = {"Metal1": rule(rules, "M1.e"), "Metal2": rule(rules, "Mn.e"), "Metal3": rule(rules, "Mn.e"),
              "Metal4": rule(rules, "Mn.e")}

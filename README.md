@@ -40,7 +40,7 @@ On a fresh machine, two commands are needed:
     make          # installs what it needs and builds every cell with its views
     make test     # installs what it needs and passes the tests
 
-`make test` builds every cell with the klayout-pex netlists of the two slices, runs pytest, runs the fringe bench and the node B comparison (below), checks the slice's level targets and the current in each of its resistors (below), holds the statics bench to a switched run of one mismatch sample (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
+`make test` builds every cell with the klayout-pex netlists of the two slices, runs pytest, checks the space beside wide metal lines (below), runs the fringe bench and the node B comparison (below), checks the slice's level targets and the current in each of its resistors (below), holds the statics bench to a switched run of one mismatch sample (below) and runs `signoff run signoff/pad.toml` whole, printing the wall time of each stage after it ends.
 
 The verdict of the sign-off is the last line that `signoff run` prints, which starts with SIGNOFF. In the output of `make test` it is followed by the line `stage signoff: N s`, and it is also the last line of `build/logs/signoff-pad.log`. Only SIGNOFF PASS is signed off. While `signoff/pending` holds rows, as it does today, the best verdict is SIGNOFF OPEN: every check that failed is a row of that list with its reason, `make test` exits 0, and the library is not signed off. SIGNOFF FAIL or SIGNOFF ERROR makes `make test` fail.
 
@@ -52,6 +52,10 @@ One cell is built with
 which writes `build/gds/ufp_capbank3.gds` and, for a cell with a LEF, `build/lef/ufp_capbank3.lef`. For ufp_doubler and ufp_cascode it also writes the klayout-pex netlist `build/kpex/CELL.spice`, in the schematic's port order, which the sign-off takes as the slice's netlist; `--no-kpex` leaves it out. `signoff extract signoff/pad.toml ufp_capbank3` then writes Magic's netlist of it to `build/extracted/`, and `signoff run signoff/pad.toml --only drc,lvs` runs some checks alone while working (its verdict is SIGNOFF PARTIAL).
 
 Each sign-off run empties and rewrites `build/signoff/pad/`. It holds `report.json` (the verdict, the figures and every check with its items) and, for each tool, its script, command line and log. Each bench run has its own folder under `build/signoff/pad/spec/BENCH/CORNER/`.
+
+### Wide-line spaces
+
+The kit's DRC deck misses a gap between two metal lines that are both wider than the width of M1.e, M1.f, Mn.e or Mn.f, so the sign-off's drc item passes it. `make wide-space` (`ufpadskew/widespace.py`) measures those four rules on every built cell, gaps between two wide lines included, and fails on any place where one is broken. It stands in for the sign-off there, and `KNOWN_ISSUES.md` lists what it or any other check outside the sign-off finds and the project has not mended yet.
 
 ### The fringe bench
 
@@ -97,6 +101,7 @@ Built files are written under `build/`, which is never committed.
 | `schematics/` | SPICE subcircuits, written apart from the layout |
 | `benches/` | ngspice decks, bench commands and their post scripts; the generated level targets, step study, code study, bias study and supply path study |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
+| `KNOWN_ISSUES.md` | breaks of the kit's rules or the project's limits that the sign-off cannot show |
 | `lef/` | committed LEF abstracts |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the fault patches in `tests/faults/` |
 | `doc/` | cell documents, the design review table and the design rules of the cells not drawn yet |
