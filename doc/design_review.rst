@@ -420,7 +420,7 @@ Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slic
      - ``case:prbs_mismatch``.
    * - 49
      - high
-     - No supply path was stated. With 1 nH on each of iovdd and iovss and no decoupling, the rails bounce with the data and Q2 reached 1.612 V at fast.
+     - No supply path was stated. With 1 nH on each of iovdd and iovss and no decoupling, the rails bounce with the data and Q2 passes 1.6 V at fast (ufp_doubler document, Limits of use).
      - The slice's document states 0.5 nH and 100 pF.
      - rails_vce_max.
 

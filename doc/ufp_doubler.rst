@@ -153,7 +153,7 @@ Limits of use
 
 The acceptance figures are taken with ideal supplies. Part of the output current flows through the load off chip from its own supply, so the chip's own iovdd current steps with the data, and a supply path of series inductance makes the rails bounce. The V_CE limit holds with at most 0.5 nH on each of iovdd and iovss and 100 pF to 1 nF of decoupling between them on chip. With 1 nH on each rail and no decoupling, Q2 passes the 1.6 V limit at the fast corner.
 
-The prbs_rails bench runs the slice's klayout-pex netlist fed by Magic's netlist of ufp_bias, with the parallel fingers of each MOS device written as one line, behind 0.5 nH on each of iovdd and iovss, with 1 kohm across each inductance, and 100 pF between the two on chip. OUT's load returns to a supply of its own and the resistor at RREF to the board's ground. The inputs and the bank's code follow the chip's own rails, the pad capacitance of OUT and RREF lies on iovss, and vdd and vss stay ideal. At each corner the bench runs PRBS7 at the code with the greatest V_CE behind the path from ``make rails-study`` (``benches/rails_study.toml``), and it adds that study's step difference of 3.9 mV, taken at the fast corner and code 7. Its row rails_vce_max holds the result to 1.6 V. The figures below are from ``signoff sim signoff/pad.toml prbs_rails`` on the tree of commit afbc653.
+The prbs_rails bench runs the slice's klayout-pex netlist fed by Magic's netlist of ufp_bias, with the parallel fingers of each MOS device written as one line, behind 0.5 nH on each of iovdd and iovss, with 1 kohm across each inductance, and 100 pF between the two on chip. OUT's load returns to a supply of its own and the resistor at RREF to the board's ground. The inputs and the bank's code follow the chip's own rails, the pad capacitance of OUT and RREF lies on iovss, and vdd and vss stay ideal. At each corner the bench runs PRBS7 at the code with the greatest V_CE behind the path from ``make rails-study`` (``benches/rails_study.toml``), and it adds that study's step difference of 3.5 mV, taken at the fast corner and code 7. Its row rails_vce_max holds the result to 1.6 V. The figures below are from ``signoff sim signoff/pad.toml prbs_rails`` on the working tree that became commit 5bb9861.
 
 .. list-table::
    :header-rows: 1
@@ -167,35 +167,35 @@ The prbs_rails bench runs the slice's klayout-pex netlist fed by Magic's netlist
      - 0
      - 7
    * - vce_max_v (V), row at most 1.6
-     - 1.4946
-     - 1.4136
-     - 1.5395
+     - 1.4947
+     - 1.4132
+     - 1.5392
    * - bounce_v, iovdd over iovss peak to peak (V)
      - 0.0796
-     - 0.0830
-     - 0.0801
+     - 0.0829
+     - 0.0798
    * - share_q1_pct
-     - 49.39
-     - 48.88
-     - 48.86
+     - 49.31
+     - 48.83
+     - 48.91
    * - share_q2_pct
-     - 51.32
-     - 51.73
-     - 51.83
+     - 51.39
+     - 51.77
+     - 51.78
    * - swing_v (V)
-     - 1.2826
-     - 1.3088
-     - 1.3268
+     - 1.2838
+     - 1.3099
+     - 1.3245
    * - vce_on_min_v (V)
-     - 0.5848
-     - 0.4510
-     - 0.6367
+     - 0.5849
+     - 0.4502
+     - 0.6377
    * - thermal_rise_k (K)
      - 15.08
      - 13.41
      - 17.93
 
-The other prbs rows hold at these codes too. The study ran on the same tree. Behind the path the greatest V_CE was Q2's in every run, 1.4813 to 1.4907 V at typ, 1.3784 to 1.4097 V at slow and 1.5298 to 1.5356 V at fast over codes 0, 4 and 7. At the fast corner and code 7, 0.25 and 0.5 nH with 100 pF, 200 pF, 500 pF and 1 nF gave 1.5098 to 1.5396 V. With 1 nH and no decoupling the rails bounced by 0.33 to 0.42 V peak to peak, and the greatest V_CE reached 1.5485 V at typ (code 0), 1.4645 V at slow (code 0) and 1.6120 V at fast (Q2, code 7).
+The other prbs rows hold at these codes too. The study ran on the same tree. Behind the path the greatest V_CE was Q2's in every run, 1.4807 to 1.4911 V at typ, 1.3783 to 1.4097 V at slow and 1.5291 to 1.5357 V at fast over codes 0, 4 and 7. At the fast corner and code 7, 0.25 and 0.5 nH with 100 pF, 200 pF, 500 pF and 1 nF gave 1.5098 to 1.5395 V. With 1 nH and no decoupling the rails bounced by 0.33 to 0.42 V peak to peak, and the greatest V_CE reached 1.5465 V at typ (code 0), 1.4628 V at slow (code 0) and 1.6084 V at fast (Q2, code 7).
 
 Figures beside the benches
 --------------------------
