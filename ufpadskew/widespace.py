@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .devices.grid import rule
+from .devices.grid import UNITS_PER_UM, rule
 from .rules import RuleTableError, default as default_rules
 
 # each rule with the layer it holds on
@@ -36,8 +36,8 @@ class Gap:
 
     def text(self):
         centre = self.box.center()
-        return (f"{self.rule} on {self.layer}, {self.space / 1000:.3f} um over a run of {self.run / 1000:.3f} um "
-                f"at ({centre.x / 1000:g}, {centre.y / 1000:g})")
+        return (f"{self.rule} on {self.layer}, {self.space / UNITS_PER_UM:.3f} um over a run of "
+                f"{self.run / UNITS_PER_UM:.3f} um at ({centre.x / UNITS_PER_UM:g}, {centre.y / UNITS_PER_UM:g})")
 
 
 @dataclass(frozen=True)
@@ -121,8 +121,8 @@ def check_cell(path, top_name, rules=None):
     top = layout.cell(top_name)
     if top is None:
         raise WideSpaceError(f"{path}: no cell {top_name}")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise WideSpaceError(f"{path}: database unit {layout.dbu} um, not 0.001 um")
+    if abs(layout.dbu - 1 / UNITS_PER_UM) > 1e-12:
+        raise WideSpaceError(f"{path}: database unit {layout.dbu} um, not {1 / UNITS_PER_UM:g} um")
 
     found, checked = [], 0
     for limit in limits(rules):

@@ -168,8 +168,7 @@ class Margins:
 def routing_margins(rules):
     """the router's margins with Mn.e on Metal2 to Metal4 too, since the slice's wires run beside wide metal"""
     base = RouteMargins.of(rules)
-    space = {"Metal1": rule(rules, "M1.e"), "Metal2": rule(rules, "Mn.e"), "Metal3": rule(rules, "Mn.e"),
-             "Metal4": rule(rules, "Mn.e")}
+    space = {**base.space, **{layer: rule(rules, "Mn.e") for layer in ("Metal2", "Metal3", "Metal4")}}
     return replace(base, space=space, track=base.pad + max(space.values()))
 
 
