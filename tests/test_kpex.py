@@ -193,6 +193,15 @@ def test_two_numberings_of_one_circuit_read_alike():
     assert "\\$" not in first
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (case:kpex_device_order): kpex wrote two cap_cmim of ufp_doubler "
+                   "in either order from one layout, and canonical keeps kpex's device order")
+def test_two_device_orders_of_one_circuit_read_alike():
+    first = kpex.canonical((CASES / "kpex_devices_a.spice").read_text())
+    second = kpex.canonical((CASES / "kpex_devices_b.spice").read_text())
+    assert [line for line in first.splitlines() if not line.startswith("*")] == \
+        [line for line in second.splitlines() if not line.startswith("*")]
+
+
 def test_another_circuit_reads_otherwise():
     first = kpex.canonical((CASES / "kpex_numbered_a.spice").read_text())
     changed = (CASES / "kpex_numbered_b.spice").read_text().replace("Cext_6 \\$9 iovss 4f", "Cext_6 \\$9 iovss 5f")
