@@ -91,7 +91,7 @@ The dantenna pair lies at the bottom edge, with its substrate ties joined and ta
 Extraction
 ----------
 
-The build writes a klayout-pex netlist of each slice (``ufpadskew/kpex.py``, ``kpex --2.5D --blackbox true``), in the schematic's port order. Its devices in parallel are written as one line with their m summed, which is exact for a 2.5D extraction that gives wires no resistance and makes a run of the prbs bench about a third shorter. The npn13G2 are the exception. The kit's model draws one mismatch sample of the emitter area for each instance, whatever its Nx and m, so a merged line gave the ten drawn devices of QT1 one sample and the sign-off's mismatch runs overstated their spread by a factor of about three. Each drawn HBT is therefore its own line, which makes a run of the prbs bench about a quarter longer than with merged HBTs (220 against 176 s for the prbs deck at the typical corner and code 4 on both forms of the netlist of the layout of commit 4090652, two runs side by side on a loaded machine, whose swing, shares, floor and thermal rise agreed to six digits). doc/levels.rst, Mismatch, gives the spread. klayout-pex numbers the inner nets differently from one run to the next and orders its capacitors by those numbers, so the same layout gave two texts, and the step study's digest refused the second. The netlist is therefore written with the inner nets renamed in the order of the device lines, and the capacitors in the order of their nets. The sign-off takes it as the slice's netlist (``extracted``), and the prbs and cascode benches run on it. The benches add 1 Tohm from every node to ground, because rail pieces that join their supply only through the ring's other cells float in the extracted cell.
+The build writes a klayout-pex netlist of each slice (``ufpadskew/kpex.py``, ``kpex --2.5D --blackbox true``), in the schematic's port order. Its devices in parallel are written as one line with their m summed, which is exact for a 2.5D extraction that gives wires no resistance and makes a run of the prbs bench about a third shorter. The npn13G2 are the exception. The kit's model draws one mismatch sample of the emitter area for each instance, whatever its Nx and m, so a merged line gave the ten drawn devices of QT1 one sample and the sign-off's mismatch runs overstated their spread by a factor of about three. Each drawn HBT is therefore its own line, which makes a run of the prbs bench about a quarter longer than with merged HBTs (220 against 176 s for the prbs deck at the typical corner and code 4 on both forms of the netlist of the layout of commit 4090652, two runs side by side on a loaded machine, whose swing, shares, floor and thermal rise agreed to six digits). doc/levels.rst, Mismatch, gives the spread. klayout-pex numbers the inner nets and the devices differently from one run to the next and orders its capacitors by those numbers, so the same layout gave two texts, and the step study's digest refused the second. The netlist is therefore written with the devices listed by model, parameters and named nets and numbered in that order, the inner nets renamed in the order of the device lines, and the capacitors in the order of their nets. The sign-off takes it as the slice's netlist (``extracted``), and the prbs and cascode benches run on it. The benches add 1 Tohm from every node to ground, because rail pieces that join their supply only through the ring's other cells float in the extracted cell.
 
 The prbs_magic bench runs the same pattern at the typical corner and the shipped code on Magic's netlist of the slice, and its vce_max_diff_pct holds the two extractions to the extraction_agreement row.
 

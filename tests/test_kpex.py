@@ -183,7 +183,7 @@ def test_kpex_on_the_bank(tmp_path):
     assert "sub!" not in text.lower() and "vsubs" not in text.lower()
 
 
-# kpex numbers inner nets differently from run to run
+# kpex numbers inner nets and devices differently from run to run
 
 def test_two_numberings_of_one_circuit_read_alike():
     first = kpex.canonical((CASES / "kpex_numbered_a.spice").read_text())
@@ -193,8 +193,6 @@ def test_two_numberings_of_one_circuit_read_alike():
     assert "\\$" not in first
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (case:kpex_device_order): kpex wrote two cap_cmim of ufp_doubler "
-                   "in either order from one layout, and canonical keeps kpex's device order")
 def test_two_device_orders_of_one_circuit_read_alike():
     first = kpex.canonical((CASES / "kpex_devices_a.spice").read_text())
     second = kpex.canonical((CASES / "kpex_devices_b.spice").read_text())

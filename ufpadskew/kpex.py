@@ -181,10 +181,11 @@ NUMBERED = re.compile(r"^\\?\$\d+$")
 def canonical(text):
     """the netlist with klayout-pex's numbered nets renamed in an order of the netlist's own
 
-    kpex numbers the inner nets differently from one run to the next, and orders its capacitors by
-    those numbers, so the same layout gave two texts. Nets that reach a device are named in the order
-    of the device lines, the rest by the capacitors that they carry, and every capacitor is written
-    with its two nets in order and listed in that order."""
+    kpex numbers the inner nets and the devices differently from one run to the next, and orders its
+    capacitors by those numbers, so the same layout gave two texts. The devices are listed by model,
+    parameters and named nets and numbered in that order, nets that reach a device are named in the
+    order of the device lines, the rest by the capacitors that they carry, and every capacitor is
+    written with its two nets in order and listed in that order."""
     lines = text.splitlines()
     found = statements(lines)
     opening = next((index for index, (_, _, words) in enumerate(found) if words[0].lower() == ".subckt"), None)
@@ -198,6 +199,12 @@ def canonical(text):
     if others:
         raise KpexError(f"the kpex netlist holds an element this reader does not order: {' '.join(others[0])}")
 
+    def kind(words):
+        nets = [word for word in words[1:] if "=" not in word]
+        params = [word for word in words[1:] if "=" in word]
+        return (nets[-1].lower() if nets else "", params, ["" if NUMBERED.match(net) else net for net in nets[:-1]])
+
+    devices = [[f"X${index + 1}", *words[1:]] for index, words in enumerate(sorted(devices, key=kind))]
     names = {}
     for words in devices:
         for word in words[1:]:
