@@ -397,7 +397,7 @@ Findings 44 and 45 were found by trying the sign-off's mismatch draw on the slic
      - high
      - Over mismatch the swing fell under 1.2 V in 4 of 15 samples at fast (down to 1.066 V) and in 5 of 10 at typ, a share reached 69.9 / 30.2 %, and the floor fell to 0.28 V. The main tail's current spreads by 11.4 % (one sigma) and I_C3's by 11.0 % on the schematic, while IBIAS spreads by 1 %. The kit's npn13G2 draws 10 % of its emitter area for each instance, and each tail's reference is a single device (QR1, Nx=1, and QR3) over 17 and 12 mV of degeneration.
      - Not fixed. The extraction writes each drawn HBT apart (finding 46). No degeneration of the present tails meets both this case and finding 47: rppd tails of 1 um take the main tail to 3.2 % and put the tails at 0.165 to 0.168 V at -40 C and 3.0 V. The tails' references must leave the single npn13G2.
-     - The statics rows at 30 samples, ``pad:spec:statics_swing``, ``pad:spec:statics_share_q1`` and ``pad:spec:statics_share_q2``; statics_floor and statics_vce_max pass. ``make spread-study`` gives each device's part. ``make statics-check`` holds the statics bench to a switched run of the same sample.
+     - The statics rows at 30 samples, ``pad:spec:statics_swing``, ``pad:spec:statics_share_q1`` and ``pad:spec:statics_share_q2`` and ``pad:spec:statics_floor``; statics_vce_max passes. ``make spread-study`` gives each device's part. ``make statics-check`` holds the statics bench to a switched run of the same sample.
    * - 45
      - high
      - At 125 C with iovdd at 3.6 V Q2's on-state V_CE fell to 0.338 to 0.344 V (typical process) and 0.283 to 0.287 V (fast process) in PRBS7 on the klayout-pex netlist. The grid reported only the greatest static V_CE, so it passed these points. The iovdd current rises by 11 to 16 % from 3.0 to 3.6 V, mostly because QT1 heats with its V_CE against its reference QR1 over 17 mV of degeneration, and the wider swing takes OUT_low down towards M_on.

@@ -395,36 +395,36 @@ The statics bench (``benches/statics.py`` with ``ufpadskew/sim/statics.py``) hol
      - Mean less or plus 3 sigma
    * - swing_v
      - at least 1.2 V
-     - 1.086 to 1.436 V
-     - 85.7 mV
-     - 1.037 V, missed
+     - 1.092 to 1.461 V
+     - 88.0 mV
+     - 1.024 V, missed
    * - share_q1_pct
      - 40 to 60 %
-     - 42.16 to 58.26 %
-     - 4.25
-     - 35.66 %, missed
+     - 39.48 to 56.22 %
+     - 4.80
+     - 35.08 %, missed
    * - share_q2_pct
      - 40 to 60 %
-     - 41.84 to 57.59 %
-     - 4.17
-     - 63.75 %, missed
+     - 42.79 to 60.78 %
+     - 4.90
+     - 64.79 %, missed
    * - vce_on_min_v
      - at least 0.4 V
-     - 0.458 to 0.640 V
-     - 47.6 mV
-     - 0.425 V, met
+     - 0.410 to 0.635 V
+     - 58.4 mV
+     - 0.381 V, missed
    * - vce_max_v
      - at most 1.6 V
-     - 1.272 to 1.290 V
-     - 5.3 mV
-     - 1.295 V, met
+     - 1.271 to 1.291 V
+     - 5.6 mV
+     - 1.296 V, met
    * - supply_ma
      -
-     - 62.1 to 76.5 mA
-     - 3.47 mA
+     - 62.2 to 76.8 mA
+     - 3.56 mA
      -
 
-The figures are from ``signoff sim signoff/pad.toml statics --samples 30``, the sign-off's own draw, on the working tree that became commit 161efca. The same bench with the seed 2112 (``--seed 2112``) missed the same three rows and the floor as well (0.357 V), with a swing of 1.205 to 1.503 V and shares of 38.4 to 63.9 %.
+The figures are from the sign-off's own draw of 30 samples in the ``.ci/run`` of commit 5008ae5. Which sample each device takes follows the netlist's device lines, which klayout-pex varied from run to run until that commit fixed their order, so an earlier run with the same draw gave other figures. On the working tree that became commit 161efca the same draw met the floor at 0.425 V. The same bench with the seed 2112 (``--seed 2112``, on that tree) missed the floor as well (0.357 V), with a swing of 1.205 to 1.503 V and shares of 38.4 to 63.9 %.
 
 The prbs bench itself was run over mismatch with its own draw, ``signoff sim signoff/pad.toml prbs --samples 15 --seed 2112 --corner typ_1p20V_3p30V_25C,fast_1p32V_3p60V_m40C -j 6`` on the working tree of commit 90a8c58, 38 min on six cores. Each sample runs codes 0, 4 and 7, and the figures below are the extremes over the samples and codes.
 
